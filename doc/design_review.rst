@@ -204,15 +204,18 @@ full rules and the kit's KLayout deck, and reported the cases below.
      - ignis.checks pin landing check, tests/test_checks.py with the earlier
        layout as a planted case
    * - TR-2
-     - FAM_X1 wired internal nets in horizontal met2 that was part of its
-       pins. Five of them routed in a block ended with two met2 shorts
-       between B and CI, and the bars block 15 of its 17 met2 tracks.
+     - FAM_X1 wires internal nets in horizontal met2 over 15 of its 17 met2
+       tracks. With that met2 listed as an obstruction, block/rowtest routed
+       CI into A on met1 inside each FAM_X1, because CI's pad was walled in.
      - high
-     - Met2 is kept out of every PIN and listed as an obstruction. The bars
-       remain, so the block router must pass over them.
-     - Routed block block/rowtest, which routes two met1 shorts into each
-       FAM_X1 where its CI pin is boxed in; open on signoff/pending as
-       review:TR-2 and ignis:routed
+     - The abstract lists every shape of a pin's net, met2 included, with
+       the pin, and ignis.checks holds every signal pin to a way out (a via2
+       on its met2, a via1 on a met2 track, or met1 out of the cell). The
+       met2 bars remain, and an 8-bit ripple adder at 30% utilisation still
+       routes two shorts into FAM_X1's pins, so the fix is not complete.
+     - Routed block block/rowtest (signoff ``routed``), pin escape tests in
+       tests/test_checks.py with the earlier abstract as a planted case; open
+       on signoff/pending as review:TR-2
    * - TR-3
      - tapcell places taps every 13.44 um in the first and last rows, twice
        as dense as the inner rows.

@@ -16,6 +16,13 @@ from .magic import UNIT
 LANDING_SPACE = 140    # met1 spacing around a router's mcon landing
 MCON_SPACE = 190
 
+# Pin escapes, in nm
+METAL_SPACE = 140      # met1 and met2
+WIRE_HALF = 70         # half a least-width met1 wire
+MCON_LANDING = (290, 230)
+VIA1_LANDING = (320, 260)   # met1 and met2 over a via1, as Magic draws it, either way round
+VIA2_LANDING = (370, 280)   # met2 under a via2: 0.2 um cut, 0.04 and 0.085 um enclosure
+
 
 class CheckError(Exception):
     pass
@@ -152,6 +159,125 @@ def area_faults(names=None, lef_dir=None):
     return faults
 
 
+# ------------------------------------------------------------------------------
+# Pin escapes
+# ------------------------------------------------------------------------------
+
+def read_abstract(path):
+    """({pin: {layer: Region}}, {pin: use}, {layer: Region} of the OBS, width in nm) of a one-macro LEF."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no abstract at {path}")
+    pins, uses, obstruction = {}, {}, {}
+    width = owner = layer = None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.replace(";", " ").split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if words[0] == "SIZE":
+                width = round(float(words[1]) * 1000)
+            elif words[0] == "PIN":
+                owner, layer = words[1], None
+                pins[owner] = {}
+            elif words[0] == "USE" and owner:
+                uses[owner] = words[1].lower()
+            elif words[0] == "OBS":
+                owner, layer = None, None
+            elif words[0] == "LAYER":
+                layer = words[1]
+            elif words[0] == "RECT":
+                if layer is None or len(words) != 5:
+                    raise ValueError
+                rect = db.Box(*(round(float(v) * 1000) for v in words[1:5]))
+                shapes = pins[owner] if owner else obstruction
+                shapes.setdefault(layer, db.Region()).insert(rect)
+            elif words[0] == "END" and len(words) > 1 and words[1] == owner:
+                owner, layer = None, None
+        except (ValueError, IndexError, KeyError):
+            raise CheckError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+    if width is None:
+        raise CheckError(f"{path} has no SIZE line")
+    return pins, uses, obstruction, width
+
+
+def _landings(point, size):
+    (x, y), (long, short) = point, size
+    return [db.Box(x - long // 2, y - short // 2, x + long // 2, y + short // 2),
+            db.Box(x - short // 2, y - long // 2, x + short // 2, y + long // 2)]
+
+
+def _clear(shape, foreign):
+    return (foreign.sized(METAL_SPACE - 1) & db.Region(shape)).is_empty()
+
+
+def _met1_run(x1, x2, y, foreign):
+    wire = db.Box(min(x1, x2) - WIRE_HALF, y - WIRE_HALF, max(x1, x2) + WIRE_HALF, y + WIRE_HALF)
+    return _clear(wire, foreign)
+
+
+def pin_escape(pin, foreign, width, t):
+    """The first way out of a pin for a block router, or None.
+
+    A pin escapes up through a via2 on its own met2, up through a via1 on a met2
+    track reached along a met1 track, or sideways on met1 out of the cell.
+    """
+    met2, step = pin.get("met2", db.Region()), t.access_x_step
+    for polygon in met2.merged().each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            middle_x, middle_y = (box.left + box.right) // 10 * 5, (box.bottom + box.top) // 10 * 5
+            spots = [(x, middle_y) for x in range(box.left, box.right + 1, 5)]
+            spots += [(middle_x, y) for y in range(box.bottom, box.top + 1, 5)]
+            for spot in spots:
+                if any(_clear(landing, foreign.get("met2", db.Region())) for landing in _landings(spot, VIA2_LANDING)):
+                    return f"via2 on its met2 at ({spot[0] / 1000:g}, {spot[1] / 1000:g})"
+    met2_x = t.tracks["met2"]["x"]
+    columns = range(met2_x[1], width, met2_x[0])
+    rows = [t.track_y(j) for j in range(1, t.height // t.pitch)]
+    li, met1 = pin.get("li1", db.Region()), pin.get("met1", db.Region())
+    foreign1, foreign2 = foreign.get("met1", db.Region()), foreign.get("met2", db.Region())
+    for y in rows:
+        starts = []
+        for x in range(step, width, step):
+            spot = db.Box(x - 1, y - 1, x + 1, y + 1)
+            if not met1.interacting(db.Region(spot)).is_empty():
+                starts.append(x)
+            elif (li & db.Region(_square((x, y), 85))).area() == 170 * 170 and \
+                    any(_clear(landing, foreign1) for landing in _landings((x, y), MCON_LANDING)):
+                starts.append(x)
+        for start in starts:
+            for x in columns:
+                if _met1_run(start, x, y, foreign1) and \
+                        any(_clear(landing, foreign1) for landing in _landings((x, y), VIA1_LANDING)) and \
+                        any(_clear(landing, foreign2) for landing in _landings((x, y), VIA1_LANDING)):
+                    return f"via1 at ({x / 1000:g}, {y / 1000:g}) from ({start / 1000:g}, {y / 1000:g})"
+            for edge in (0, width):
+                if _met1_run(start, edge, y, foreign1):
+                    return f"met1 out of the cell at ({edge / 1000:g}, {y / 1000:g})"
+    return None
+
+
+def escape_faults(path, t):
+    """Signal pins of an abstract that a block router cannot leave by."""
+    pins, uses, obstruction, width = read_abstract(path)
+    faults = []
+    for name, shapes in pins.items():
+        if uses.get(name, "signal") != "signal":
+            continue
+        foreign = {}
+        for layer in ("met1", "met2"):
+            region = obstruction.get(layer, db.Region()).dup()
+            for other, other_shapes in pins.items():
+                if other != name:
+                    region += other_shapes.get(layer, db.Region())
+            foreign[layer] = region.merged()
+        if pin_escape(shapes, foreign, width, t) is None:
+            faults.append(f"the pin {name} has no escape: no via2 on its met2, no via1 on a met2 track along a "
+                          f"met1 track, no met1 run out of the cell")
+    return faults
+
+
 def _square(point, half):
     return db.Box(point[0] - half, point[1] - half, point[0] + half, point[1] + half)
 
@@ -162,7 +288,7 @@ def main(argv=None):
         t = template.load()
         failed = 0
         for name in names:
-            faults = check_cell(name, t) + area_faults([name])
+            faults = check_cell(name, t) + area_faults([name]) + escape_faults(ROOT / "lef" / f"{name}.lef", t)
             print(f"{'FAIL' if faults else 'pass'}  {name}" + "".join(f"\n      {fault}" for fault in faults))
             failed += bool(faults)
     except (CheckError, template.TemplateError) as error:

@@ -7,7 +7,6 @@ import klayout.db as db
 from .magic import _rects
 
 LEF_LAYERS = {"locali": "li1", "metal1": "met1", "metal2": "met2"}
-PIN_LAYERS = {"locali": "li1", "metal1": "met1"}     # a pin's met2 stays an obstruction
 HEADER = "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n"
 
 
@@ -32,7 +31,9 @@ def macro(drawing, t):
         if port.use != "signal":
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
-        for layer, lef_layer in PIN_LAYERS.items():
+        # A pin's own met2 belongs to the pin. Listed as an obstruction it walled in
+        # FAM_X1's CI pad, and the block router shorted CI to A.
+        for layer, lef_layer in LEF_LAYERS.items():
             region = drawing.net_region(layer, name)
             if not region.is_empty():
                 lines.append(f"      LAYER {lef_layer} ;")
@@ -40,7 +41,7 @@ def macro(drawing, t):
         lines += ["    END", f"  END {name}"]
     obstruction = []
     for layer, lef_layer in LEF_LAYERS.items():
-        region = db.Region([shape for shape, net in drawing.wiring.get(layer, []) if net not in pins or layer not in PIN_LAYERS])
+        region = db.Region([shape for shape, net in drawing.wiring.get(layer, []) if net not in pins])
         if not region.is_empty():
             obstruction.append(f"    LAYER {lef_layer} ;")
             obstruction += _rect_lines(region, "      ")

@@ -114,3 +114,69 @@ def test_abstract_without_size_fails(tmp_path):
     (tmp_path / "FAM_X1.lef").write_text(re.sub(r"^\s*SIZE .*$", "", text, flags=re.M))
     with pytest.raises(checks.CheckError, match="no SIZE"):
         checks.area_faults(["FAM_X1"], tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Pin escapes
+# ------------------------------------------------------------------------------
+
+# Pin A is met1 on track 3 over the met2 track at x = 0.72 um, walled in on met1
+# both sides, so its one way out is a via1 there. A stray met2 bar lies above.
+ESCAPE_LEF = """VERSION 5.8 ;
+MACRO WALLED
+  CLASS CORE ;
+  SIZE 1.44 BY 3.33 ;
+  SITE ignis_core ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.58 1.225 0.86 1.365 ;
+    END
+  END A
+  OBS
+    LAYER met1 ;
+      RECT 0.28 0.3 0.42 3.0 ;
+      RECT 1.02 0.3 1.16 3.0 ;
+    LAYER met2 ;
+      RECT 0.4 {bottom} 1.0 {top} ;
+  END
+END WALLED
+
+END LIBRARY
+"""
+
+
+def escape_lef(tmp_path, gap):
+    bottom = 1.295 + 0.13 + gap
+    path = tmp_path / f"walled_{round(gap * 1000)}.lef"
+    path.write_text(ESCAPE_LEF.format(bottom=f"{bottom:.3f}", top=f"{bottom + 0.14:.3f}"))
+    return path
+
+
+@pytest.mark.parametrize("name", [name for name in cells.NAMES if cells.load(name).kind == "logic"])
+def test_committed_pins_escape(t, name):
+    assert checks.escape_faults(ROOT / "lef" / f"{name}.lef", t) == []
+
+
+def test_pin_walled_in_by_met2_obstruction_fails(t):
+    faults = checks.escape_faults(ROOT / "tests" / "cases" / "FAM_X1_met2_obstruction.lef", t)
+    assert len(faults) == 1 and "pin CI has no escape" in faults[0]
+
+
+def test_via1_spot_just_clear_passes_and_just_short_fails(t, tmp_path):
+    assert checks.escape_faults(escape_lef(tmp_path, 0.14), t) == []
+    assert any("pin A has no escape" in fault for fault in checks.escape_faults(escape_lef(tmp_path, 0.135), t))
+
+
+def test_garbled_abstract_fails(t, tmp_path):
+    path = tmp_path / "garbled.lef"
+    path.write_text(ESCAPE_LEF.format(bottom="1.6", top="1.74").replace("RECT 0.58 1.225 0.86 1.365", "RECT 0.58 1.225"))
+    with pytest.raises(checks.CheckError, match="cannot read"):
+        checks.escape_faults(path, t)
+
+
+def test_missing_abstract_fails(t, tmp_path):
+    with pytest.raises(checks.CheckError, match="no abstract"):
+        checks.escape_faults(tmp_path / "FAM_X1.lef", t)
