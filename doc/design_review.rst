@@ -204,18 +204,21 @@ full rules and the kit's KLayout deck, and reported the cases below.
      - ignis.checks pin landing check, tests/test_checks.py with the earlier
        layout as a planted case
    * - TR-2
-     - FAM_X1 wires internal nets in horizontal met2 over 15 of its 17 met2
+     - FAM_X1 wired internal nets in horizontal met2 over 15 of its 17 met2
        tracks. With that met2 listed as an obstruction, block/rowtest routed
        CI into A on met1 inside each FAM_X1, because CI's pad was walled in.
+       With it listed in the pins, an 8-bit ripple adder at 30% utilisation
+       still routed two shorts into FAM_X1's pins at each of three seeds.
      - high
-     - The abstract lists every shape of a pin's net, met2 included, with
-       the pin, and ignis.checks holds every signal pin to a way out (a via2
-       on its met2, a via1 on a met2 track, or met1 out of the cell). The
-       met2 bars remain, and an 8-bit ripple adder at 30% utilisation still
-       routes two shorts into FAM_X1's pins, so the fix is not complete.
-     - Routed block block/rowtest (signoff ``routed``), pin escape tests in
-       tests/test_checks.py with the earlier abstract as a planted case; open
-       on signoff/pending as review:TR-2
+     - The abstract lists a pin's own met2 with the pin and every mcon and
+       via1 cut as an obstruction. FAM_X1 takes a three-chain column order
+       with five nets at its worst cut, and the cell router prices met2 at 30
+       times met1, so less met2 is left over the pins. The router keeps cuts
+       of one net apart as it does cuts of two, since Magic merged two
+       overlapping via1 of B into a long cut that the abstract did not show.
+     - Routed block block/rowtest, now an 8-bit ripple adder at 34%
+       utilisation (signoff ``routed``); the pin escape, cut spacing and
+       crossing count tests in tests/test_checks.py and tests/test_layout.py
    * - TR-3
      - tapcell places taps every 13.44 um in the first and last rows, twice
        as dense as the inner rows.

@@ -15,6 +15,7 @@ from .magic import UNIT
 
 LANDING_SPACE = 140    # met1 spacing around a router's mcon landing
 MCON_SPACE = 190
+CUT_SPACE = {"viali": 190, "via1": 60}    # via1 as Magic draws it, with its 0.055 um enclosure
 
 # Pin escapes, in nm
 METAL_SPACE = 140      # met1 and met2
@@ -97,6 +98,21 @@ def check_cell(name, t, mag=None):
     elif name == t.tap_cell and not any(t.implant in (v[1], v[3]) for v in [values[n:n + 4] for values in hints.values()
                                                                               for n in range(0, len(values), 4)]):
         faults.append(f"no implant edge at y = {t.implant / 1000:g} um")
+
+    # cuts that Magic would merge into one the abstract does not show
+    for layer, space in CUT_SPACE.items():
+        cuts = sorted(set(layers.get(layer, [])))
+        for n, first in enumerate(cuts):
+            for second in cuts[n + 1:]:
+                if second[0] - first[2] >= space:
+                    break
+                dx = max(second[0] - first[2], first[0] - second[2], 0)
+                dy = max(second[1] - first[3], first[1] - second[3], 0)
+                gap = (dx * dx + dy * dy) ** 0.5
+                if gap < space:
+                    faults.append(f"{layer} cuts at ({first[0] / 1000:g}, {first[1] / 1000:g}) and "
+                                  f"({second[0] / 1000:g}, {second[1] / 1000:g}) are {gap / 1000:g} um apart, "
+                                  f"under {space / 1000:g} um")
 
     # pins
     points = t.access_points(width)

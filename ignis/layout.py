@@ -183,6 +183,36 @@ def place(cell, schematic, t):
     return columns, nodes, (slot + trail) * pitch
 
 
+def crossings(columns, nodes, schematic):
+    """The greatest count of nets that cross one cut between columns, and the cut's x and nets."""
+    terminals = defaultdict(list)
+    for column in columns:
+        terminals[column.gate].append(column.x)
+    for node in nodes:
+        if node.net not in ("VGND", "VPWR") and _contacted(node, nodes, schematic):
+            terminals[node.net].append(node.x)
+    cuts = sorted({x for xs in terminals.values() for x in xs})
+    worst = (0, None, [])
+    for left, right in zip(cuts, cuts[1:]):
+        middle = (left + right) // 2
+        nets = sorted(net for net, xs in terminals.items() if min(xs) < middle < max(xs))
+        if len(nets) > worst[0]:
+            worst = (len(nets), middle, nets)
+    return worst
+
+
+def check_crossings(name, columns, nodes, schematic, free):
+    count, where, nets = crossings(columns, nodes, schematic)
+    if count > free:
+        raise LayoutError(f"{name}: {count} nets ({', '.join(nets)}) cross the cut at x = {where / 1000:g} um, "
+                          f"over the {free} free met1 tracks; the placement needs another column order")
+
+
+def free_tracks(t):
+    """Met1 tracks between the rails that no gate pad row takes."""
+    return t.height // t.pitch - 2 - len(t.gate_rows)
+
+
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
@@ -363,9 +393,12 @@ def _gap(a, b):
 
 SPACING = {"locali": LI_SPACE, "metal1": M1_SPACE, "viali": MCON_SPACE, "metal2": M2_SPACE, "via1": VIA1_SPACE}
 WIDTHS = {"locali": LI_WIDTH, "metal1": M1_WIDTH, "metal2": M2_WIDTH}
-STEP_COST = {"locali": 3, "metal1": 1, "metal2": 4}
+# Met2 is priced high, so a cell keeps as much of it free for the block router as it can.
+STEP_COST = {"locali": 3, "metal1": 1, "metal2": 30}
 STACK = ["locali", "metal1", "metal2"]
-CUTS = ("viali", "via1")         # a cut near another of its own net is as wrong as near a stranger
+# A cut near or over another of its own net is as wrong as near a stranger:
+# Magic would merge the two into one cut that the abstract does not show.
+CUTS = ("viali", "via1")
 CROWD = 4                    # extra price of a met1 step on the tracks beside the pad row
 BIN = 1000                   # nm of x in each bin of the shape index
 ITERATIONS = 120            # rounds of negotiated routing before giving up
@@ -408,9 +441,9 @@ class Router:
                 other, owner, soft = item
                 if owner == net and not soft:
                     distance, touching = _gap(shape, other)
+                    if layer in CUTS and distance < space and shape != other:
+                        return True, others
                     if distance < space and not touching:
-                        if layer in CUTS and not shape.overlaps(other):
-                            return True, others
                         others.add(net)
                     continue
                 if _gap(shape, other)[0] < space:
@@ -420,7 +453,7 @@ class Router:
         for other, owner in placed.get(layer, []):
             if owner == net:
                 distance, touching = _gap(shape, other)
-                if layer in CUTS and distance < space and not shape.overlaps(other) and shape != other:
+                if layer in CUTS and distance < space and shape != other:
                     return True, others
                 if distance < space and not touching:
                     others.add(net)
@@ -564,6 +597,25 @@ class Router:
             if 0 <= other < len(STACK):
                 yield (x, y, STACK[other]), 4 if min(level, other) == 0 else 8
 
+    def _cut(self, a, b):
+        lower = min(a[2], b[2], key=STACK.index)
+        return ("viali" if lower == "locali" else "via1"), next(shape for layer, shape in self.via_shapes(a[0], a[1], lower)
+                                                                 if layer in CUTS)
+
+    def _near_own_cut(self, came, node, after, reach=8):
+        """Whether a via from node to after lands too near a via earlier on the same path."""
+        layer, cut = self._cut(node, after)
+        step, back = node, came.get(node)
+        for _ in range(reach):
+            if back is None:
+                return False
+            if back[2] != step[2]:
+                other_layer, other = self._cut(back, step)
+                if other_layer == layer and other != cut and _gap(cut, other)[0] < SPACING[layer]:
+                    return True
+            step, back = back, came.get(back)
+        return False
+
     def _search(self, sources, targets, net, placed):
         goals = [(gx, gy) for gx, gy, _ in targets]
 
@@ -593,7 +645,7 @@ class Router:
                         forbidden = True
                         break
                     crowd += len(others)
-                if forbidden:
+                if forbidden or (node[2] != after[2] and self._near_own_cut(came, node, after)):
                     continue
                 total += self.present * 10 * crowd
                 if total >= best.get(after, math.inf):
@@ -620,6 +672,7 @@ def draw(name, t=None):
         _power_ports(drawing, schematic, t)
         return drawing
     columns, nodes, width = place(cell, schematic, t)
+    check_crossings(name, columns, nodes, schematic, free_tracks(t))
     drawing = Drawing(name, width, t.height)
     draw_frame(drawing, t)
     strips = draw_devices(drawing, columns, nodes, schematic, cell, t)

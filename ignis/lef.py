@@ -7,6 +7,10 @@ import klayout.db as db
 from .magic import _rects
 
 LEF_LAYERS = {"locali": "li1", "metal1": "met1", "metal2": "met2"}
+
+# Cuts go in the obstruction, so a block router keeps its own vias their spacing
+# from the cell's. Magic's via1 holds its 0.055 um met1 enclosure, which comes off.
+CUT_LAYERS = {"viali": ("mcon", 0), "via1": ("via", 55)}
 HEADER = "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n"
 
 
@@ -42,6 +46,11 @@ def macro(drawing, t):
     obstruction = []
     for layer, lef_layer in LEF_LAYERS.items():
         region = db.Region([shape for shape, net in drawing.wiring.get(layer, []) if net not in pins])
+        if not region.is_empty():
+            obstruction.append(f"    LAYER {lef_layer} ;")
+            obstruction += _rect_lines(region, "      ")
+    for layer, (lef_layer, border) in CUT_LAYERS.items():
+        region = db.Region([shape.enlarged(-border, -border) for shape, _ in drawing.wiring.get(layer, [])])
         if not region.is_empty():
             obstruction.append(f"    LAYER {lef_layer} ;")
             obstruction += _rect_lines(region, "      ")

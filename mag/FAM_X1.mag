@@ -5,291 +5,304 @@ timestamp 0
 << nwell >>
 rect -38 284 1670 704
 << nmos >>
-rect 81 67 111 213
-rect 177 67 207 213
 rect 273 67 303 213
 rect 369 67 399 213
 rect 465 67 495 213
-rect 657 83 687 213
-rect 1425 103 1455 213
-rect 753 129 783 213
-rect 849 129 879 213
+rect 561 67 591 213
+rect 657 67 687 213
+rect 849 83 879 213
+rect 81 103 111 213
 rect 945 129 975 213
 rect 1041 129 1071 213
 rect 1137 129 1167 213
 rect 1233 129 1263 213
 rect 1329 129 1359 213
+rect 1425 129 1455 213
+rect 1521 129 1551 213
 << pmos >>
-rect 81 332 111 615
-rect 177 332 207 615
+rect 81 332 111 532
 rect 273 332 303 615
 rect 369 332 399 615
 rect 465 332 495 615
-rect 657 332 687 532
-rect 753 332 783 472
-rect 849 332 879 472
+rect 561 332 591 615
+rect 657 332 687 615
+rect 849 332 879 532
 rect 945 332 975 472
 rect 1041 332 1071 472
 rect 1137 332 1167 472
 rect 1233 332 1263 472
 rect 1329 332 1359 472
-rect 1425 332 1455 532
+rect 1425 332 1455 472
+rect 1521 332 1551 472
 << ndiff >>
-rect 27 67 81 81
-rect 111 67 177 81
-rect 207 67 273 81
+rect 219 67 273 81
 rect 303 67 369 81
-rect 399 67 465 213
-rect 495 67 549 81
-rect 27 81 35 115
-rect 69 81 81 213
-rect 111 81 127 115
-rect 161 81 177 183
-rect 207 81 223 115
-rect 257 81 273 183
+rect 399 67 465 81
+rect 495 67 561 81
+rect 591 67 657 213
+rect 687 67 741 81
+rect 219 81 227 115
+rect 261 81 273 213
 rect 303 81 319 115
 rect 353 81 369 183
-rect 495 81 507 115
-rect 541 81 549 213
-rect 603 83 645 123
-rect 645 83 657 157
-rect 687 83 738 129
-rect 1374 103 1425 129
-rect 1455 103 1501 133
-rect 1501 103 1509 167
-rect 27 115 69 149
-rect 111 115 161 149
-rect 207 115 257 149
+rect 399 81 415 115
+rect 449 81 465 183
+rect 495 81 511 115
+rect 545 81 561 183
+rect 687 81 699 115
+rect 733 81 741 213
+rect 795 83 837 123
+rect 837 83 849 157
+rect 879 83 930 129
+rect 27 103 69 133
+rect 69 103 81 167
+rect 111 103 157 133
+rect 157 103 165 167
+rect 219 115 261 149
 rect 303 115 353 149
-rect 495 115 541 149
-rect 603 123 611 157
-rect 687 129 753 146
-rect 783 129 833 146
-rect 833 129 849 180
-rect 879 129 929 146
-rect 929 129 945 180
-rect 975 129 1025 146
-rect 1025 129 1041 180
-rect 1071 129 1121 146
-rect 1121 129 1137 180
-rect 1167 129 1233 213
-rect 1263 129 1329 213
-rect 1359 129 1425 146
-rect 1455 133 1467 167
-rect 687 146 703 180
-rect 737 146 753 213
-rect 783 146 799 180
+rect 399 115 449 149
+rect 495 115 545 149
+rect 687 115 733 149
+rect 795 123 803 157
+rect 879 129 945 146
+rect 975 129 1041 213
+rect 1071 129 1137 213
+rect 1167 129 1217 146
+rect 1217 129 1233 180
+rect 1263 129 1313 146
+rect 1313 129 1329 180
+rect 1359 129 1409 146
+rect 1409 129 1425 180
+rect 1455 129 1505 146
+rect 1505 129 1521 180
+rect 1551 129 1597 146
+rect 1597 129 1605 180
+rect 27 133 35 167
+rect 111 133 123 167
 rect 879 146 895 180
-rect 975 146 991 180
-rect 1071 146 1087 180
+rect 929 146 945 213
+rect 1167 146 1183 180
+rect 1263 146 1279 180
 rect 1359 146 1375 180
-rect 1409 146 1425 213
-rect 27 149 35 183
-rect 111 149 127 183
-rect 207 149 223 183
+rect 1455 146 1471 180
+rect 1551 146 1563 180
+rect 219 149 227 183
 rect 303 149 319 183
-rect 495 149 507 183
-rect 603 157 657 213
-rect 1455 167 1509 213
-rect 687 180 737 213
-rect 783 180 849 213
-rect 879 180 945 213
-rect 975 180 1041 213
-rect 1071 180 1137 213
-rect 1359 180 1409 213
-rect 27 183 69 213
-rect 111 183 177 213
-rect 207 183 273 213
+rect 399 149 415 183
+rect 495 149 511 183
+rect 687 149 699 183
+rect 795 157 849 213
+rect 27 167 81 213
+rect 111 167 165 213
+rect 879 180 929 213
+rect 1167 180 1233 213
+rect 1263 180 1329 213
+rect 1359 180 1425 213
+rect 1455 180 1521 213
+rect 1551 180 1605 213
+rect 219 183 261 213
 rect 303 183 369 213
-rect 495 183 541 213
+rect 399 183 465 213
+rect 495 183 561 213
+rect 687 183 733 213
 << pdiff >>
-rect 27 332 81 355
-rect 111 332 177 357
-rect 207 332 273 355
-rect 303 332 369 355
-rect 399 332 465 615
-rect 495 332 549 357
-rect 603 332 657 350
-rect 687 332 753 354
-rect 783 332 849 354
+rect 27 332 81 350
+rect 111 332 165 350
+rect 219 332 273 355
+rect 303 332 369 357
+rect 399 332 465 355
+rect 495 332 561 355
+rect 591 332 657 615
+rect 687 332 741 357
+rect 795 332 849 350
 rect 879 332 945 354
-rect 975 332 1041 354
-rect 1071 332 1137 354
-rect 1167 332 1233 472
-rect 1263 332 1329 472
+rect 975 332 1041 472
+rect 1071 332 1137 472
+rect 1167 332 1233 354
+rect 1263 332 1329 354
 rect 1359 332 1425 354
-rect 1455 332 1509 350
-rect 603 350 611 384
-rect 645 350 657 520
-rect 1455 350 1467 384
-rect 1501 350 1509 520
-rect 687 354 703 388
-rect 737 354 753 456
-rect 783 354 799 388
-rect 833 354 849 456
+rect 1455 332 1521 354
+rect 1551 332 1605 354
+rect 27 350 35 384
+rect 69 350 81 520
+rect 111 350 123 384
+rect 157 350 165 520
+rect 795 350 803 384
+rect 837 350 849 520
 rect 879 354 895 388
 rect 929 354 945 456
-rect 975 354 991 388
-rect 1025 354 1041 456
-rect 1071 354 1087 388
-rect 1121 354 1137 456
+rect 1167 354 1183 388
+rect 1217 354 1233 456
+rect 1263 354 1279 388
+rect 1313 354 1329 456
 rect 1359 354 1375 388
-rect 1409 354 1425 532
-rect 27 355 35 389
-rect 69 355 81 593
-rect 207 355 223 389
-rect 257 355 273 593
-rect 303 355 319 389
-rect 353 355 369 593
-rect 111 357 127 391
-rect 161 357 177 595
-rect 495 357 507 391
-rect 541 357 549 595
-rect 603 384 645 418
-rect 1455 384 1501 418
-rect 687 388 737 422
-rect 783 388 833 422
+rect 1409 354 1425 456
+rect 1455 354 1471 388
+rect 1505 354 1521 456
+rect 1551 354 1563 388
+rect 1597 354 1605 456
+rect 219 355 227 389
+rect 261 355 273 593
+rect 399 355 415 389
+rect 449 355 465 593
+rect 495 355 511 389
+rect 545 355 561 593
+rect 303 357 319 391
+rect 353 357 369 595
+rect 687 357 699 391
+rect 733 357 741 595
+rect 27 384 69 418
+rect 111 384 157 418
+rect 795 384 837 418
 rect 879 388 929 422
-rect 975 388 1025 422
-rect 1071 388 1121 422
+rect 1167 388 1217 422
+rect 1263 388 1313 422
 rect 1359 388 1409 422
-rect 27 389 69 423
-rect 207 389 257 423
-rect 303 389 353 423
-rect 111 391 161 425
-rect 495 391 541 425
-rect 603 418 611 452
-rect 1455 418 1467 452
-rect 687 422 703 456
-rect 783 422 799 456
+rect 1455 388 1505 422
+rect 1551 388 1597 422
+rect 219 389 261 423
+rect 399 389 449 423
+rect 495 389 545 423
+rect 303 391 353 425
+rect 687 391 733 425
+rect 27 418 35 452
+rect 111 418 123 452
+rect 795 418 803 452
 rect 879 422 895 456
-rect 975 422 991 456
-rect 1071 422 1087 456
+rect 1167 422 1183 456
+rect 1263 422 1279 456
 rect 1359 422 1375 456
-rect 27 423 35 457
-rect 207 423 223 457
-rect 303 423 319 457
-rect 111 425 127 459
-rect 495 425 507 459
-rect 603 452 645 486
-rect 1455 452 1501 486
-rect 687 456 753 472
-rect 783 456 849 472
+rect 1455 422 1471 456
+rect 1551 422 1563 456
+rect 219 423 227 457
+rect 399 423 415 457
+rect 495 423 511 457
+rect 303 425 319 459
+rect 687 425 699 459
+rect 27 452 69 486
+rect 111 452 157 486
+rect 795 452 837 486
 rect 879 456 945 472
-rect 975 456 1041 472
-rect 1071 456 1137 472
-rect 1359 456 1409 472
-rect 27 457 69 491
-rect 207 457 257 491
-rect 303 457 353 491
-rect 111 459 161 493
-rect 495 459 541 493
-rect 687 472 738 532
-rect 1374 472 1409 532
-rect 603 486 611 520
-rect 1455 486 1467 520
-rect 27 491 35 525
-rect 207 491 223 525
-rect 303 491 319 525
-rect 111 493 127 527
-rect 495 493 507 527
-rect 603 520 657 532
-rect 1455 520 1509 532
-rect 27 525 69 559
-rect 207 525 257 559
-rect 303 525 353 559
-rect 111 527 161 561
-rect 495 527 541 561
-rect 27 559 35 593
-rect 207 559 223 593
-rect 303 559 319 593
-rect 111 561 127 595
-rect 495 561 507 595
-rect 27 593 81 615
-rect 207 593 273 615
-rect 303 593 369 615
-rect 111 595 177 615
-rect 495 595 549 615
+rect 1167 456 1233 472
+rect 1263 456 1329 472
+rect 1359 456 1425 472
+rect 1455 456 1521 472
+rect 1551 456 1605 472
+rect 219 457 261 491
+rect 399 457 449 491
+rect 495 457 545 491
+rect 303 459 353 493
+rect 687 459 733 493
+rect 879 472 930 532
+rect 27 486 35 520
+rect 111 486 123 520
+rect 795 486 803 520
+rect 219 491 227 525
+rect 399 491 415 525
+rect 495 491 511 525
+rect 303 493 319 527
+rect 687 493 699 527
+rect 27 520 81 532
+rect 111 520 165 532
+rect 795 520 849 532
+rect 219 525 261 559
+rect 399 525 449 559
+rect 495 525 545 559
+rect 303 527 353 561
+rect 687 527 733 561
+rect 219 559 227 593
+rect 399 559 415 593
+rect 495 559 511 593
+rect 303 561 319 595
+rect 687 561 699 595
+rect 219 593 273 615
+rect 399 593 465 615
+rect 495 593 561 615
+rect 303 595 369 615
+rect 687 595 741 615
 << ndiffc >>
-rect 35 81 69 115
-rect 127 81 161 115
-rect 223 81 257 115
+rect 227 81 261 115
 rect 319 81 353 115
-rect 507 81 541 115
-rect 611 123 645 157
-rect 1467 133 1501 167
-rect 703 146 737 180
-rect 799 146 833 180
+rect 415 81 449 115
+rect 511 81 545 115
+rect 699 81 733 115
+rect 803 123 837 157
+rect 35 133 69 167
+rect 123 133 157 167
 rect 895 146 929 180
-rect 991 146 1025 180
-rect 1087 146 1121 180
+rect 1183 146 1217 180
+rect 1279 146 1313 180
 rect 1375 146 1409 180
-rect 35 149 69 183
-rect 127 149 161 183
-rect 223 149 257 183
+rect 1471 146 1505 180
+rect 1563 146 1597 180
+rect 227 149 261 183
 rect 319 149 353 183
-rect 507 149 541 183
+rect 415 149 449 183
+rect 511 149 545 183
+rect 699 149 733 183
 << pdiffc >>
-rect 611 350 645 384
-rect 1467 350 1501 384
-rect 703 354 737 388
-rect 799 354 833 388
+rect 35 350 69 384
+rect 123 350 157 384
+rect 803 350 837 384
 rect 895 354 929 388
-rect 991 354 1025 388
-rect 1087 354 1121 388
+rect 1183 354 1217 388
+rect 1279 354 1313 388
 rect 1375 354 1409 388
-rect 35 355 69 389
-rect 223 355 257 389
-rect 319 355 353 389
-rect 127 357 161 391
-rect 507 357 541 391
-rect 611 418 645 452
-rect 1467 418 1501 452
-rect 703 422 737 456
-rect 799 422 833 456
+rect 1471 354 1505 388
+rect 1563 354 1597 388
+rect 227 355 261 389
+rect 415 355 449 389
+rect 511 355 545 389
+rect 319 357 353 391
+rect 699 357 733 391
+rect 35 418 69 452
+rect 123 418 157 452
+rect 803 418 837 452
 rect 895 422 929 456
-rect 991 422 1025 456
-rect 1087 422 1121 456
+rect 1183 422 1217 456
+rect 1279 422 1313 456
 rect 1375 422 1409 456
-rect 35 423 69 457
-rect 223 423 257 457
-rect 319 423 353 457
-rect 127 425 161 459
-rect 507 425 541 459
-rect 611 486 645 520
-rect 1467 486 1501 520
-rect 35 491 69 525
-rect 223 491 257 525
-rect 319 491 353 525
-rect 127 493 161 527
-rect 507 493 541 527
-rect 35 559 69 593
-rect 223 559 257 593
-rect 319 559 353 593
-rect 127 561 161 595
-rect 507 561 541 595
+rect 1471 422 1505 456
+rect 1563 422 1597 456
+rect 227 423 261 457
+rect 415 423 449 457
+rect 511 423 545 457
+rect 319 425 353 459
+rect 699 425 733 459
+rect 35 486 69 520
+rect 123 486 157 520
+rect 803 486 837 520
+rect 227 491 261 525
+rect 415 491 449 525
+rect 511 491 545 525
+rect 319 493 353 527
+rect 699 493 733 527
+rect 227 559 261 593
+rect 415 559 449 593
+rect 511 559 545 593
+rect 319 561 353 595
+rect 699 561 733 595
 << poly >>
-rect 81 41 111 67
-rect 177 41 207 67
 rect 273 41 303 67
 rect 369 41 399 67
 rect 465 41 495 67
-rect 657 57 687 83
-rect 1425 77 1455 103
-rect 753 103 783 129
-rect 849 103 879 129
+rect 561 41 591 67
+rect 657 41 687 67
+rect 849 57 879 83
+rect 81 77 111 103
 rect 945 103 975 129
 rect 1041 103 1071 129
 rect 1137 103 1167 129
 rect 1233 103 1263 129
 rect 1329 103 1359 129
+rect 1425 103 1455 129
+rect 1521 103 1551 129
 rect 81 213 111 235
-rect 177 213 207 235
 rect 273 213 303 235
 rect 369 213 399 235
 rect 465 213 495 235
+rect 561 213 591 235
 rect 657 213 687 235
-rect 753 213 783 235
 rect 849 213 879 235
 rect 945 213 975 235
 rect 1041 213 1071 235
@@ -297,13 +310,13 @@ rect 1137 213 1167 235
 rect 1233 213 1263 235
 rect 1329 213 1359 235
 rect 1425 213 1455 235
+rect 1521 213 1551 235
 rect 69 235 123 251
-rect 165 235 219 251
 rect 261 235 315 251
 rect 357 235 411 251
 rect 453 235 507 251
+rect 549 235 603 251
 rect 645 235 699 251
-rect 741 235 795 251
 rect 837 235 891 251
 rect 933 235 987 251
 rect 1029 235 1083 251
@@ -311,20 +324,19 @@ rect 1125 235 1179 251
 rect 1221 235 1275 251
 rect 1317 235 1371 251
 rect 1413 235 1467 251
+rect 1509 235 1563 251
 rect 69 251 79 285
 rect 113 251 123 285
-rect 165 251 175 285
-rect 209 251 219 285
 rect 261 251 271 285
 rect 305 251 315 285
 rect 357 251 367 285
 rect 401 251 411 285
 rect 453 251 463 285
 rect 497 251 507 285
+rect 549 251 559 285
+rect 593 251 603 285
 rect 645 251 655 285
 rect 689 251 699 285
-rect 741 251 751 285
-rect 785 251 795 285
 rect 837 251 847 285
 rect 881 251 891 285
 rect 933 251 943 285
@@ -339,13 +351,14 @@ rect 1317 251 1327 285
 rect 1361 251 1371 285
 rect 1413 251 1423 285
 rect 1457 251 1467 285
+rect 1509 251 1519 285
+rect 1553 251 1563 285
 rect 69 285 123 301
-rect 165 285 219 301
 rect 261 285 315 301
 rect 357 285 411 301
 rect 453 285 507 301
+rect 549 285 603 301
 rect 645 285 699 301
-rect 741 285 795 301
 rect 837 285 891 301
 rect 933 285 987 301
 rect 1029 285 1083 301
@@ -353,13 +366,13 @@ rect 1125 285 1179 301
 rect 1221 285 1275 301
 rect 1317 285 1371 301
 rect 1413 285 1467 301
+rect 1509 285 1563 301
 rect 81 301 111 332
-rect 177 301 207 332
 rect 273 301 303 332
 rect 369 301 399 332
 rect 465 301 495 332
+rect 561 301 591 332
 rect 657 301 687 332
-rect 753 301 783 332
 rect 849 301 879 332
 rect 945 301 975 332
 rect 1041 301 1071 332
@@ -367,28 +380,28 @@ rect 1137 301 1167 332
 rect 1233 301 1263 332
 rect 1329 301 1359 332
 rect 1425 301 1455 332
-rect 753 472 783 498
-rect 849 472 879 498
+rect 1521 301 1551 332
 rect 945 472 975 498
 rect 1041 472 1071 498
 rect 1137 472 1167 498
 rect 1233 472 1263 498
 rect 1329 472 1359 498
-rect 657 532 687 558
-rect 1425 532 1455 558
-rect 81 615 111 641
-rect 177 615 207 641
+rect 1425 472 1455 498
+rect 1521 472 1551 498
+rect 81 532 111 558
+rect 849 532 879 558
 rect 273 615 303 641
 rect 369 615 399 641
 rect 465 615 495 641
+rect 561 615 591 641
+rect 657 615 687 641
 << polycont >>
 rect 79 251 113 285
-rect 175 251 209 285
 rect 271 251 305 285
 rect 367 251 401 285
 rect 463 251 497 285
+rect 559 251 593 285
 rect 655 251 689 285
-rect 751 251 785 285
 rect 847 251 881 285
 rect 943 251 977 285
 rect 1039 251 1073 285
@@ -396,6 +409,7 @@ rect 1135 251 1169 285
 rect 1231 251 1265 285
 rect 1327 251 1361 285
 rect 1423 251 1457 285
+rect 1519 251 1553 285
 << locali >>
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -415,139 +429,151 @@ rect 1313 -17 1375 17
 rect 1409 -17 1471 17
 rect 1505 -17 1567 17
 rect 1601 -17 1632 17
-rect 127 17 161 81
-rect 507 17 545 81
-rect 703 17 737 146
+rect 31 17 35 167
+rect 35 17 69 133
+rect 319 17 353 81
+rect 699 17 737 81
 rect 895 17 929 146
 rect 1375 17 1409 146
-rect 31 65 35 94
-rect 35 65 69 81
-rect 223 65 257 81
-rect 319 65 353 81
-rect 541 81 545 199
-rect 641 107 645 123
-rect 65 115 69 149
-rect 127 115 161 149
-rect 507 115 541 149
-rect 1467 117 1501 133
-rect 1501 117 1505 202
-rect 31 128 35 199
-rect 35 128 65 149
-rect 223 128 257 149
-rect 319 128 353 149
-rect 607 128 611 173
-rect 991 128 1025 146
-rect 799 130 833 131
-rect 1087 130 1121 146
-rect 1121 131 1231 165
-rect 611 157 645 173
-rect 1467 167 1501 183
-rect 1505 168 1601 202
-rect 703 180 737 196
-rect 799 180 833 196
+rect 1563 17 1601 146
+rect 223 65 227 94
+rect 227 65 261 81
+rect 415 65 449 81
+rect 511 65 545 81
+rect 733 81 737 199
+rect 799 107 803 131
+rect 803 107 837 123
+rect 257 115 261 149
+rect 319 115 353 149
+rect 699 115 733 149
+rect 123 117 127 133
+rect 127 117 161 131
+rect 223 128 227 199
+rect 227 128 257 149
+rect 415 128 449 149
+rect 511 128 545 149
+rect 991 128 1025 202
+rect 1183 128 1217 146
+rect 1279 128 1313 146
+rect 1471 130 1505 131
+rect 1597 146 1601 196
+rect 833 157 837 173
+rect 157 165 161 183
+rect 799 165 833 173
+rect 31 167 69 183
+rect 123 167 157 183
+rect 1025 168 1073 202
 rect 895 180 929 196
-rect 991 180 1025 196
-rect 1087 180 1121 196
+rect 1183 180 1217 196
+rect 1279 180 1313 196
 rect 1375 180 1409 196
-rect 35 183 69 199
-rect 127 183 161 199
-rect 223 183 257 199
+rect 1471 180 1505 196
+rect 1563 180 1597 196
+rect 227 183 261 199
 rect 319 183 353 199
-rect 507 183 541 199
-rect 1471 183 1501 202
-rect 1567 202 1601 353
+rect 415 183 449 199
+rect 511 183 545 199
+rect 699 183 733 199
+rect 1039 202 1073 242
 rect 79 235 113 242
-rect 175 235 209 242
 rect 271 235 305 242
 rect 367 235 401 242
 rect 463 235 497 242
+rect 559 235 593 242
 rect 655 235 689 242
-rect 751 235 785 242
 rect 847 235 881 242
 rect 943 235 977 242
-rect 1039 235 1073 242
 rect 1135 235 1169 242
 rect 1231 235 1265 242
 rect 1327 235 1361 242
 rect 1423 235 1457 242
+rect 1519 235 1553 242
 rect 79 285 113 301
-rect 175 285 209 301
 rect 271 285 305 301
 rect 367 285 401 301
 rect 463 285 497 301
+rect 559 285 593 301
 rect 655 285 689 301
-rect 751 285 785 301
 rect 847 285 881 301
 rect 943 285 977 301
-rect 1039 285 1073 301
+rect 1039 285 1073 353
 rect 1135 285 1169 301
 rect 1231 285 1265 301
 rect 1327 285 1361 301
 rect 1423 285 1457 301
-rect 607 334 611 384
-rect 611 334 645 350
-rect 1467 334 1501 350
-rect 1501 334 1505 353
-rect 703 338 737 354
-rect 799 338 833 354
+rect 1519 285 1553 301
+rect 31 334 69 350
+rect 123 334 157 350
+rect 157 334 161 384
+rect 799 334 803 384
+rect 803 334 837 350
 rect 895 338 929 354
-rect 991 338 1025 354
-rect 1087 338 1121 354
+rect 1183 338 1217 354
+rect 1279 338 1313 354
 rect 1375 338 1409 354
-rect 31 339 69 355
-rect 223 339 257 355
-rect 319 339 353 355
-rect 127 341 161 357
-rect 507 341 545 357
-rect 1501 353 1601 387
-rect 31 355 35 525
-rect 541 357 545 649
-rect 607 384 641 390
-rect 641 384 645 418
-rect 1467 384 1501 418
-rect 1501 387 1505 536
-rect 703 388 737 422
-rect 799 388 833 422
+rect 1471 338 1505 354
+rect 1563 338 1601 354
+rect 223 339 227 457
+rect 227 339 261 355
+rect 415 339 449 355
+rect 511 339 545 355
+rect 319 341 353 357
+rect 699 341 737 357
+rect 31 350 35 520
+rect 991 353 1073 387
+rect 1597 354 1601 649
+rect 733 357 737 649
+rect 35 384 69 418
+rect 123 384 127 418
+rect 127 384 161 390
+rect 799 384 833 390
+rect 833 384 837 418
+rect 991 387 1025 575
 rect 895 388 929 422
-rect 991 388 1025 422
-rect 1087 388 1121 422
+rect 1183 388 1217 422
+rect 1279 388 1313 422
 rect 1375 388 1409 422
-rect 35 389 69 423
-rect 223 389 257 423
-rect 319 389 353 423
-rect 127 391 161 425
-rect 507 391 541 425
-rect 607 424 611 536
-rect 1121 427 1265 456
-rect 611 452 645 486
-rect 1467 452 1501 486
-rect 703 456 737 649
-rect 799 456 833 464
+rect 1471 388 1505 422
+rect 1563 388 1597 422
+rect 227 389 261 423
+rect 415 389 449 423
+rect 511 389 545 390
+rect 319 391 353 425
+rect 699 391 733 425
+rect 157 424 161 536
+rect 799 424 803 536
+rect 1121 427 1183 461
+rect 35 452 69 486
+rect 123 452 157 486
+rect 803 452 837 486
 rect 895 456 929 649
-rect 991 456 1025 464
-rect 1087 456 1231 461
-rect 1231 456 1265 464
+rect 1183 456 1217 472
+rect 1279 456 1313 464
 rect 1375 456 1409 649
-rect 35 457 69 491
-rect 223 457 257 491
-rect 319 457 353 491
-rect 127 459 161 493
-rect 507 459 541 493
-rect 1087 461 1121 472
-rect 611 520 645 536
-rect 1467 520 1501 536
-rect 31 525 65 538
-rect 65 525 69 559
-rect 223 525 257 538
-rect 127 527 161 561
-rect 507 527 541 561
-rect 319 535 353 559
-rect 31 572 35 609
-rect 35 593 69 609
-rect 223 593 257 609
-rect 319 593 353 609
-rect 127 595 161 649
-rect 507 595 541 649
+rect 1471 456 1505 464
+rect 1563 456 1597 649
+rect 223 457 257 464
+rect 257 457 261 491
+rect 415 457 449 464
+rect 511 457 545 491
+rect 319 459 353 493
+rect 699 459 733 493
+rect 223 498 227 609
+rect 31 520 69 649
+rect 123 520 157 536
+rect 803 520 837 536
+rect 227 525 261 559
+rect 415 525 449 559
+rect 511 525 545 538
+rect 319 527 353 561
+rect 699 527 733 561
+rect 1183 572 1217 609
+rect 991 575 1183 609
+rect 227 593 261 609
+rect 415 593 449 609
+rect 511 593 545 609
+rect 319 595 353 649
+rect 699 595 733 649
 rect 0 649 31 683
 rect 65 649 127 683
 rect 161 649 223 683
@@ -584,20 +610,21 @@ rect 1279 -17 1313 17
 rect 1375 -17 1409 17
 rect 1471 -17 1505 17
 rect 1567 -17 1601 17
-rect 31 94 65 128
 rect 223 94 257 128
-rect 319 94 353 128
-rect 607 94 641 128
+rect 415 94 449 128
+rect 511 94 545 128
 rect 991 94 1025 128
+rect 1183 94 1217 128
+rect 1279 94 1313 128
+rect 127 131 161 165
 rect 799 131 833 165
-rect 1231 131 1265 165
+rect 1471 131 1505 165
 rect 79 242 113 276
-rect 175 242 209 276
 rect 271 242 305 276
 rect 367 242 401 276
 rect 463 242 497 276
+rect 559 242 593 276
 rect 655 242 689 276
-rect 751 242 785 276
 rect 847 242 881 276
 rect 943 242 977 276
 rect 1039 242 1073 276
@@ -605,13 +632,17 @@ rect 1135 242 1169 276
 rect 1231 242 1265 276
 rect 1327 242 1361 276
 rect 1423 242 1457 276
-rect 607 390 641 424
-rect 799 464 833 498
-rect 991 464 1025 498
-rect 1231 464 1265 498
-rect 319 501 353 535
-rect 31 538 65 572
-rect 223 538 257 572
+rect 1519 242 1553 276
+rect 127 390 161 424
+rect 511 390 545 424
+rect 799 390 833 424
+rect 1087 427 1121 461
+rect 223 464 257 498
+rect 415 464 449 498
+rect 1279 464 1313 498
+rect 1471 464 1505 498
+rect 511 538 545 572
+rect 1183 538 1217 572
 rect 31 649 65 683
 rect 127 649 161 683
 rect 223 649 257 683
@@ -650,174 +681,200 @@ rect 1409 -17 1471 17
 rect 1505 -17 1567 17
 rect 1601 -17 1632 48
 rect 0 17 1601 48
-rect 19 82 65 94
-rect 65 82 77 97
-rect 211 82 269 94
-rect 307 82 365 85
-rect 595 82 653 94
-rect 979 82 1037 94
-rect 304 85 310 137
-rect 362 85 368 137
-rect 688 85 694 137
-rect 746 85 752 137
-rect 1120 85 1126 137
-rect 1178 85 1184 122
-rect 19 94 31 128
+rect 211 82 257 94
+rect 257 82 269 97
+rect 403 82 461 94
+rect 499 82 557 85
+rect 979 82 1037 85
+rect 1171 82 1229 85
+rect 1267 82 1313 94
+rect 1313 82 1325 125
+rect 496 85 502 137
+rect 554 85 560 137
+rect 928 85 934 137
+rect 986 85 1037 94
+rect 1168 85 1174 137
+rect 1226 85 1232 137
 rect 211 94 223 128
-rect 257 94 269 140
-rect 595 94 607 128
-rect 641 94 653 140
-rect 979 94 991 119
+rect 403 94 415 128
+rect 449 94 461 140
+rect 986 94 991 128
 rect 1025 94 1037 140
-rect 65 97 211 125
-rect 562 97 595 128
-rect 802 97 979 119
-rect 1184 97 1262 119
-rect 787 119 979 125
-rect 979 119 991 128
-rect 1184 119 1277 122
-rect 1178 122 1222 125
-rect 1274 122 1280 174
-rect 65 125 77 140
-rect 787 125 845 131
-rect 1178 125 1184 137
-rect 1216 125 1222 174
-rect 19 128 65 140
+rect 1267 94 1279 128
+rect 257 97 403 125
+rect 1325 97 1502 119
+rect 115 119 173 131
+rect 787 119 845 131
+rect 1325 119 1459 125
+rect 1459 119 1517 131
+rect 257 125 269 140
+rect 1313 125 1325 140
 rect 211 128 257 140
-rect 562 128 641 140
-rect 979 128 1025 140
+rect 403 128 449 140
+rect 986 128 1025 137
+rect 1267 128 1313 140
+rect 115 131 127 165
+rect 161 131 173 171
 rect 787 131 799 165
 rect 833 131 845 165
-rect 307 137 365 140
-rect 706 137 734 171
-rect 562 140 607 168
-rect 787 165 845 177
-rect 562 168 590 319
-rect 178 171 370 199
-rect 370 171 398 230
+rect 1459 131 1471 165
+rect 1505 131 1517 177
+rect 499 137 557 140
+rect 979 137 1025 140
+rect 1171 137 1229 140
+rect 115 165 161 177
+rect 787 165 845 171
+rect 1459 165 1505 177
+rect 161 171 206 199
+rect 274 171 658 199
 rect 658 171 686 230
-rect 686 171 734 199
-rect 1219 174 1277 177
-rect 928 196 934 248
-rect 986 196 992 248
-rect 1120 196 1126 248
-rect 1178 196 1184 248
-rect 178 199 206 230
-rect 67 230 125 242
-rect 163 230 221 242
-rect 259 230 317 233
+rect 754 171 845 177
+rect 946 171 1330 199
+rect 1330 171 1358 230
+rect 130 177 161 199
+rect 754 177 830 199
+rect 178 199 206 319
+rect 274 199 302 230
+rect 754 199 782 319
+rect 946 199 974 230
+rect 67 230 125 233
+rect 259 230 317 242
 rect 355 230 413 233
 rect 451 230 509 242
-rect 643 230 701 242
-rect 739 230 797 242
+rect 547 230 605 233
+rect 643 230 701 233
 rect 835 230 893 233
+rect 931 230 989 233
 rect 1027 230 1085 242
-rect 1219 230 1265 242
-rect 1265 230 1277 270
-rect 1315 230 1373 233
+rect 1123 230 1181 233
+rect 1219 230 1277 242
+rect 1315 230 1373 242
 rect 1411 230 1469 242
-rect 256 233 262 285
-rect 314 233 320 285
+rect 1507 230 1565 233
+rect 64 233 70 285
+rect 122 233 128 285
 rect 352 233 358 285
 rect 410 233 416 285
+rect 544 233 550 285
+rect 602 233 608 285
+rect 640 233 646 285
+rect 698 233 704 285
 rect 832 233 838 285
 rect 890 233 896 285
-rect 1312 233 1318 285
-rect 1370 233 1376 285
-rect 67 242 79 276
-rect 113 242 125 276
-rect 163 242 175 276
-rect 209 242 221 288
+rect 928 233 934 285
+rect 986 233 992 285
+rect 1120 233 1126 285
+rect 1178 233 1184 285
+rect 1504 233 1510 285
+rect 1562 233 1568 285
+rect 259 242 271 276
+rect 305 242 317 288
 rect 451 242 463 276
 rect 497 242 509 288
-rect 643 242 655 276
-rect 689 242 701 288
-rect 739 242 751 276
-rect 785 242 797 288
 rect 1027 242 1039 276
-rect 1073 242 1085 276
-rect 1219 242 1231 270
+rect 1073 242 1085 288
+rect 1219 242 1231 276
+rect 1265 242 1277 288
+rect 1315 242 1327 276
+rect 1361 242 1373 288
 rect 1411 242 1423 276
-rect 1457 242 1469 288
-rect 931 248 943 276
-rect 977 248 989 288
-rect 1123 248 1135 276
-rect 1169 248 1181 288
-rect 1216 270 1222 322
-rect 1274 270 1280 322
-rect 67 276 125 288
-rect 163 276 209 288
+rect 1457 242 1469 276
+rect 259 276 305 288
 rect 451 276 497 288
-rect 643 276 689 288
-rect 739 276 785 288
-rect 931 276 977 288
-rect 1027 276 1085 288
-rect 1123 276 1169 288
-rect 1411 276 1457 288
-rect 259 285 317 288
+rect 1027 276 1073 288
+rect 1219 276 1265 288
+rect 1315 276 1361 288
+rect 1411 276 1469 288
+rect 67 285 125 288
 rect 355 285 413 288
+rect 547 285 605 288
+rect 643 285 701 288
 rect 835 285 893 288
-rect 1315 285 1373 288
-rect 82 288 110 347
-rect 466 288 494 467
-rect 754 288 782 319
-rect 1042 288 1070 347
+rect 931 285 989 288
+rect 1123 285 1181 288
+rect 1507 285 1565 288
+rect 466 288 494 347
+rect 1138 288 1166 347
+rect 1234 288 1262 393
 rect 1426 288 1454 347
-rect 110 319 158 347
-rect 562 319 610 347
-rect 610 319 638 378
-rect 706 319 734 381
-rect 734 319 782 347
-rect 1070 319 1118 347
-rect 1330 319 1426 347
-rect 130 347 158 393
-rect 1090 347 1118 393
-rect 1330 347 1358 421
-rect 595 378 653 390
+rect 130 319 158 378
+rect 158 319 206 347
+rect 494 319 610 347
+rect 610 319 638 393
+rect 754 319 802 347
+rect 802 319 830 378
+rect 946 319 974 381
+rect 974 319 1138 347
+rect 1454 319 1502 347
+rect 256 344 262 396
+rect 314 344 320 393
+rect 1474 347 1502 393
+rect 931 353 946 381
+rect 115 378 173 390
+rect 499 378 557 390
+rect 787 378 845 390
 rect 688 381 694 433
 rect 746 381 752 433
-rect 595 390 607 424
-rect 641 390 653 436
-rect 130 393 466 421
-rect 1090 393 1118 569
-rect 1118 393 1330 421
-rect 595 424 641 436
-rect 706 433 734 495
-rect 787 452 833 464
-rect 833 452 845 467
-rect 979 452 1037 464
-rect 1219 452 1265 464
-rect 1265 452 1277 467
-rect 1312 455 1318 507
-rect 1370 455 1376 507
-rect 787 464 799 498
-rect 979 464 991 498
-rect 1025 464 1037 510
-rect 1219 464 1231 498
-rect 466 467 706 495
-rect 833 467 979 495
-rect 1265 467 1312 495
-rect 307 489 365 492
-rect 304 492 310 544
-rect 362 492 368 541
-rect 833 495 845 510
-rect 1265 495 1277 510
-rect 787 498 833 510
-rect 979 498 1025 510
-rect 1219 498 1265 510
-rect 19 526 65 538
-rect 65 526 77 541
-rect 211 526 269 538
-rect 19 538 31 572
-rect 211 538 223 572
-rect 257 538 269 584
-rect 65 541 211 569
-rect 362 541 1090 544
-rect 307 544 1090 547
-rect 322 547 1090 569
-rect 65 569 77 584
-rect 19 572 65 584
-rect 211 572 257 584
+rect 880 381 886 433
+rect 938 381 944 433
+rect 944 381 974 421
+rect 1072 381 1078 433
+rect 1130 381 1136 433
+rect 115 390 127 424
+rect 161 390 173 436
+rect 499 390 511 424
+rect 545 390 557 436
+rect 787 390 799 424
+rect 833 390 845 436
+rect 314 393 499 421
+rect 610 393 688 421
+rect 1186 393 1226 418
+rect 1226 393 1232 470
+rect 1232 393 1262 421
+rect 1474 393 1598 421
+rect 274 396 314 421
+rect 1168 418 1174 470
+rect 1570 421 1598 569
+rect 115 424 161 436
+rect 499 424 545 436
+rect 787 424 833 436
+rect 1075 433 1087 461
+rect 1121 433 1133 473
+rect 211 452 257 464
+rect 257 452 269 467
+rect 403 452 461 464
+rect 1267 452 1313 464
+rect 1313 452 1325 467
+rect 1459 452 1517 464
+rect 1075 461 1121 473
+rect 211 464 223 498
+rect 403 464 415 498
+rect 449 464 461 510
+rect 1267 464 1279 498
+rect 1459 464 1471 498
+rect 1505 464 1517 510
+rect 257 467 403 495
+rect 1313 467 1459 495
+rect 257 495 269 510
+rect 1313 495 1325 510
+rect 211 498 257 510
+rect 403 498 449 510
+rect 1267 498 1313 510
+rect 1459 498 1505 510
+rect 499 526 545 538
+rect 545 526 557 541
+rect 1171 526 1217 538
+rect 1217 526 1229 541
+rect 1072 529 1078 581
+rect 1130 529 1136 581
+rect 499 538 511 572
+rect 1171 538 1183 572
+rect 545 541 1072 569
+rect 1217 541 1229 584
+rect 1229 541 1570 569
+rect 545 569 557 584
+rect 499 572 545 584
+rect 1171 572 1217 584
 rect 0 618 1632 649
 rect 0 649 31 683
 rect 65 649 127 683
@@ -839,79 +896,90 @@ rect 1505 649 1567 683
 rect 1601 649 1632 714
 rect 0 683 1601 714
 << via1 >>
-rect 310 85 362 137
-rect 694 85 746 137
-rect 1126 85 1178 137
-rect 1222 122 1274 174
-rect 934 196 986 248
-rect 1126 196 1178 248
-rect 262 233 314 285
+rect 502 85 554 137
+rect 934 85 986 137
+rect 1174 85 1226 137
+rect 70 233 122 285
 rect 358 233 410 285
+rect 550 233 602 285
+rect 646 233 698 285
 rect 838 233 890 285
-rect 1318 233 1370 285
-rect 1222 270 1274 322
+rect 934 233 986 285
+rect 1126 233 1178 285
+rect 1510 233 1562 285
+rect 262 344 314 396
 rect 694 381 746 433
-rect 1318 455 1370 507
-rect 310 492 362 544
+rect 886 381 938 433
+rect 1078 381 1130 433
+rect 1174 418 1226 470
+rect 1078 529 1130 581
 << metal2 >>
-rect 310 79 362 85
-rect 694 79 746 85
-rect 1126 79 1178 85
-rect 178 97 310 125
-rect 746 97 1126 125
-rect 1222 116 1274 122
-rect 178 125 206 319
-rect 310 137 362 143
-rect 694 137 746 143
-rect 1126 137 1178 143
-rect 274 171 1166 190
-rect 1274 171 1454 199
-rect 1222 174 1274 180
-rect 1234 180 1274 199
-rect 274 190 1178 196
-rect 274 196 302 227
-rect 302 196 934 199
-rect 986 196 1126 199
-rect 1426 199 1454 467
-rect 262 227 314 233
+rect 502 79 554 85
+rect 934 79 986 85
+rect 1174 79 1226 85
+rect 274 97 502 125
+rect 754 97 782 199
+rect 782 97 934 125
+rect 274 125 302 338
+rect 502 137 554 143
+rect 934 137 986 143
+rect 1174 137 1226 143
+rect 1186 143 1214 199
+rect 562 171 590 227
+rect 590 171 754 199
+rect 850 171 1186 199
+rect 850 199 878 227
+rect 1042 199 1070 319
+rect 70 227 122 233
 rect 358 227 410 233
+rect 550 227 602 233
+rect 646 227 698 233
 rect 838 227 890 233
-rect 1318 227 1370 233
-rect 410 245 838 273
-rect 934 248 986 254
-rect 1126 248 1178 254
-rect 1222 264 1274 270
-rect 262 285 314 291
+rect 934 227 986 233
+rect 1126 227 1178 233
+rect 1510 227 1562 233
+rect 122 245 274 273
+rect 410 245 550 273
+rect 1178 245 1510 273
+rect 70 285 122 291
 rect 358 285 410 291
+rect 550 285 602 291
+rect 646 285 698 291
 rect 838 285 890 291
-rect 1318 285 1370 291
-rect 850 291 878 347
-rect 1330 291 1358 421
-rect 178 319 254 347
-rect 878 319 1222 322
-rect 878 322 1274 328
-rect 878 328 1262 347
-rect 226 347 254 393
+rect 934 285 986 291
+rect 1126 285 1178 291
+rect 1510 285 1562 291
+rect 658 291 686 319
+rect 946 291 974 347
+rect 658 319 946 347
+rect 1042 319 1090 347
+rect 1090 319 1118 375
+rect 262 338 314 344
 rect 694 375 746 381
-rect 226 393 322 421
-rect 322 393 350 486
-rect 746 393 1330 421
+rect 886 375 938 381
+rect 1078 375 1130 381
+rect 746 393 886 421
+rect 262 396 314 402
+rect 1174 412 1226 418
 rect 694 433 746 439
-rect 1318 449 1370 455
-rect 1370 467 1454 495
-rect 310 486 362 492
-rect 1318 507 1370 513
-rect 310 544 362 550
+rect 886 433 938 439
+rect 1078 433 1130 439
+rect 1090 467 1118 523
+rect 1118 467 1174 495
+rect 1174 470 1226 476
+rect 1174 476 1214 495
+rect 1078 523 1130 529
+rect 1078 581 1130 587
 << labels >>
-flabel locali s 79 242 113 276 0 FreeSans 200 0 0 0 A
+flabel locali s 271 242 305 276 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 175 242 209 276 0 FreeSans 200 0 0 0 B
+flabel locali s 367 242 401 276 0 FreeSans 200 0 0 0 B
 port 2 nsew signal input
-flabel locali s 271 242 305 276 0 FreeSans 200 0 0 0 CI
+flabel locali s 463 242 497 276 0 FreeSans 200 0 0 0 CI
 port 3 nsew signal input
-flabel locali s 1471 390 1505 424 0 FreeSans 200 0 0 0 CO
+flabel locali s 127 390 161 424 0 FreeSans 200 0 0 0 CO
 port 4 nsew signal output
-flabel locali s 607 390 641 424 0 FreeSans 200 0 0 0 S
+flabel locali s 799 390 833 424 0 FreeSans 200 0 0 0 S
 port 5 nsew signal output
 flabel metal1 s 0 618 1632 714 0 FreeSans 200 0 0 0 VPWR
 port 6 nsew power bidirectional abutment

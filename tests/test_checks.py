@@ -120,32 +120,7 @@ def test_abstract_without_size_fails(tmp_path):
 # Pin escapes
 # ------------------------------------------------------------------------------
 
-# Pin A is met1 on track 3 over the met2 track at x = 0.72 um, walled in on met1
-# both sides, so its one way out is a via1 there. A stray met2 bar lies above.
-ESCAPE_LEF = """VERSION 5.8 ;
-MACRO WALLED
-  CLASS CORE ;
-  SIZE 1.44 BY 3.33 ;
-  SITE ignis_core ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER met1 ;
-        RECT 0.58 1.225 0.86 1.365 ;
-    END
-  END A
-  OBS
-    LAYER met1 ;
-      RECT 0.28 0.3 0.42 3.0 ;
-      RECT 1.02 0.3 1.16 3.0 ;
-    LAYER met2 ;
-      RECT 0.4 {bottom} 1.0 {top} ;
-  END
-END WALLED
-
-END LIBRARY
-"""
+ESCAPE_LEF = (ROOT / "tests" / "cases" / "WALLED.lef").read_text()
 
 
 def escape_lef(tmp_path, gap):
@@ -180,3 +155,28 @@ def test_garbled_abstract_fails(t, tmp_path):
 def test_missing_abstract_fails(t, tmp_path):
     with pytest.raises(checks.CheckError, match="no abstract"):
         checks.escape_faults(tmp_path / "FAM_X1.lef", t)
+
+
+# ------------------------------------------------------------------------------
+# Cuts
+# ------------------------------------------------------------------------------
+
+def with_via1(tmp_path, gap):
+    """FAM_X1 with one more via1 tile gap nm right of its first, in Magic units of 5 nm."""
+    text = (ROOT / "mag" / "FAM_X1.mag").read_text()
+    found = re.search(r"^<< via1 >>\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", text, re.M)
+    x1, y1, x2, y2 = numbers(found)
+    left = x2 + gap // 5
+    path = tmp_path / f"FAM_X1_{gap}.mag"
+    path.write_text(text.replace(found.group(0), f"{found.group(0)}\nrect {left} {y1} {left + x2 - x1} {y2}"))
+    return path
+
+
+def test_via1_tiles_at_their_spacing_pass_and_5_nm_closer_fail(t, tmp_path):
+    assert not any("via1 cuts" in fault for fault in checks.check_cell("FAM_X1", t, with_via1(tmp_path, 60)))
+    assert any("via1 cuts" in fault for fault in checks.check_cell("FAM_X1", t, with_via1(tmp_path, 55)))
+
+
+def test_overlapping_via1_tiles_fail(t, tmp_path):
+    # Two tiles 0.24 um apart overlap by 0.02 um, and Magic writes one long cut for them.
+    assert any("via1 cuts" in fault for fault in checks.check_cell("FAM_X1", t, with_via1(tmp_path, -20)))

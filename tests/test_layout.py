@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
+import tomllib
 
 import pytest
 
@@ -66,3 +67,42 @@ def test_drawing_is_repeatable(t):
     first = layout.draw("INV_X1", t)
     second = layout.draw("INV_X1", t)
     assert {k: sorted(map(str, v)) for k, v in first.shapes.items()} == {k: sorted(map(str, v)) for k, v in second.shapes.items()}
+
+
+# ------------------------------------------------------------------------------
+# Nets across a cut
+# ------------------------------------------------------------------------------
+
+def two_chain_order():
+    rows = tomllib.loads((ROOT / "tests" / "cases" / "FAM_X1_two_chains.toml").read_text())
+    return {"nrow": rows["nrow"].split(), "prow": rows["prow"].split()}
+
+
+def test_free_tracks_leave_out_the_rails_and_the_pad_row(t):
+    assert layout.free_tracks(t) == 6
+
+
+def test_adder_order_crosses_five_nets_at_most(t):
+    columns, nodes, _ = placed("FAM_X1", t)
+    count, _, nets = layout.crossings(columns, nodes, cdl.read("FAM_X1"))
+    assert count == 5, nets
+
+
+def test_crossing_count_at_the_limit_passes_and_one_over_fails(t):
+    columns, nodes, _ = placed("FAM_X1", t)
+    layout.check_crossings("FAM_X1", columns, nodes, cdl.read("FAM_X1"), 5)
+    with pytest.raises(layout.LayoutError, match="5 nets .* over the 4 free met1 tracks"):
+        layout.check_crossings("FAM_X1", columns, nodes, cdl.read("FAM_X1"), 4)
+
+
+def test_earlier_two_chain_order_is_refused(t, monkeypatch):
+    earlier = dataclasses.replace(cells.load("FAM_X1"), **two_chain_order())
+    monkeypatch.setattr(layout.cells, "load", lambda name: earlier)
+    with pytest.raises(layout.LayoutError, match=r"7 nets \(A, B, CI, CON, SN, ZN, ZP\) cross"):
+        layout.draw("FAM_X1", t)
+
+
+def test_crossings_count_a_net_once_whatever_its_terminal_order(t):
+    columns, nodes, _ = placed("FAM_X1", t)
+    schematic = cdl.read("FAM_X1")
+    assert layout.crossings(columns, nodes, schematic) == layout.crossings(columns[::-1], nodes[::-1], schematic)

@@ -16,8 +16,10 @@ export SDC_FILE            = $(BLOCK_DIR)/constraint.sdc
 
 # Floorplan
 # Core edges lie on the site grid and on met1 tracks, so pins land on track.
-export DIE_AREA  = 0 0 49.92 53.28
-export CORE_AREA = 4.8 6.66 45.12 46.62
+# The cells fill about 34% of the core, where the block router found the
+# earlier FAM_X1's pins hardest to reach.
+export DIE_AREA  = 0 0 36.0 36.63
+export CORE_AREA = 1.44 3.33 34.56 33.3
 
 export OR_SEED = 1
 

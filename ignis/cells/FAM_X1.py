@@ -4,14 +4,17 @@
 
 from . import Cell
 
-# The carry stage runs from XN to a rail, so the site after it is a free column
-# for S across the channel. The sum stage lies between the two output inverters,
-# and CO crosses the channel in the empty site at the right end.
+# Three chains: the CO inverter, the carry stage and the sum stage led by the S
+# inverter. CO and S each cross the channel at the chain break on their right
+# and left, and no cut carries more than five nets, one short of the free
+# met1 tracks.
 CELL = Cell(
     "FAM_X1", "logic",
     function={"CO": "(A&B)|(CI&(A|B))", "S": "A^B^CI"},
-    nrow=("XN MN1 VGND MN2 XN MN3 CON MN5 NC MN4 VGND | "
-          "S MN14 VGND MN6 ZN MN7 VGND MN8 ZN MN9 SN MN12 NS2 MN11 NS1 MN10 VGND MN13 CO _").split(),
-    prow=("XP MP1 VPWR MP2 XP MP3 CON MP5 PC MP4 VPWR | "
-          "S MP14 VPWR MP6 ZP MP7 VPWR MP8 ZP MP9 SN MP12 PS2 MP11 PS1 MP10 VPWR MP13 CO _").split(),
+    nrow=("VGND MN13 CO | "
+          "XN MN1 VGND MN2 XN MN3 CON MN5 NC MN4 VGND | "
+          "S MN14 VGND MN10 NS1 MN11 NS2 MN12 SN MN9 ZN MN6 VGND MN7 ZN MN8 VGND").split(),
+    prow=("VPWR MP13 CO | "
+          "XP MP1 VPWR MP2 XP MP3 CON MP5 PC MP4 VPWR | "
+          "S MP14 VPWR MP10 PS1 MP11 PS2 MP12 SN MP9 ZP MP6 VPWR MP7 ZP MP8 VPWR").split(),
 )
