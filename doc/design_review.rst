@@ -23,7 +23,10 @@ The plan's design review took place before any design work, with only the
 requirements and the plan as input. It worked cases through normal operation
 and through limits, errors and mode changes, and recomputed the budgets. Each
 finding comes with a failing case, and the plan was fixed before drawing
-started.
+started. DR-1 to DR-8 are its findings. DR-9 to DR-13 come from the review of
+the plan's changes after the first cells were drawn, in which one reviewer
+read the requirements and the changed plan and worked one case on a copy of
+the project.
 
 2 Findings
 ==========
@@ -121,6 +124,60 @@ part stands on signoff/pending.
        2 ps maximum step, with the passing end tabled.
      - Unit test of the constraint search at a zero-crossing entry, with
        DFFR_X1 (release 2, not built yet)
+   * - DR-9
+     - Fourteen constraint tables of 76 probes, 180 delay transients and 84
+       pulse-width probes make 1,328 probes a corner, 40 core-minutes at
+       three corners at 0.6 s a probe, against a budget line of 24. The
+       reference bench costs 15 core-minutes at three corners, not 10.
+     - high
+     - The flip-flop line is set at 0.3 s a probe with rise and fall searched
+       in one transient, every bench is costed at each of its corners, and
+       an overrun is cut in a fixed order (simulator settings, paired
+       searches, report-only benches at tt and ss, probe counts, never a
+       check).
+     - FAM_X1's characterisation time at both corners in a 2-core CI run,
+       in doc/budget.rst, and the measured step times of each later cell
+   * - DR-10
+     - With the cell router held to li1 and met1, FAM_X1 still crowded A, B,
+       CI, CON, S, SN and ZN after 120 rounds. Seven nets cross the cut right
+       of the CI gate, where met1 has six free tracks, and an extra site
+       leaves the same nets across the same cut.
+     - high
+     - Every pin keeps a way out for the block router (a via1 spot on a met2
+       track with no cell metal above it, or met1 out of the cell). The
+       generator counts the nets across each cut and refuses an order over
+       the free met1 tracks, and FAM_X1's three-chain order has five. The
+       cell router still uses some met2, priced at 30 times met1, and a
+       second row of poly contacts follows if more cells need it.
+     - Routed block block/rowtest (signoff ``routed``), the pin escape check
+       of ignis.checks and the crossing count of ignis.layout, with their
+       tests
+   * - DR-11
+     - A full-swing pulse is at least as wide as its ramp, 2.5 ns at a 1.5 ns
+       clock slew. A search over -1 to 1 ns with a 50 ps neighbour bracket
+       misses twice and fails the run, and a pulse that turns back at 30% of
+       VDD could be tabled.
+     - medium
+     - Each width is searched upwards from its ramp time to the ramp plus
+       2 ns, a neighbour's result is carried with the change in ramp, and a
+       pulse passes when Q reaches its new rail and holds it.
+     - Pulse-width search tests with DFFR_X1 (release 2, not built yet)
+   * - DR-12
+     - ``python3 -m ignis.characterise INV_X1 ff_n40C_1v95`` stops with "no
+       corner ff_n40C_1v95", because the characteriser reads corners from the
+       locked limits file alone, which keeps tt and ss.
+     - low
+     - Corners are read from signoff/ignis.toml and its includes.
+     - Unit test of a corner defined only in the configuration, with DFFR_X1
+       (release 2, not built yet)
+   * - DR-13
+     - At ff a correct ACC8 fails at 0.6 times the estimate and passes at 1.6
+       times, which the bracket rule as first written rejected, while it took
+       a bracket that passes at both ends.
+     - low
+     - The fmax bench fails when the short end passes or the long end fails,
+       with a test for each end.
+     - fmax bench and its bracket tests (release 3, not built yet)
 
 3 Second review
 ===============
@@ -128,51 +185,52 @@ part stands on signoff/pending.
 A second review read the plan against the specification and simulated
 nothing, so its cases carry no severity yet. Each is listed below with the
 part that will cover it. None of these parts is built yet, and each case
-stands on signoff/pending under its number (issue7:1 to issue7:5).
+stands on signoff/pending under its key, review2:1 to review2:5.
 
 .. list-table::
    :header-rows: 1
    :widths: 6 40 28 26
 
-   * - Case
+   * - Key
      - Failing case
      - Suggested fix
      - Covered by
-   * - 1
-     - On an sf die at 1.60 V the stronger PMOS raises the restoring
-       inverter's trip point towards the degraded XNOR level. An adder that
-       just passes 90% at ss can then give a poor low level or a much later
-       sum, and no row or Liberty corner bounds it.
-     - Swing bench and a sum-delay check also at sf, 1.60 V, -40 C and
-       100 C, with the same 90% limit, and sf in the sizing study.
+   * - review2:1
+     - The sf corner of the hybrid adders. On an sf die at 1.60 V the stronger
+       PMOS raises the restoring inverter's trip point towards the degraded
+       XNOR level. An adder that just passes 90% at ss can then give a poor low
+       level or a much later sum, and no row or Liberty corner bounds it.
+     - Swing bench and a sum-delay check also at sf, 1.60 V, -40 C and 100 C,
+       with the same 90% limit, and sf in the sizing study.
      - Swing bench and sizing study with FAH_X1 and FAHN_X1 (release 1)
-   * - 2
-     - A shift register of DFFR_X1 with clock skew can break hold at
-       ff_n40C_1v95, where no Liberty file exists. The fmax bench at ff has no
-       estimate for its search range or its cross-check.
-     - Characterise ff_n40C_1v95 too, hold and removal included, and use it
-       for hold and for the fmax estimate at ff.
+   * - review2:2
+     - Fast corner for hold. A shift register of DFFR_X1 with clock skew can
+       break hold at ff_n40C_1v95, where no Liberty file exists. The fmax bench
+       at ff has no estimate for its search range or its cross-check.
+     - Characterise ff_n40C_1v95 too, hold and removal included, and use it for
+       hold and for the fmax estimate at ff.
      - Characteriser at a third corner with DFFR_X1 (release 2) and the fmax
        bench (release 3)
-   * - 3
-     - A carry-load adder with its other inputs low keeps its pass gate from
-       the carry input off, a lighter load than in a rippling chain. The sum
-       load with B low has the same fault. fa_1 has no such load, so the
-       ratio favours the hybrid adders.
+   * - review2:3
+     - Reference bench loads. A carry-load adder with its other inputs low
+       keeps its pass gate from the carry input off, a lighter load than in a
+       rippling chain. The sum load with B low has the same fault. fa_1 has no
+       such load, so the ratio favours the hybrid adders.
      - Hold the carry-load adder in propagate and the sum-load adder's B high,
        for every adder including fa_1.
      - Reference bench (release 1)
-   * - 4
-     - The hybrid adders charge their XNOR nodes through pass gates from the
-       input pins, so that energy comes from the drivers' supply and is left
-       out of PDP. fa_1's inputs drive only gates.
+   * - review2:4
+     - Input-driver energy in PDP. The hybrid adders charge their XNOR nodes
+       through pass gates from the input pins, so that energy comes from the
+       drivers' supply and is left out of PDP. fa_1's inputs drive only gates.
      - Add the supply energy of the final input-driver inverters to the PDP
        power, for every adder including fa_1.
      - Reference bench power and PDP (release 1)
-   * - 5
-     - A 100 ps low pulse on RESET_B at ss_n40C_1v60 ends before the latch
-       flips and Q keeps its old 1, and a narrow CLK pulse fails the same way.
-       The Liberty has no pulse-width limit, so static timing reports nothing.
+   * - review2:5
+     - Flip-flop pulse widths. A 100 ps low pulse on RESET_B at ss_n40C_1v60
+       ends before the latch flips and Q keeps its old 1, and a narrow CLK
+       pulse fails the same way. The Liberty has no pulse-width limit, so
+       static timing reports nothing.
      - Table minimum high and low CLK widths and minimum low RESET_B and SET_B
        widths at each corner, with a transient just either side of each.
      - Flip-flop characterisation with DFFR_X1 and DFFSR_X1 (release 2)

@@ -86,18 +86,13 @@ def check_cell(name, t, mag=None):
     if not any(r[1] == t.nwell[0] and r[3] == t.nwell[1] and r[0] <= 0 and r[2] >= width for r in wells):
         faults.append(f"no nwell from y = {t.nwell[0] / 1000:g} to {t.nwell[1] / 1000:g} um across the cell")
     hints = {key: [int(v) * UNIT for v in value] for key, value in properties.items() if key.startswith("MASKHINTS_")}
-    edges = set()
-    for key, values in hints.items():
-        for n in range(0, len(values), 4):
-            x1, y1, x2, y2 = values[n:n + 4]
-            if (x1, x2) != (0, width):
-                faults.append(f"{key} does not span the cell")
-            edges |= {y1, y2}
-    if t.implant not in edges and name != t.tap_cell:
-        faults.append(f"no implant edge at y = {t.implant / 1000:g} um")
-    elif name == t.tap_cell and not any(t.implant in (v[1], v[3]) for v in [values[n:n + 4] for values in hints.values()
-                                                                              for n in range(0, len(values), 4)]):
-        faults.append(f"no implant edge at y = {t.implant / 1000:g} um")
+    for implant, spans in sorted(implant_spans(t, name == t.tap_cell).items()):
+        values = hints.get(f"MASKHINTS_{implant}", [])
+        drawn = db.Region([db.Box(*values[n:n + 4]) for n in range(0, len(values) - 3, 4)])
+        wanted = db.Region([db.Box(0, low, width, high) for low, high in spans])
+        if len(values) % 4 or not (drawn ^ wanted).is_empty():
+            shown = ", ".join(f"{low / 1000:g} to {high / 1000:g}" for low, high in spans)
+            faults.append(f"{implant} is not exactly y = {shown} um across the cell")
 
     # cuts that Magic would merge into one the abstract does not show
     for layer, space in CUT_SPACE.items():
@@ -139,6 +134,15 @@ def check_cell(name, t, mag=None):
                 not (db.Region(_square(spot, 85)) & other_cuts.sized(MCON_SPACE - 1)).is_empty():
             faults.append(f"the pin {text} has no room for an mcon landing at ({spot[0] / 1000:g}, {spot[1] / 1000:g})")
     return faults
+
+
+def implant_spans(t, tap=False):
+    """The y spans of NSDM and PSDM that the template gives a cell, TAP's islands cut in."""
+    if not tap:
+        return {"NSDM": [(0, t.implant)], "PSDM": [(t.implant, t.height)]}
+    (p_low, p_high), (n_low, n_high) = t.tap_pisland, t.tap_nisland
+    return {"NSDM": [(0, p_low), (p_high, t.implant), (n_low, n_high)],
+            "PSDM": [(p_low, p_high), (t.implant, n_low), (n_high, t.height)]}
 
 
 def lef_area(path):

@@ -26,7 +26,6 @@ POLY_PAD_HALF = 135
 POLY_DIFF_SPACE = 75
 DIFF_ENCLOSE = 40
 LICON_LI_END = 80
-IMPLANT_MIN = 380            # least nsdm and psdm width and spacing
 IMPLANT_ENCLOSE = 125
 TAP_ENCLOSE = 125            # 0.17 by 0.42 um meets the tap's least area
 
@@ -339,17 +338,18 @@ def draw_frame(drawing, t):
     # The well overhangs the sides as far as the top edge, so a lone cell still encloses its pdiff.
     overhang = t.nwell[1] - height
     drawing.add("nwell", box(-overhang, t.nwell[0], width + overhang, t.nwell[1]))
-    drawing.implants = {"NSDM": [box(0, 0, width, t.implant)], "PSDM": [box(0, t.implant, width, height)]}
+    drawing.implants = implant_bands(t, width)
 
 
 def draw_tap(drawing, t):
-    """A p-tap to VGND and an n-tap to VPWR, each in an implant island 0.38 um clear of the rails."""
+    """A p-tap to VGND and an n-tap to VPWR, each in its implant island of the template."""
     x, height = drawing.width // 2, drawing.height
-    tall = CUT + 2 * TAP_ENCLOSE
-    pisland = (IMPLANT_MIN, IMPLANT_MIN + tall + 2 * IMPLANT_ENCLOSE)
-    nisland = (height - IMPLANT_MIN - tall - 2 * IMPLANT_ENCLOSE, height - IMPLANT_MIN)
+    pisland, nisland = t.tap_pisland, t.tap_nisland
     ptap = box(x - CUT // 2, pisland[0] + IMPLANT_ENCLOSE, x + CUT // 2, pisland[1] - IMPLANT_ENCLOSE)
     ntap = box(x - CUT // 2, nisland[0] + IMPLANT_ENCLOSE, x + CUT // 2, nisland[1] - IMPLANT_ENCLOSE)
+    for tap in (ptap, ntap):
+        if tap.height() < CUT + 2 * TAP_ENCLOSE:
+            raise LayoutError(f"{drawing.name}: a tap island of the template is too short for a tap")
     for diff, contact, tap, net in (("psubdiff", "psubdiffcont", ptap, "VGND"), ("nsubdiff", "nsubdiffcont", ntap, "VPWR")):
         cut = square(x, tap.center().y, CUT // 2)
         drawing.add(diff, tap)
@@ -357,10 +357,16 @@ def draw_tap(drawing, t):
         edge = 0 if net == "VGND" else height
         drawing.add("locali", box(x - LI_WIDTH // 2, min(edge, cut.bottom - LICON_LI_END), x + LI_WIDTH // 2,
                                   max(edge, cut.top + LICON_LI_END)), net)
-    width = drawing.width
-    drawing.implants = {
-        "NSDM": [box(0, 0, width, pisland[0]), box(0, pisland[1], width, t.implant), box(0, nisland[0], width, nisland[1])],
-        "PSDM": [box(0, pisland[0], width, pisland[1]), box(0, t.implant, width, nisland[0]), box(0, nisland[1], width, height)]}
+    drawing.implants = implant_bands(t, drawing.width, tap=True)
+
+
+def implant_bands(t, width, tap=False):
+    """NSDM and PSDM boxes of a cell: the two bands, with TAP's islands cut in."""
+    if not tap:
+        return {"NSDM": [box(0, 0, width, t.implant)], "PSDM": [box(0, t.implant, width, t.height)]}
+    (p_low, p_high), (n_low, n_high) = t.tap_pisland, t.tap_nisland
+    return {"NSDM": [box(0, 0, width, p_low), box(0, p_high, width, t.implant), box(0, n_low, width, n_high)],
+            "PSDM": [box(0, p_low, width, p_high), box(0, t.implant, width, n_low), box(0, n_high, width, t.height)]}
 
 
 # ------------------------------------------------------------------------------

@@ -10,6 +10,7 @@ from pathlib import Path
 from . import ROOT
 
 GRID_NM = 5
+IMPLANT_MIN = 380    # least nsdm and psdm width and spacing
 KITS = ("sky130A",)
 
 
@@ -57,6 +58,8 @@ class Template:
     tap_max_sites: int
     tap_distance: int
     latchup: int
+    tap_pisland: tuple
+    tap_nisland: tuple
 
     def access_points(self, width):
         """Every pin access point inside a cell of this width, in nm."""
@@ -125,7 +128,8 @@ def load(path=None):
             access_x_step=nm(access["x_step"]), gate_rows=tuple(access["gate_rows"]),
             node_rows=tuple(access["node_rows"]),
             tap_cell=taps["cell"], tap_max_sites=int(taps["max_sites"]), tap_distance=nm(taps["distance"]),
-            latchup=nm(taps["latchup_um"]))
+            latchup=nm(taps["latchup_um"]),
+            tap_pisland=_pair(taps["p_island"], "taps.p_island"), tap_nisland=_pair(taps["n_island"], "taps.n_island"))
     except KeyError as error:
         raise TemplateError(f"{path}: no table or key {error}") from None
     except (TypeError, ValueError) as error:
@@ -151,6 +155,9 @@ def _check(t):
         faults.append("the tap pitch is longer than twice the tap distance")
     if t.tap_distance + t.site_width > t.latchup:
         faults.append("the tap distance leaves diffusion beyond the latch-up limit")
+    edges = (0, *t.tap_pisland, t.implant, *t.tap_nisland, t.height)
+    if any(high - low < IMPLANT_MIN for low, high in zip(edges, edges[1:])):
+        faults.append(f"the tap islands must lie inside their implant bands, every piece {IMPLANT_MIN / 1000:g} um or more")
     rows = t.gate_rows + t.node_rows
     if not t.gate_rows or not t.node_rows or any(not 0 < row < t.height // t.pitch for row in rows):
         faults.append("access rows must be tracks strictly between the rails")

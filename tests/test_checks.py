@@ -50,11 +50,51 @@ def test_well_edge_moved_fails(t, tmp_path):
     assert any("nwell" in fault for fault in checks.check_cell("INV_X1", t, path))
 
 
-def test_implant_edge_moved_fails(t, tmp_path):
-    path = edited(tmp_path, "INV_X1", r"^string MASKHINTS_NSDM 0 0 (\d+) (\d+)\nstring MASKHINTS_PSDM 0 (\d+) (\d+) (\d+)$",
-                  lambda found: "string MASKHINTS_NSDM 0 0 {0} {1}\nstring MASKHINTS_PSDM 0 {1} {0} {2}".format(
-                      numbers(found)[0], numbers(found)[1] - 1, numbers(found)[4]))
-    assert any("implant edge" in fault for fault in checks.check_cell("INV_X1", t, path))
+def hint_edges(name):
+    """(key, index of a value, value in nm) of every implant edge in a committed layout's mask hints."""
+    text = (ROOT / "mag" / f"{name}.mag").read_text()
+    edges = []
+    for key in ("NSDM", "PSDM"):
+        values = re.search(rf"^string MASKHINTS_{key} (.*)$", text, re.M).group(1).split()
+        edges += [(key, index, int(value) * 5) for index, value in enumerate(values) if index % 4 in (1, 3)]
+    return edges
+
+
+def moved_hint(tmp_path, name, key, index, step):
+    text = (ROOT / "mag" / f"{name}.mag").read_text()
+    line = re.search(rf"^string MASKHINTS_{key} (.*)$", text, re.M)
+    values = line.group(1).split()
+    values[index] = str(int(values[index]) + step)
+    path = tmp_path / f"{name}_{key}_{index}_{step}.mag"
+    path.write_text(text.replace(line.group(0), f"string MASKHINTS_{key} {' '.join(values)}"))
+    return path
+
+
+# One magic unit is 5 nm, so each case moves one edge 5 nm up or down.
+@pytest.mark.parametrize("name", ["INV_X1", "TAP"])
+@pytest.mark.parametrize("step", [1, -1])
+def test_implant_edge_moved_5_nm_fails(t, tmp_path, name, step):
+    for key, index, value in hint_edges(name):
+        faults = checks.check_cell(name, t, moved_hint(tmp_path, name, key, index, step))
+        assert any(f"{key} is not exactly" in fault for fault in faults), (name, key, value, step)
+
+
+def test_nsdm_over_psdm_fails(t, tmp_path):
+    # The review's draw: NSDM's top edge at 1.55 um over PSDM's band.
+    faults = checks.check_cell("INV_X1", t, moved_hint(tmp_path, "INV_X1", "NSDM", 3, 3))
+    assert any("NSDM is not exactly y = 0 to 1.535 um" in fault for fault in faults)
+
+
+def test_tap_islands_are_the_templates(t):
+    assert (t.tap_pisland, t.tap_nisland) == ((380, 1050), (2280, 2950))
+    assert checks.implant_spans(t, tap=True)["PSDM"] == [(380, 1050), (1535, 2280), (2950, 3330)]
+
+
+def test_missing_implant_hint_fails(t, tmp_path):
+    text = (ROOT / "mag" / "FAM_X1.mag").read_text()
+    path = tmp_path / "FAM_X1.mag"
+    path.write_text(re.sub(r"^string MASKHINTS_PSDM .*\n", "", text, flags=re.M))
+    assert any("PSDM is not exactly" in fault for fault in checks.check_cell("FAM_X1", t, path))
 
 
 def test_pin_off_every_access_point_fails(t, tmp_path):

@@ -74,3 +74,22 @@ def test_schematic_with_foreign_device_fails(tmp_path):
     path.write_text(".SUBCKT X A Y VPWR VGND\nM1 Y A VGND VGND nokit_nfet w=1 l=0.15\n.ENDS X\n")
     with pytest.raises(cdl.SchematicError, match="not a device"):
         cdl.read("X", path)
+
+
+def test_tap_island_at_the_least_implant_width_loads(tmp_path):
+    template.load(variant(tmp_path, r"^p_island    = \[0.38, 1.05\]", "p_island    = [0.38, 0.76]"))
+
+
+def test_tap_island_just_under_the_least_implant_width_fails(tmp_path):
+    with pytest.raises(template.TemplateError, match="tap islands"):
+        template.load(variant(tmp_path, r"^p_island    = \[0.38, 1.05\]", "p_island    = [0.38, 0.755]"))
+
+
+def test_tap_island_across_the_implant_edge_fails(tmp_path):
+    with pytest.raises(template.TemplateError, match="tap islands"):
+        template.load(variant(tmp_path, r"^n_island    = \[2.28, 2.95\]", "n_island    = [1.4, 2.95]"))
+
+
+def test_template_without_tap_islands_fails(tmp_path):
+    with pytest.raises(template.TemplateError, match="p_island"):
+        template.load(variant(tmp_path, r"^p_island    = \[0.38, 1.05\]\n", ""))
