@@ -122,7 +122,7 @@ $(PLATFORM)/config.mk: $(wildcard platform/ignis/*) $(TEMPLATE) $(wildcard lef/*
 # The block is routed afresh from its netlist every time, so no result is reused.
 # The flow's own make runs serially: under a parallel make it asks for
 # 2_1_floorplan.sdc before the floorplan step has written it.
-$(ROUTED)/6_final.gds: $(PLATFORM)/config.mk $(wildcard block/rowtest/*)
+$(ROUTED)/6_final.gds: $(PLATFORM)/config.mk $(wildcard block/rowtest/* block/hooks/*)
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
 	$(call timed,block,cd $(BLOCK) && $(FLOW_MAKE) > flow.log 2>&1 || { tail -40 flow.log; exit 1; })

@@ -27,6 +27,6 @@ export DONT_BUFFER_PORTS      = 1
 export GPL_TIMING_DRIVEN      = 0
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
-export PRE_RESIZE_TCL         = $(BLOCK_DIR)/resize.tcl
-export PRE_CTS_TCL            = $(BLOCK_DIR)/cts.tcl
+export PRE_RESIZE_TCL         = $(IGNIS_ROOT)/block/hooks/resize.tcl
+export PRE_CTS_TCL            = $(IGNIS_ROOT)/block/hooks/cts.tcl
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# resize.tcl    Resize step of the rowtest block
+# resize.tcl    Resize step of blocks without buffers
 # ------------------------------------------------------------------------------
 
 # The library has no buffer yet and repair_design stops on that, so the global

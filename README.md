@@ -23,25 +23,136 @@ make test
 
 ## Placing and routing a design on ignis
 
-`make platform` assembles an OpenROAD-flow-scripts platform in build/platform/ignis from platform/ignis, the library's LEF, Liberty and Magic GDS, and the technology LEF, RC rules and layer map of the kit's platforms in $FLOW_HOME. The files in platform/ignis are written by `python3 -m ignis.platform write` from tech/template.toml, and `python3 -m ignis.platform check` holds them to it. A design of one's own needs a config.mk that names the platform folder, as block/rowtest/config.mk does:
+A design is placed and routed on ignis by OpenROAD-flow-scripts from a structural netlist of the library's cells. block/example holds a 4-bit ripple adder of four FAM_X1 and fourteen INV_X1 (adder4.v), its constraints (constraint.sdc), its flow settings (config.mk) and a configuration for its DRC and LVS (routed.toml). It runs as it stands, and a copy of it is the starting point for a design of one's own. block/rowtest, which `make block` routes, is built the same way.
+
+### Platform
+
+The flow needs FLOW_HOME, the flow folder of OpenROAD-flow-scripts, and `make platform` needs PDK_ROOT too, the folder that holds sky130A. A design's config.mk finds the platform and the hook scripts through IGNIS_ROOT, the root of this repository. On the project's machines the first two are /opt/orfs/flow and /opt/pdk, as .ci/run sets them:
 
 ```
-export DESIGN_NAME  = mydesign
+export FLOW_HOME=/opt/orfs/flow
+export PDK_ROOT=/opt/pdk
+export IGNIS_ROOT=$PWD
+make platform
+```
+
+`make platform` writes the cells' GDS with Magic and assembles the platform in build/platform/ignis from platform/ignis, the library's LEF, Liberty and GDS, and the technology LEF, RC rules and layer map of the kit's platforms in $FLOW_HOME. The files in platform/ignis are written by `python3 -m ignis.platform write` from tech/template.toml, and `python3 -m ignis.platform check` holds them to it.
+
+### Running the example
+
+The flow is run from a work folder of one's own that holds a copy of the design:
+
+```
+mkdir -p ~/adder4
+cp block/example/* ~/adder4/
+cd ~/adder4
+make -j1 -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/config.mk
+```
+
+The flow's own make must run serially (-j1), because under a parallel make it asked for 2_1_floorplan.sdc before the floorplan step had written it. NUM_CORES sets the threads of each OpenROAD run and is every core of the machine unless it is given. The routed design is written to results/ignis/adder4/base (6_final.gds, 6_final.odb, 6_final.v), the reports to reports/ignis/adder4/base and the logs to logs/ignis/adder4/base. The whole flow took 56 s with NUM_CORES=2 (library at commit 21247b1, 8-core chip machine).
+
+The example's config.mk follows.
+
+```
+# ------------------------------------------------------------------------------
+# config.mk    Flow settings of the adder4 example
+# ------------------------------------------------------------------------------
+
+ifndef IGNIS_ROOT
+$(error IGNIS_ROOT is not set; it names the ignis-carry folder)
+endif
+DESIGN_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export DESIGN_NAME  = adder4
 export PLATFORM     = ignis
-export PLATFORM_DIR = /path/to/ignis-carry/build/platform/ignis
-export VERILOG_FILES = $(abspath src/mydesign.v)
-export SDC_FILE      = $(abspath src/mydesign.sdc)
-export CORE_UTILIZATION = 30
+export PLATFORM_DIR = $(IGNIS_ROOT)/build/platform/ignis
+
+# The netlist is structural, so synthesis is skipped.
+export SYNTH_NETLIST_FILES = $(DESIGN_DIR)/adder4.v
+export SDC_FILE            = $(DESIGN_DIR)/constraint.sdc
+
+# Floorplan
+# Edges lie on the 0.48 um site grid in x and on the 0.37 um met1 pitch in y.
+export DIE_AREA  = 0 0 43.2 46.62
+export CORE_AREA = 4.8 6.66 38.4 39.96
+
 export OR_SEED = 1
+
+# The library has no buffer yet, so every step that buffers is left out.
+export REMOVE_ABC_BUFFERS      = 1
+export DONT_BUFFER_PORTS       = 1
+export GPL_TIMING_DRIVEN       = 0
+export SKIP_CTS_REPAIR_TIMING  = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export PRE_RESIZE_TCL          = $(IGNIS_ROOT)/block/hooks/resize.tcl
+export PRE_CTS_TCL             = $(IGNIS_ROOT)/block/hooks/cts.tcl
 ```
 
-It is then run from a work folder of one's own:
+### A design of one's own
+
+The library has no buffer, tie cell or flip-flop yet, so a design must be a structural netlist of INV_X1 and FAM_X1, with every constant driven from a port. It is given as SYNTH_NETLIST_FILES, which skips synthesis, never as VERILOG_FILES. The netlist leaves out VPWR and VGND, as adder4.v does, because the platform's pdn.tcl connects the VPWR and VGND pins of every cell to the nets of those names. TAP is placed by the flow as tap and end cap with `tapcell -distance 13.44`, and FILL1 and FILL2 fill the rows. A copy of block/example becomes one's own design once the netlist, DESIGN_NAME, the `current_design` line of the SDC and the floorplan are changed. The module name must equal DESIGN_NAME, which also names the results folder.
+
+The flow's buffering and clock tree steps are left out by the settings below, which the example and block/rowtest share. The two hook scripts stand in block/hooks.
+
+| setting | value | effect |
+|---|---|---|
+| REMOVE_ABC_BUFFERS | 1 | the floorplan step removes buffers in place of repairing timing |
+| DONT_BUFFER_PORTS | 1 | no buffers on the ports |
+| GPL_TIMING_DRIVEN | 0 | global placement without the resizer's timing estimates |
+| SKIP_CTS_REPAIR_TIMING | 1 | no timing repair after the clock tree step |
+| SKIP_INCREMENTAL_REPAIR | 1 | no repair during global routing |
+| PRE_RESIZE_TCL | block/hooks/resize.tcl | writes the global placement as the resize step's result, since repair_design stops on the missing buffer |
+| PRE_CTS_TCL | block/hooks/cts.tcl | writes the placement as the clock tree step's result, since clock_tree_synthesis stops on the missing buffer |
+
+### Floorplan
+
+The power grid lays met4 straps 26.88 um apart and met5 straps 26.64 um apart over the core, and its step, 2_4_floorplan_pdn, stops with `[ERROR PDN-0185] Insufficient width` when the core cannot hold the first VPWR and VGND pair past the strap offset. The least core is 28.80 um wide (60 sites) and 29.97 um high (9 rows). With the example's netlist, a core of 28.80 by 29.97 um passed, 28.32 um wide (59 sites) failed on met4 and 26.64 um high (8 rows) failed on met5 (library at commit 21247b1). tests/test_example.py repeats these three runs.
+
+CORE_UTILIZATION sizes the core from the cell area, which gives a small design too small a core. The example at CORE_UTILIZATION 30 got a core 23.52 um wide and stopped at PDN-0185. A small design therefore sets DIE_AREA and CORE_AREA, with every edge on the 0.48 um site grid in x and on the 0.37 um met1 pitch in y, and the core a whole number of 3.33 um rows high, as the example does. Its core of 33.60 by 33.30 um holds the adder at 16% utilisation, and it routed with no violation at OR_SEED 1, 2 and 3.
+
+### Checking the routed design
+
+The flow ends with exit 0 even when detailed routing leaves violations, which are listed only in reports/ignis/DESIGN/base/5_route_drc.rpt. That file is empty for a clean route, so it must be read after every run.
+
+DRC and LVS of 6_final.gds are then run by signoff's `routed` check, which block/rowtest passes in `signoff run signoff/ignis.toml`. For a design of one's own it runs from routed.toml, a configuration that names the library's cells and the design's database and GDS:
 
 ```
-make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/config.mk
+# ------------------------------------------------------------------------------
+# routed.toml    DRC and LVS of the routed adder4 example
+# ------------------------------------------------------------------------------
+
+name = "adder4"
+kind = "cells"
+kit  = "sky130"
+
+# The work folder of the flow, given with -D work=FOLDER
+[vars]
+work = "."
+
+[library]
+cells     = ["TAP", "FILL1", "FILL2", "INV_X1", "FAM_X1"]
+layout    = "mag/{cell}.mag"
+schematic = "cdl/{cell}.cdl"
+lef       = ["lef/{cell}.lef", "lef/ignis_core.lef"]
+verilog   = "verilog/{cell}.v"
+tap       = "TAP"
+joined    = ["VPWR", "VGND"]
+
+[routed]
+odb = "$work/results/ignis/adder4/base/6_final.odb"
+gds = "$work/results/ignis/adder4/base/6_final.gds"
 ```
 
-The library has no buffer, tie cell or flip-flop yet, so a design must be a structural netlist of INV_X1 and FAM_X1 (SYNTH_NETLIST_FILES in place of VERILOG_FILES) and must leave out the flow's buffering and clock tree steps. block/rowtest/config.mk shows the settings and hooks that do this. TAP is placed by the flow as tap and end cap with `tapcell -distance 13.44`, and FILL1 and FILL2 fill the rows.
+A design of one's own changes `name` and the two paths to its DESIGN_NAME. The name must not be ignis, because every run empties build/signoff/NAME first. The check is run from the repository's root, with the work folder given as a variable:
+
+```
+cd $IGNIS_ROOT
+signoff run ~/adder4/routed.toml --only routed -D work=$HOME/adder4 -v
+```
+
+It confirms that the block uses each cell as now drawn, and runs Magic's and KLayout's DRC and an LVS on the GDS. A clean design ends with `PASS  routed` and `SIGNOFF PARTIAL`, because --only leaves every other check out, and a faulty one with `FAIL  routed` and `SIGNOFF FAIL`. The example passed all 8 items in 10 s (140 devices matched).
+
+One routing fault is still open, and stands on signoff/pending as review:TR-2. FAM_X1 wires internal nets in horizontal met2 over 15 of its 17 met2 tracks, and in a dense design the router can short into its pins. An 8-bit ripple adder built like the example with CORE_UTILIZATION 30 and OR_SEED 1 exited 0 with a met2 short into a FAM_X1 in 5_route_drc.rpt, and the routed check failed it on LVS and on KLayout's via.2 rule (library at commit 21247b1). Until the fault is closed, every routed design must be checked as above.
 
 ## Tools
 
@@ -66,15 +177,13 @@ The repository is laid out as follows.
 
 | path | content |
 |---|---|
-| tech/ | template.toml, the track file, the site LEF source |
-| ignis/ | the Python package: template, mag writer, cell generators, LEF, Verilog and datasheet writers, characteriser, tiler |
+| tech/ | template.toml and the track file |
+| ignis/ | the Python package: template reader, cell generators, Magic writer, LEF, Liberty, Verilog and datasheet writers, characteriser, sizing sweep, platform, row-template checks |
 | cdl/, mag/, lef/, lib/, verilog/ | the library's views |
-| benches/ | ngspice decks for the signoff benches |
 | platform/ignis/ | OpenROAD-flow-scripts platform files of the project's own |
-| block/ | routed test block and the sky130_fd_sc_hd accumulator |
-| rtl/, macro/ | accumulator RTL and slice lists |
-| signoff/ | ignis.toml, acc8.toml, acc8_hd.toml, the locked limits files, pending |
-| doc/ | datasheets, design_review.rst, budget.rst |
-| tests/ | pytest; tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for patches |
+| block/ | rowtest (the routed test block), example (a 4-bit adder to start a design from) and hooks (the flow's resize and clock tree hooks) |
+| signoff/ | ignis.toml, the locked ignis.limits.toml, pending |
+| doc/ | datasheets, design_review.rst, budget.rst, sizing.rst |
+| tests/ | pytest tests, with own inputs in tests/cases/ |
 | .ci/run | continuous integration from a fresh machine |
 | build/ | everything built; never committed |
