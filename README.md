@@ -49,7 +49,7 @@ cd ~/adder4
 make -j1 -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/config.mk
 ```
 
-The flow's own make must run serially (-j1), because under a parallel make it asked for 2_1_floorplan.sdc before the floorplan step had written it. NUM_CORES sets the threads of each OpenROAD run and is every core of the machine unless it is given. The routed design is written to results/ignis/adder4/base (6_final.gds, 6_final.odb, 6_final.v), the reports to reports/ignis/adder4/base and the logs to logs/ignis/adder4/base. The whole flow took 56 s with NUM_CORES=2 (library at commit 21247b1, 8-core chip machine).
+The flow's own make must run serially (-j1), because under a parallel make it asked for 2_1_floorplan.sdc before the floorplan step had written it. NUM_CORES sets the threads of each OpenROAD run and is every core of the machine unless it is given. The routed design is written to results/ignis/adder4/base (6_final.gds, 6_final.odb, 6_final.v), the reports to reports/ignis/adder4/base and the logs to logs/ignis/adder4/base. The whole flow took 90 to 94 s with NUM_CORES=1 on an 8-core machine shared with other runs (library at commit 66bb332).
 
 The example's config.mk follows.
 
@@ -108,7 +108,7 @@ The flow's buffering and clock tree steps are left out by the settings below, wh
 
 The power grid lays met4 straps 26.88 um apart and met5 straps 26.64 um apart over the core, and its step, 2_4_floorplan_pdn, stops with `[ERROR PDN-0185] Insufficient width` when the core cannot hold the first VPWR and VGND pair past the strap offset. The least core is 28.80 um wide (60 sites) and 29.97 um high (9 rows). With the example's netlist, a core of 28.80 by 29.97 um passed, 28.32 um wide (59 sites) failed on met4 and 26.64 um high (8 rows) failed on met5 (library at commit 21247b1). tests/test_example.py repeats these three runs.
 
-CORE_UTILIZATION sizes the core from the cell area, which gives a small design too small a core. The example at CORE_UTILIZATION 30 got a core 23.52 um wide and stopped at PDN-0185. A small design therefore sets DIE_AREA and CORE_AREA, with every edge on the 0.48 um site grid in x and on the 0.37 um met1 pitch in y, and the core a whole number of 3.33 um rows high, as the example does. Its core of 33.60 by 33.30 um holds the adder at 16% utilisation, and it routed with no violation at OR_SEED 1, 2 and 3.
+CORE_UTILIZATION sizes the core from the cell area, which gives a small design too small a core. The example at CORE_UTILIZATION 30 got a core 23.52 um wide and stopped at PDN-0185. A small design therefore sets DIE_AREA and CORE_AREA, with every edge on the 0.48 um site grid in x and on the 0.37 um met1 pitch in y, and the core a whole number of 3.33 um rows high, as the example does. Its core of 33.60 by 33.30 um holds the adder at 16% utilisation. At OR_SEED 1, 2 and 3 it routed with no violation and passed the routed check below (library at commit 66bb332).
 
 ### Checking the routed design
 
@@ -150,9 +150,9 @@ cd $IGNIS_ROOT
 signoff run ~/adder4/routed.toml --only routed -D work=$HOME/adder4 -v
 ```
 
-It confirms that the block uses each cell as now drawn, and runs Magic's and KLayout's DRC and an LVS on the GDS. A clean design ends with `PASS  routed` and `SIGNOFF PARTIAL`, because --only leaves every other check out, and a faulty one with `FAIL  routed` and `SIGNOFF FAIL`. The example passed all 8 items in 10 s (140 devices matched).
+It confirms that the block uses each cell as now drawn, and runs Magic's and KLayout's DRC and an LVS on the GDS. A clean design ends with `PASS  routed` and `SIGNOFF PARTIAL`, because --only leaves every other check out, and a faulty one with `FAIL  routed` and `SIGNOFF FAIL`. The example passed all 8 items in 16 to 19 s at each of the three seeds.
 
-One routing fault is still open, and stands on signoff/pending as review:TR-2. FAM_X1 wires internal nets in horizontal met2 over 15 of its 17 met2 tracks, and in a dense design the router can short into its pins. An 8-bit ripple adder built like the example with CORE_UTILIZATION 30 and OR_SEED 1 exited 0 with a met2 short into a FAM_X1 in 5_route_drc.rpt, and the routed check failed it on LVS and on KLayout's via.2 rule (library at commit 21247b1). Until the fault is closed, every routed design must be checked as above.
+The router's report and the routed check can disagree, because KLayout's rules and LVS read the merged GDS, which the router never sees. A design is therefore checked as above even when 5_route_drc.rpt is empty.
 
 ## Tools
 
