@@ -7,6 +7,7 @@ import itertools
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -30,7 +31,8 @@ DELAY_PCT = 50
 SLEW_LOW_PCT = 20
 SLEW_HIGH_PCT = 80
 
-MAX_STEP_PS = 10
+STEPS_PER_WINDOW = 20           # a point's window over its maximum time step
+STEPS_PER_SLEW = 10             # and its expected output slew over it, above the screening load
 EDGE_START_PS = 50
 SCREEN_SETTLE_NS = 2.0          # settling time after a ramp while screening, plus
 SCREEN_SETTLE_NS_PER_PF = 100.0 # this much per pF of load
@@ -46,6 +48,21 @@ KEY_LINE = re.compile(r"^([A-Za-z0-9_.]+) = (.*?)\s*$")
 
 class CharacteriseError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Integration:
+    method: str
+    truncation: float       # ngspice trtol
+    max_step: float = 0.0   # seconds, or 0 for each point's own (Bench.max_step)
+
+
+# Trapezoidal integration resolves these edges in fewer time points than Gear at
+# the same error. At trtol 0.3 no FAM_X1 delay or slew moves by more than 2%
+# against the reference, which is Gear at the arcs re-simulation's trtol with a
+# 1 ps step.
+SWEEP = Integration("trap", 0.3)
+REFERENCE = Integration("gear", 0.15, 1e-12)
 
 
 # ------------------------------------------------------------------------------
@@ -240,8 +257,10 @@ class Vector:
 class Bench:
     """The ngspice deck and control blocks of one cell at one corner."""
 
-    def __init__(self, cell, corner, netlist, inputs, outputs, function, power="VPWR", ground="VGND"):
+    def __init__(self, cell, corner, netlist, inputs, outputs, function, power="VPWR", ground="VGND",
+                 integration=SWEEP):
         self.cell = cell
+        self.integration = integration
         self.corner = corner
         self.netlist = Path(netlist)
         self.inputs = list(inputs)
@@ -276,7 +295,8 @@ class Bench:
         return moves
 
     # deck
-    def deck(self):
+    def circuit(self):
+        """The deck up to its control block: models, cell, sources and loads."""
         pdk = os.environ.get("PDK_ROOT")
         if not pdk:
             raise CharacteriseError("PDK_ROOT is not set")
@@ -292,100 +312,119 @@ class Bench:
             f".lib \"{models}\" {self.corner.process}",
             f".include \"{self.netlist.resolve()}\"",
             f".temp {self.corner.temp:g}",
-            "* Gear integration with a tight truncation error, as the arcs re-simulation runs, so that",
-            "* the fastest edges at the lightest loads match it within a picosecond.",
-            f".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={vdd * 1e-9:.4g}",
+            f".option klu method={self.integration.method} reltol=1e-3 chgtol=1e-16 "
+            f"trtol={self.integration.truncation:g} abstol={vdd * 1e-9:.4g}",
             "",
-            f".param vdd={vdd:g} slew={SLEWS_NS[SCREEN[0]]:g}n load={LOADS_PF[SCREEN[1]]:g}p hold=5n",
-            f".param ramp={{slew*100/{SLEW_HIGH_PCT - SLEW_LOW_PCT}}} t1={EDGE_START_PS}p t2={{t1+hold}}",
-            ".param " + " ".join(f"lo_{pin.lower()}=0 hi_{pin.lower()}=0" for pin in self.inputs),
-            "",
-            f"Vpower {self.power} 0 {{vdd}}",
+            f"Vpower {self.power} 0 {vdd:g}",
             f"Vground {self.ground} 0 0",
         ]
         for pin in self.inputs:
-            low, high = f"{{lo_{pin.lower()}}}", f"{{hi_{pin.lower()}}}"
-            lines.append(f"Vin_{pin} {pin} 0 PWL(0 {low} {{t1}} {low} {{t1+ramp}} {high} "
-                         f"{{t2}} {high} {{t2+ramp}} {low})")
+            lines.append(f"Vin_{pin} {pin} 0 PWL(0 0 1n 0 2n 0 3n 0 4n 0)")
         ports = self.inputs + self.outputs + [self.power, self.ground]
         lines.append(f"Xcell {' '.join(ports)} {self.cell}")
         for output in self.outputs:
-            lines.append(f"Cload_{output} {output} 0 {{load}}")
-        lines += ["", ".control", "set num_threads=1",
-                  "set slews = ( " + " ".join(f"{s * 1e-9:.6g}" for s in SLEWS_NS) + " )",
-                  "set loads = ( " + " ".join(f"{c * 1e-12:.6g}" for c in LOADS_PF) + " )"]
+            lines.append(f"Cload_{output} {output} 0 {LOADS_PF[SCREEN[1]]:g}p")
+        return lines
+
+    def deck(self):
+        lines = self.circuit() + ["", ".control", "set num_threads=1"]
         lines += self.leakage_block()
         settles = [(SCREEN_SETTLE_NS + SCREEN_SETTLE_NS_PER_PF * load) * 1e-9 for load in LOADS_PF]
         for vector in self.vectors():
-            lines += self.vector_block(vector, [SCREEN[0] + 1], [SCREEN[1] + 1], settles, "screen")
+            lines += self.vector_block(vector, [SCREEN], settles, "screen")
         lines += [f"echo \"{SENTINEL}\"", ".endc", ".end", ""]
         return "\n".join(lines)
 
-    def set_levels(self, levels, toggled=None):
-        # Held inputs get equal low and high levels, so their sources have no edge
-        # at the toggled input's instants (ngspice 45 stops on coincident edges).
+    def sources(self, levels, toggled=None, ramp=0.0, hold=0.0):
+        """Input waveforms of one run, as alter commands.
+
+        The sources are altered in place because a reset, which alterparam would
+        need, costs about 0.2 s a run. Held inputs keep the toggled input's corner
+        times at one level, so they have no edge at its instants (ngspice 45 stops
+        on coincident edges).
+        """
         vdd = self.corner.vdd
+        t1 = EDGE_START_PS * 1e-12
+        t2 = t1 + hold
         lines = []
         for pin in self.inputs:
             low = 0 if pin == toggled else levels[pin] * vdd
             high = vdd if pin == toggled else levels[pin] * vdd
-            lines += [f"alterparam lo_{pin.lower()} = {low:g}", f"alterparam hi_{pin.lower()} = {high:g}"]
+            corners = ((0, low), (t1, low), (t1 + ramp, high), (t2, high), (t2 + ramp, low))
+            points = " ".join(f"{time:.9g} {volts:g}" for time, volts in corners)
+            lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {points} ]")
         return lines
 
     def leakage_block(self):
         lines = ["", "* leakage in every input state"]
         for state in itertools.product((0, 1), repeat=len(self.inputs)):
-            lines += self.set_levels(dict(zip(self.inputs, state)))
-            lines += ["reset", "op",
+            lines += self.sources(dict(zip(self.inputs, state)), ramp=1e-9, hold=1e-9)
+            lines += ["op",
                       f"let leak = -{self.corner.vdd:g}*i(vpower)",
                       f"echo \"leak.{label(state)} = $&leak\"",
                       "destroy all"]
         return lines
 
-    def vector_block(self, vector, slew_points, load_points, settles, phase):
+    def max_step(self, hold, load, slew=None):
+        """Longest time step of one run (s), from its window (s) and, above the screening load (pF), its output slew (s).
+
+        Above the screening load the output edge is slow and smooth, and the
+        truncation error alone lets a step cover a third of it, which moves its
+        measured slew by about 1%. A tenth of the expected slew holds it.
+        """
+        if self.integration.max_step:
+            return self.integration.max_step
+        step = hold / STEPS_PER_WINDOW
+        if slew and load > LOADS_PF[SCREEN[1]]:
+            step = min(step, slew * load / LOADS_PF[SCREEN[1]] / STEPS_PER_SLEW)
+        return step
+
+    def vector_block(self, vector, points, settles, phase, slew=None):
+        """One transient at each (slew, load) point, with its own window and maximum step.
+
+        The output slew at the screening point, where known, bounds the step at
+        heavier loads.
+        """
         lines = ["", f"* {vector.input} toggled, {' '.join(f'{p}={v}' for p, v in zip(vector.sides, vector.state))}"]
-        lines += self.set_levels(vector.levels(self.inputs, 0), toggled=vector.input)
-        lines += ["set settles = ( " + " ".join(f"{t:.4g}" for t in settles) + " )",
-                  f"foreach i {' '.join(map(str, slew_points))}",
-                  f"foreach j {' '.join(map(str, load_points))}",
-                  "alterparam slew = $slews[$i]",
-                  "alterparam load = $loads[$j]",
-                  f"let hold = $slews[$i]*100/{SLEW_HIGH_PCT - SLEW_LOW_PCT} + $settles[$j]",
-                  "alterparam hold = $&hold",
-                  f"let t1 = {EDGE_START_PS}e-12",
-                  "let t2 = t1 + hold",
-                  "let tstop = t2 + hold",
-                  "let tend = tstop - 1e-12",
-                  "reset",
-                  f"tran 1p $&tstop 0 {MAX_STEP_PS}p"]
-        key = f"{phase}.{vector.tag}.{{$i}}.{{$j}}"
         half, low, high = (self.threshold(pct) for pct in (DELAY_PCT, SLEW_LOW_PCT, SLEW_HIGH_PCT))
         pin = vector.input.lower()
-        measures = [
-            ("e1", "INTEG i(vpower) FROM=$&t1 TO=$&t2"),
-            ("e2", "INTEG i(vpower) FROM=$&t2 TO=$&tstop"),
-            ("q1", f"INTEG i(vin_{pin}) FROM=$&t1 TO=$&t2"),
-            ("q2", f"INTEG i(vin_{pin}) FROM=$&t2 TO=$&tstop"),
-        ]
-        for output in self.outputs:
-            name = output.lower()
-            measures += [(f"{output}.v1", f"FIND v({name}) AT=$&t2"),
-                         (f"{output}.v2", f"FIND v({name}) AT=$&tend")]
-        for output, first in self.switching(vector).items():
-            name = output.lower()
-            second = "fall" if first == "rise" else "rise"
-            for edge, direction, start in (("1", first, "$&t1"), ("2", second, "$&t2")):
-                input_edge = "RISE" if edge == "1" else "FALL"
-                lead, trail = (low, high) if direction == "rise" else (high, low)
-                measures += [
-                    (f"{output}.d{edge}", f"TRIG v({pin}) VAL={half} TD={start} {input_edge}=1 "
-                                          f"TARG v({name}) VAL={half} TD={start} {direction.upper()}=1"),
-                    (f"{output}.s{edge}", f"TRIG v({name}) VAL={lead} TD={start} {direction.upper()}=1 "
-                                          f"TARG v({name}) VAL={trail} TD={start} {direction.upper()}=1"),
-                ]
-        for index, (name, text) in enumerate(measures):
-            lines += [f"meas tran m{index} {text}", f"echo \"{key}.{name} = $&m{index}\""]
-        lines += ["echo \"" + key + ".hold = $&hold\"", "destroy all", "end", "end"]
+        for i, j in points:
+            ramp = SLEWS_NS[i] * 1e-9 * 100 / (SLEW_HIGH_PCT - SLEW_LOW_PCT)
+            hold = ramp + settles[j]
+            t1 = EDGE_START_PS * 1e-12
+            t2 = t1 + hold
+            tstop = t2 + hold
+            lines += self.sources(vector.levels(self.inputs, 0), vector.input, ramp, hold)
+            lines += [f"alter cload_{output.lower()} = {LOADS_PF[j] * 1e-12:.6g}" for output in self.outputs]
+            step = self.max_step(hold, LOADS_PF[j], slew)
+            lines.append(f"tran {step:.4g} {tstop:.9g} 0 {step:.4g}")
+
+            measures = [
+                ("e1", f"INTEG i(vpower) FROM={t1:.9g} TO={t2:.9g}"),
+                ("e2", f"INTEG i(vpower) FROM={t2:.9g} TO={tstop:.9g}"),
+                ("q1", f"INTEG i(vin_{pin}) FROM={t1:.9g} TO={t2:.9g}"),
+                ("q2", f"INTEG i(vin_{pin}) FROM={t2:.9g} TO={tstop:.9g}"),
+            ]
+            for output in self.outputs:
+                name = output.lower()
+                measures += [(f"{output}.v1", f"FIND v({name}) AT={t2:.9g}"),
+                             (f"{output}.v2", f"FIND v({name}) AT={tstop - 1e-12:.9g}")]
+            for output, first in self.switching(vector).items():
+                name = output.lower()
+                second = "fall" if first == "rise" else "rise"
+                for edge, direction, start in (("1", first, t1), ("2", second, t2)):
+                    input_edge = "RISE" if edge == "1" else "FALL"
+                    lead, trail = (low, high) if direction == "rise" else (high, low)
+                    measures += [
+                        (f"{output}.d{edge}", f"TRIG v({pin}) VAL={half} TD={start:.9g} {input_edge}=1 "
+                                              f"TARG v({name}) VAL={half} TD={start:.9g} {direction.upper()}=1"),
+                        (f"{output}.s{edge}", f"TRIG v({name}) VAL={lead} TD={start:.9g} {direction.upper()}=1 "
+                                              f"TARG v({name}) VAL={trail} TD={start:.9g} {direction.upper()}=1"),
+                    ]
+            key = f"{phase}.{vector.tag}.{i + 1}.{j + 1}"
+            for index, (name, text) in enumerate(measures):
+                lines += [f"meas tran m{index} {text}", f"echo \"{key}.{name} = $&m{index}\""]
+            lines += [f"echo \"{key}.hold = {hold:.9g}\"", "destroy all"]
         return lines
 
     def expected(self, vector, phase, points):
@@ -470,21 +509,20 @@ def check_settled(bench, vector, values, phase, points):
                         f"{edge} of {vector.tag} (slew {SLEWS_NS[i]} ns, load {LOADS_PF[j]} pF)")
 
 
-def settling(bench, vectors, values):
-    """Settling time after the ramp at each load, scaled from the screening runs.
+def settling(bench, vector, values):
+    """Settling time after the ramp at each load, and the output slew, from the vector's own screening run.
 
     The output slew grows at most in proportion to the load above the screening
     load, so the time allowed does too; check_settled catches a cell that
     settles more slowly.
     """
+    key = f"screen.{vector.tag}.{SCREEN[0] + 1}.{SCREEN[1] + 1}"
     delays, slews = [], []
-    for vector in vectors:
-        key = f"screen.{vector.tag}.{SCREEN[0] + 1}.{SCREEN[1] + 1}"
-        for output in bench.switching(vector):
-            delays += [values[f"{key}.{output}.d{edge}"] for edge in "12"]
-            slews += [values[f"{key}.{output}.s{edge}"] for edge in "12"]
+    for output in bench.switching(vector):
+        delays += [values[f"{key}.{output}.d{edge}"] for edge in "12"]
+        slews += [values[f"{key}.{output}.s{edge}"] for edge in "12"]
     screened = LOADS_PF[SCREEN[1]]
-    return [max(delays) + SETTLE_SLEWS * max(slews) * max(1.0, load / screened) for load in LOADS_PF]
+    return [max(delays) + SETTLE_SLEWS * max(slews) * max(1.0, load / screened) for load in LOADS_PF], max(slews)
 
 
 def window_energy(bench, vector, values, key, edge, leakage, load):
@@ -500,8 +538,15 @@ def window_energy(bench, vector, values, key, edge, leakage, load):
     return supplied / max(len(moves), 1) * 1e12
 
 
-def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMITS):
+def simulator_seconds():
+    """CPU time of the finished child processes, which here are ngspice sessions."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMITS, integration=SWEEP):
     start = time.monotonic()
+    simulated = simulator_seconds()
     cell = load(cell_name)
     the_corner = corner(corner_name, limits)
     result = {"cell": cell_name, "corner": corner_name, "kind": cell.kind,
@@ -525,7 +570,7 @@ def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMIT
         netlist = folder / "schematic.spice"
         netlist.write_text(schematic_netlist(schematic))
 
-    bench = Bench(cell_name, the_corner, netlist, inputs, outputs, cell.function)
+    bench = Bench(cell_name, the_corner, netlist, inputs, outputs, cell.function, integration=integration)
     session = Session(folder, bench.deck())
     try:
         # screening
@@ -557,11 +602,10 @@ def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMIT
         swept = sorted({Vector(arc.input, arc.sides, state).tag
                         for arc, rise, fall, _ in picks for state in (rise, fall)})
         grid = [(i, j) for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
-        settles = settling(bench, vectors.values(), values)
         commands, expected = [], []
         for tag in swept:
-            commands += bench.vector_block(vectors[tag], range(1, len(SLEWS_NS) + 1),
-                                           range(1, len(LOADS_PF) + 1), settles, "sweep")
+            settles, slew = settling(bench, vectors[tag], values)
+            commands += bench.vector_block(vectors[tag], grid, settles, "sweep", slew)
             expected += bench.expected(vectors[tag], "sweep", grid)
         text = session.sweep("\n".join(commands) + "\n")
         check_errors(text, folder)
@@ -614,6 +658,7 @@ def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMIT
         "arcs": result_arcs,
         "transients": len(vectors) + len(swept) * len(grid),
         "seconds": round(time.monotonic() - start, 2),
+        "ngspice_cpu_seconds": round(simulator_seconds() - simulated, 2),
     })
     return result
 
@@ -661,7 +706,8 @@ def main(argv=None):
     path = Path(args.out) if args.out else output_path(args.cell, args.corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(result, indent=1) + "\n")
-    print(f"{args.cell} {args.corner}: {result['seconds']:.1f} s, {result.get('transients', 0)} transients, "
+    cpu = f", ngspice {result['ngspice_cpu_seconds']:.1f} s of CPU" if "ngspice_cpu_seconds" in result else ""
+    print(f"{args.cell} {args.corner}: {result['seconds']:.1f} s{cpu}, {result.get('transients', 0)} transients, "
           f"wrote {path}")
     return 0
 

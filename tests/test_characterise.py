@@ -139,18 +139,66 @@ def test_deck_holds_one_session_of_every_vector(bench):
     assert "set num_threads=1" in deck
     assert ".lib \"" in deck and ch.MODELS + "\" tt" in deck
     assert "Xcell A B CI CO S VPWR VGND FAM_X1" in deck
-    assert deck.count("tran 1p $&tstop 0 10p") == 12
+    assert ".option klu method=trap " in deck and " trtol=0.3 " in deck
+    assert len([line for line in deck.splitlines() if line.startswith("tran ")]) == 12
     assert deck.splitlines().count("op") == 8
-    assert deck.count("reset") == 12 + 8
+    assert "reset" not in deck and "alterparam" not in deck
+
+
+def pwl(line):
+    """(pin, [(time, volts)]) of an alter line."""
+    words = line.split()
+    numbers = [float(word) for word in words[words.index("[") + 1:words.index("]")]]
+    return words[1][len("@vin_"):-len("[pwl]")], list(zip(numbers[::2], numbers[1::2]))
 
 
 def test_each_vector_moves_one_input_with_both_edges(bench):
     for vector in bench.vectors():
-        lines = bench.set_levels(vector.levels(bench.inputs, 0), toggled=vector.input)
-        levels = dict(line.split()[1::2] for line in lines)
-        moving = [pin for pin in bench.inputs if levels[f"lo_{pin.lower()}"] != levels[f"hi_{pin.lower()}"]]
-        assert moving == [vector.input]
-    assert "PWL(0 {lo_a} {t1} {lo_a} {t1+ramp} {hi_a} {t2} {hi_a} {t2+ramp} {lo_a})" in bench.deck()
+        waves = dict(map(pwl, bench.sources(vector.levels(bench.inputs, 0), vector.input, 0.1e-9, 2e-9)))
+        moving = [pin for pin, corners in waves.items() if len({volts for _, volts in corners}) > 1]
+        assert moving == [vector.input.lower()]
+        assert [volts for _, volts in waves[moving[0]]] == [0, 0, 1.8, 1.8, 0]
+        times = {tuple(time for time, _ in corners) for corners in waves.values()}
+        assert times == {(0, 50e-12, 150e-12, 2.05e-9, 2.15e-9)}
+
+
+def transients(lines):
+    """(stop time, maximum step) of every tran line."""
+    return [(float(line.split()[2]), float(line.split()[4])) for line in lines if line.startswith("tran ")]
+
+
+def test_each_point_has_its_own_window_and_step(bench):
+    vector = bench.vectors()[0]
+    settles = [1e-9, 1e-9, 1e-9, 1e-9, 2e-9, 5e-9]
+    runs = transients(bench.vector_block(vector, [(0, 0), (5, 5)], settles, "sweep"))
+    for (i, j), (stop, step) in zip([(0, 0), (5, 5)], runs):
+        hold = ch.SLEWS_NS[i] * 1e-9 / 0.6 + settles[j]
+        assert stop == pytest.approx(50e-12 + 2 * hold)
+        assert step == pytest.approx(hold / ch.STEPS_PER_WINDOW, rel=1e-3)
+    assert runs[1][1] > 5 * runs[0][1]
+
+
+def test_step_follows_the_output_slew_only_above_the_screening_load(bench):
+    screened = ch.LOADS_PF[ch.SCREEN[1]]
+    assert bench.max_step(4e-9, screened, 100e-12) == pytest.approx(4e-9 / ch.STEPS_PER_WINDOW)
+    assert bench.max_step(4e-9, screened * 1.01, 100e-12) == pytest.approx(100e-12 * 1.01 / ch.STEPS_PER_SLEW)
+    assert bench.max_step(4e-9, screened * 1.01) == pytest.approx(4e-9 / ch.STEPS_PER_WINDOW)
+
+
+def test_step_takes_the_shorter_of_window_and_slew(bench):
+    heavy = ch.LOADS_PF[-1]
+    slew_first = bench.max_step(20e-9, heavy, 100e-12)
+    window_first = bench.max_step(1e-9, heavy, 100e-12)
+    assert slew_first == pytest.approx(100e-12 * heavy / ch.LOADS_PF[ch.SCREEN[1]] / ch.STEPS_PER_SLEW)
+    assert window_first == pytest.approx(1e-9 / ch.STEPS_PER_WINDOW)
+
+
+def test_reference_bench_steps_one_picosecond(bench):
+    reference = ch.Bench("FAM_X1", bench.corner, bench.netlist, FAM_INPUTS, ["CO", "S"], load("FAM_X1").function,
+                         integration=ch.REFERENCE)
+    runs = transients(reference.vector_block(reference.vectors()[0], [(5, 5)], [5e-9] * 6, "check"))
+    assert runs[0][1] == pytest.approx(1e-12)
+    assert ".option klu method=gear " in reference.deck()
 
 
 def test_missing_models_fail(bench, monkeypatch):
@@ -167,6 +215,22 @@ def test_unsettled_output_fails(bench):
     values[f"{key}.S.v2"] = 1.7
     with pytest.raises(ch.CharacteriseError, match="S at 1.7 V, not 1.8 V"):
         ch.check_settled(bench, vector, values, "sweep", [(5, 5)])
+
+
+@pytest.mark.parametrize("carry, total", [((300e-12, 90e-12), (200e-12, 150e-12)), ((200e-12, 150e-12), (300e-12, 90e-12))])
+def test_settling_takes_the_vector_own_slowest_output(bench, carry, total):
+    vector = ch.Vector("A", ("B", "CI"), (0, 1))
+    key = f"screen.A_01.{ch.SCREEN[0] + 1}.{ch.SCREEN[1] + 1}"
+    values = {}
+    for output, (delay, slew) in (("CO", carry), ("S", total)):
+        for edge in "12":
+            values[f"{key}.{output}.d{edge}"] = delay
+            values[f"{key}.{output}.s{edge}"] = slew
+    settles, slew = ch.settling(bench, vector, values)
+    assert slew == 150e-12
+    assert settles[0] == pytest.approx(300e-12 + ch.SETTLE_SLEWS * 150e-12)
+    heavy = ch.LOADS_PF[-1] / ch.LOADS_PF[ch.SCREEN[1]]
+    assert settles[-1] == pytest.approx(300e-12 + ch.SETTLE_SLEWS * 150e-12 * heavy)
 
 
 def test_unknown_corner_fails():
@@ -199,3 +263,4 @@ def test_inverter_schematic_run(tmp_path):
     assert 1.5e-3 < result["capacitance_pf"]["A"]["rise"] < 3e-3
     assert len(result["leakage_nw"]) == 2
     assert (tmp_path / "ngspice.log").is_file()
+    assert 0 < result["ngspice_cpu_seconds"] <= result["seconds"]
