@@ -601,17 +601,22 @@ def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMIT
         # sweep the picked states over the grid
         swept = sorted({Vector(arc.input, arc.sides, state).tag
                         for arc, rise, fall, _ in picks for state in (rise, fall)})
+        # The screening run already holds each vector at the screening point.
         grid = [(i, j) for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
+        fresh = [point for point in grid if point != SCREEN]
         commands, expected = [], []
         for tag in swept:
             settles, slew = settling(bench, vectors[tag], values)
-            commands += bench.vector_block(vectors[tag], grid, settles, "sweep", slew)
-            expected += bench.expected(vectors[tag], "sweep", grid)
+            commands += bench.vector_block(vectors[tag], fresh, settles, "sweep", slew)
+            expected += bench.expected(vectors[tag], "sweep", fresh)
         text = session.sweep("\n".join(commands) + "\n")
         check_errors(text, folder)
         sweep = parse(text, expected)
         for tag in swept:
-            check_settled(bench, vectors[tag], sweep, "sweep", grid)
+            check_settled(bench, vectors[tag], sweep, "sweep", fresh)
+            screened = f"screen.{tag}.{SCREEN[0] + 1}.{SCREEN[1] + 1}."
+            sweep.update({"sweep" + key[len("screen"):]: value for key, value in values.items()
+                          if key.startswith(screened)})
     finally:
         session.close()
 
@@ -656,7 +661,7 @@ def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMIT
         "leakage_nw": [{"state": dict(zip(inputs, map(int, key))), "value": value * 1e9}
                        for key, value in sorted(leakage.items())],
         "arcs": result_arcs,
-        "transients": len(vectors) + len(swept) * len(grid),
+        "transients": len(vectors) + len(swept) * len(fresh),
         "seconds": round(time.monotonic() - start, 2),
         "ngspice_cpu_seconds": round(simulator_seconds() - simulated, 2),
     })

@@ -264,3 +264,4 @@ def test_inverter_schematic_run(tmp_path):
     assert len(result["leakage_nw"]) == 2
     assert (tmp_path / "ngspice.log").is_file()
     assert 0 < result["ngspice_cpu_seconds"] <= result["seconds"]
+    assert result["transients"] == 1 + 6 * 6 - 1
