@@ -41,7 +41,7 @@ times that the characteriser printed in the 2-core run.
    * - Adders, 3 cells at 2 corners, side states screened
      - 12
      - 11.2 for FAM_X1 alone: 308 s at tt_025C_1v80 and 365 s at
-       ss_n40C_1v60, 444 transients each
+       ss_n40C_1v60, 444 transients each, before the changes of section 3
    * - DFFR_X1 and DFFSR_X1 at 2 corners, 3 by 3 constraint tables
      - 24
      - not built yet
@@ -83,17 +83,164 @@ Since commit 20e9390 ``make`` also routes the block. That run of .ci/run on 2
 cores took 1053 s: build 926 s, in which the block took 444 s and FAM_X1 415 s
 and 462 s side by side with it, pytest 59 s and signoff 48 s.
 
-3 Outlook
+3 Characterisation cost
+=======================
+
+FAM_X1 is characterised at each corner in one ngspice session: 12 screening
+transients at the screening point (0.2 ns, 0.012 pF), then its 12 swept
+vectors over the 6 by 6 grid, every transient with a rising and a falling
+input edge. The entry at the screening point is taken from the screening
+transient, which holds the same vector at the same slew and load, so the
+session runs 432 transients in place of 444 and every table keeps its 36
+entries. No arc, side state, table point or check was dropped. The
+simulation settings were changed as given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 28 32
+
+   * - Setting
+     - Before (21247b1)
+     - Now (fc09cb2)
+     - Why the tables hold
+   * - Slew, load and input levels of a transient
+     - ``alterparam`` and ``reset`` before each transient
+     - ``alter`` of the PWL sources and load capacitors in place, with no
+       ``reset``
+     - The circuit and its waveforms are the same. The reset re-read the
+       deck at about 0.2 s a transient. In a trial of 36 transients,
+       dropping it moved no delay by more than 0.01 ps and no slew by more
+       than 0.06 ps.
+   * - Integration
+     - Gear, trtol 0.15
+     - Trapezoidal, trtol 0.3
+     - Trapezoidal integration follows these edges in fewer time points at
+       the same error. The error is given below against a 1 ps step.
+   * - Maximum time step
+     - 10 ps at every point
+     - A twentieth of the point's window, and above the screening load at
+       most a tenth of the output slew expected at its load
+     - Within the edges the truncation error sets the step. In trial runs
+       without the slew bound, the slow output edges at 0.035 pF and 0.1 pF
+       of tt_025C_1v80 were up to 4.6 ps in delay and 12.6 ps in slew off
+       the reference below, and 1.3 ps and 3.8 ps with it.
+   * - Settling time after each ramp
+     - The largest delay and slew of all vectors at the screening point
+     - The vector's own delay and slew there, grown with the load as before
+     - Every window must still end with each output within 2% of its rail,
+       or the run fails.
+
+The characteriser prints its wall time and the CPU time of its ngspice
+session. The times below come from runs on the 8-core development machine,
+which other work shared during all of them, so the paired runs give the
+fairest ratio.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 8 16 16
+
+   * - Run
+     - Commit
+     - Cores
+     - tt_025C_1v80
+     - ss_n40C_1v60
+   * - ``make -j3``, whole build
+     - 21247b1
+     - 3
+     - 275 s
+     - 305 s
+   * - ``make -j3 update``, whole build
+     - fc09cb2
+     - 3
+     - 103 s (102 s CPU)
+     - 107 s (105 s CPU)
+   * - Before and after side by side, one core each (``taskset``)
+     - 21247b1 and fc09cb2
+     - 2
+     - 324 s before, 114 s (111 s CPU) after
+     - 288 s before, 103 s (100 s CPU) after
+   * - CI run on 2 cores
+     - to be filled in from that run
+     - 2
+     -
+     -
+
+Side by side, the new characteriser took 0.35 of the old one's time at
+tt_025C_1v80 and 0.36 at ss_n40C_1v60. In CI the two FAM_X1 corners share
+the 2 cores with the routed block, so the wall time printed there includes
+time spent waiting for a core, while the CPU time does not.
+
+Every delay and slew entry of FAM_X1 in lib/ (1296 at each corner) was
+compared between commits 21247b1 and b633f78 with ``python3 -m
+ignis.libcompare``. The largest differences are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 44 12 12
+
+   * - Corner
+     - Difference
+     - Entry
+     - Before
+     - After
+   * - tt_025C_1v80
+     - 3.81 ps (0.76%), largest in both measures
+     - B to S, when (!A&CI) | (A&!CI), negative unate, fall_transition at
+       0.2 ns and 0.1 pF
+     - 503.32 ps
+     - 507.13 ps
+   * - ss_n40C_1v60
+     - 5.15 ps (0.35%), largest absolute
+     - A to S, when (!B&!CI) | (B&CI), positive unate, rise_transition at
+       0.55 ns and 0.1 pF
+     - 1467.94 ps
+     - 1473.09 ps
+   * - ss_n40C_1v60
+     - 0.67 ps (0.77%), largest relative
+     - CI to CO, when (!A&B) | (A&!B), positive unate, fall_transition at
+       1.5 ns and 0.004 pF
+     - 87.35 ps
+     - 88.02 ps
+
+The largest delay difference is 1.79 ps (0.42%) at tt_025C_1v80 and 2.10 ps
+(0.28%) at ss_n40C_1v60, both in the cell_fall of A to S, positive unate, at
+the screening point. That entry now comes from the screening transient,
+whose settling time is 3.2 ns (tt_025C_1v80) rather than about 1 ns, so the
+second edge finds the cell further settled.
+
+INV_X1 moved by at most 2.94 ps in delay and 9.20 ps (1.29%) in slew. Its
+largest relative change is 2.32% (fall_transition at 1.5 ns and 0.012 pF,
+ss_n40C_1v60, 301.27 ps to 308.27 ps). At the slowest input ramp its output
+edge follows the ramp smoothly, and the longer steps resolve it less finely:
+against a 1 ps reference run of fc09cb2's characteriser its new tables are up
+to 2.4% off in slew, at 1.5 ns and 0.0015 pF at ss_n40C_1v60, and its old ones
+0.7%.
+
+A reference characterisation with Gear integration at trtol 0.15 and a 1 ps
+maximum step was run for FAM_X1 from the working tree of 864b6c9 (1258 s at
+tt_025C_1v80 and 1651 s at ss_n40C_1v60, one core each). Against it the
+tables of 21247b1 are within 0.34 ps in delay and 0.74 ps (0.88%) in slew,
+and those of b633f78 within 2.07 ps in delay and 5.10 ps (1.61%) in slew. The
+largest relative slew error is in CI to S, rise_transition at 1.5 ns and
+0.0005 pF, ss_n40C_1v60.
+
+tests/test_tables.py re-simulates the positive-unate A to S arc of FAM_X1 in
+both side states at (0.01 ns, 0.0005 pF) and (1.5 ns, 0.1 pF), at both
+corners, with a 1 ps maximum step. It holds the committed cell_rise,
+cell_fall, rise_transition and fall_transition of those points to within 2%
+of the slower state. On b633f78 the largest deviation was 0.84%
+(fall_transition at 0.01 ns and 0.0005 pF, ss_n40C_1v60, 69.74 ps against
+69.16 ps).
+
+4 Outlook
 =========
 
-FAM_X1's characterisation alone spends the plan's share for all three adders.
-Each RC transient of FAM_X1 takes 0.7 to 0.8 s on one core and already
-measures both outputs. Each of its 12 screened vectors is the slowest state
-of at least one output edge, so each is swept over the 6 by 6 grid, and none
-can be dropped without breaking the slowest-state rule that arcs judges.
-FAH_X1 and FAHN_X1 at the same cost bring the adders to about 34
-core-minutes, and the plan's total then passes 60 minutes on 2 cores. That
-line of the budget needs to grow before the hybrid adders are added.
+At the ``make -j3 update`` figures of section 3, FAM_X1 costs about 3.5
+core-minutes at 2 corners. Each of its 12 screened vectors is the slowest
+state of at least one output edge, so each is swept over the 6 by 6 grid, and
+none can be dropped without breaking the slowest-state rule that arcs judges.
+FAH_X1 and FAHN_X1 at the same cost bring three adders at three corners to
+about 16 core-minutes, within the plan's target of 22.5.
 
 The routed block (``make block``, block/rowtest through
 OpenROAD-flow-scripts with NUM_CORES=3) took 226 s of wall time in one run on

@@ -153,7 +153,7 @@ def test_fam_corner_entries_match_a_one_picosecond_step(tmp_path):
     """Smallest and largest slew and load of one arc, both side states, both corners.
 
     The two corners run side by side, one ngspice session each, and take about
-    40 s. The netlist comes from make, which CI runs before pytest.
+    30 s on two cores. The netlist comes from make, which CI runs before pytest.
     """
     if not NETLIST.is_file():
         pytest.fail(f"no extracted netlist at {NETLIST}: run make extract first")
