@@ -21,11 +21,11 @@ that builds its step.
 =======
 
 The estimate and the measured figure of each step are given in the table
-below. The measured figures come from two runs of .ci/run on fresh clones of
-commit 83330e8, started together on this 8-core machine with an empty HOME:
-one held to 2 cores by ``taskset -c 0,1`` and one to the other 6 cores by
-``taskset -c 2-7``. A figure given as core-minutes adds the single-thread
-times that the characteriser printed in the 2-core run.
+below. The measured figures come from .ci/run on a fresh clone of commit
+78275b7 with an empty HOME, held to 2 cores by ``taskset -c 0,1`` on this
+8-core machine while other work ran on its other cores. A figure given as
+core-minutes adds the single-thread times that the characteriser printed in
+that run.
 
 .. list-table::
    :header-rows: 1
@@ -40,22 +40,21 @@ times that the characteriser printed in the 2-core run.
        run)
    * - Adders, 3 cells at 2 corners, side states screened
      - 12
-     - 11.2 for FAM_X1 alone: 308 s at tt_025C_1v80 and 365 s at
-       ss_n40C_1v60, 444 transients each, before the changes of section 3
+     - 4.2 for FAM_X1 alone: 115 s at tt_025C_1v80 and 138 s at
+       ss_n40C_1v60, 432 transients each (section 3)
    * - DFFR_X1 and DFFSR_X1 at 2 corners, 3 by 3 constraint tables
      - 24
      - not built yet
    * - Other cells at 2 corners
      - 6
-     - 0.4: INV_X1 10 s and 11 s, TAP, FILL1 and FILL2 no simulation
+     - 0.3: INV_X1 9 s and 11 s, TAP, FILL1 and FILL2 no simulation
    * - Routed block through OpenROAD-flow-scripts
      - 4
-     - 226 s of wall time on 3 cores in one run (section 3); the block does
-       not pass the routed check yet
+     - 90 s of wall time for the 8-bit ripple adder of block/rowtest, with
+       NUM_CORES=2 beside the characterisation; it passes the routed check
    * - signoff run on the library, with faults
      - 15
-     - under 1 core-minute of wall time, no fault listed yet: 38 s on 2
-       cores, 15 s on 6
+     - 37 s of wall time, no fault listed yet
    * - Reference bench at 2 corners
      - 10
      - not built yet
@@ -70,18 +69,19 @@ times that the characteriser printed in the 2-core run.
      - not built yet
    * - Total
      - 109
-     - 506 s of wall time for all of .ci/run on 2 cores (packages 13 s,
-       build 403 s, tests and sign-off 90 s), and 462 s on 6 cores; 1053 s
-       on 2 cores once the routed block joined the build
+     - 440 s of wall time for all of .ci/run on 2 cores: packages 15 s,
+       build 235 s, pytest 152 s and signoff 37 s
 
-A later run on 2 cores, of commit 70ea641, printed the time of every step.
-Other work shared the machine's cores during it, so its total of 644 s is
-longer: views 19 s, GDS 1 to 2 s a cell, extraction 11 s, INV_X1 14 s and
-15 s, FAM_X1 417 s and 465 s, pytest 64 s and signoff 44 s.
+In that run the drawing of all cells took 85 s, 80 s of it for FAM_X1,
+whose cell router now prices met2 at 30 times met1 (doc/design_review.rst,
+TR-2). GDS took 1 to 2 s a cell and extraction 12 s. The unit tests took
+152 s, of which the README example through floorplan and power grid
+(tests/test_example.py) took about 50 s and the 1 ps table re-simulation
+(tests/test_tables.py) about 30 s.
 
-Since commit 20e9390 ``make`` also routes the block. That run of .ci/run on 2
-cores took 1053 s: build 926 s, in which the block took 444 s and FAM_X1 415 s
-and 462 s side by side with it, pytest 59 s and signoff 48 s.
+Earlier runs on 2 cores took 506 s at commit 83330e8, 1053 s at 20e9390 once
+the routed block joined the build, and 680 s at 66bb332 with the redrawn
+FAM_X1 and the old characteriser (FAM_X1 373 s and 445 s, block 97 s).
 
 3 Characterisation cost
 =======================
@@ -159,11 +159,11 @@ fairest ratio.
      - 2
      - 324 s before, 114 s (111 s CPU) after
      - 288 s before, 103 s (100 s CPU) after
-   * - CI run on 2 cores
-     - to be filled in from that run
+   * - .ci/run on a fresh clone, FAM_X1 as redrawn at 66bb332
+     - 78275b7
      - 2
-     -
-     -
+     - 115 s (112 s CPU)
+     - 138 s (121 s CPU)
 
 Side by side, the new characteriser took 0.35 of the old one's time at
 tt_025C_1v80 and 0.36 at ss_n40C_1v60. In CI the two FAM_X1 corners share
@@ -202,6 +202,45 @@ ignis.libcompare``. The largest differences are given in the table below.
      - 87.35 ps
      - 88.02 ps
 
+The same comparison was run on the redrawn FAM_X1, between the Liberty that
+the old characteriser wrote at commit 66bb332 and the one that the new
+characteriser wrote at 78275b7, both from the same layout. The largest
+differences are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 44 12 12
+
+   * - Corner
+     - Difference
+     - Entry
+     - Before
+     - After
+   * - tt_025C_1v80
+     - 3.89 ps (0.76%), largest absolute
+     - A to S, when (!B&!CI) | (B&CI), positive unate, fall_transition at
+       0.55 ns and 0.1 pF
+     - 510.35 ps
+     - 514.24 ps
+   * - tt_025C_1v80
+     - 0.98 ps (1.01%), largest relative
+     - CI to S, when (!A&!B) | (A&B), positive unate, rise_transition at
+       1.5 ns and 0.004 pF
+     - 97.24 ps
+     - 98.22 ps
+   * - ss_n40C_1v60
+     - 5.04 ps (0.69%), largest absolute
+     - B to CO, when (!A&CI) | (A&!CI), positive unate, fall_transition at
+       0.075 ns and 0.1 pF
+     - 733.10 ps
+     - 738.15 ps
+   * - ss_n40C_1v60
+     - 0.64 ps (0.90%), largest relative
+     - CI to S, when (!A&!B) | (A&B), positive unate, rise_transition at
+       1.5 ns and 0.0005 pF
+     - 71.64 ps
+     - 72.29 ps
+
 The largest delay difference is 1.79 ps (0.42%) at tt_025C_1v80 and 2.10 ps
 (0.28%) at ss_n40C_1v60, both in the cell_fall of A to S, positive unate, at
 the screening point. That entry now comes from the screening transient,
@@ -235,18 +274,15 @@ of the slower state. On b633f78 the largest deviation was 0.84%
 4 Outlook
 =========
 
-At the ``make -j3 update`` figures of section 3, FAM_X1 costs about 3.5
-core-minutes at 2 corners. Each of its 12 screened vectors is the slowest
-state of at least one output edge, so each is swept over the 6 by 6 grid, and
-none can be dropped without breaking the slowest-state rule that arcs judges.
-FAH_X1 and FAHN_X1 at the same cost bring three adders at three corners to
-about 16 core-minutes, within the plan's target of 22.5.
+At the CI figures of section 2, FAM_X1 costs about 4.2 core-minutes at 2
+corners. Each of its 12 screened vectors is the slowest state of at least one
+output edge, so each is swept over the 6 by 6 grid, and none can be dropped
+without breaking the slowest-state rule that arcs judges. FAH_X1 and FAHN_X1
+at the same cost bring three adders at three corners to about 19
+core-minutes, within the plan's target of 22.5.
 
-The routed block (``make block``, block/rowtest through
-OpenROAD-flow-scripts with NUM_CORES=3) took 226 s of wall time in one run on
-the 8-core development machine, 164 s of it in the flow's steps and 143 s of
-those in detailed routing. That run ended with two met1 shorts, so the figure
-is for a block that does not yet pass the ``routed`` check.
+The drawing of FAM_X1 (80 s) is now the longest step before characterisation
+can start, and every cell is drawn in that one run.
 
 The sizing sweep of FAM_X1 (doc/sizing.rst) is not part of CI. Its 171 points
 took 3931 s at tt_025C_1v80 and 3896 s at ss_n40C_1v60, run side by side.

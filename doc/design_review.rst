@@ -135,8 +135,9 @@ part stands on signoff/pending.
        an overrun is cut in a fixed order (simulator settings, paired
        searches, report-only benches at tt and ss, probe counts, never a
        check).
-     - FAM_X1's characterisation time at both corners in a 2-core CI run,
-       in doc/budget.rst, and the measured step times of each later cell
+     - FAM_X1's characterisation time at both corners in a 2-core CI run
+       (115 s and 138 s at commit 78275b7, doc/budget.rst), and the measured
+       step times of each later cell
    * - DR-10
      - With the cell router held to li1 and met1, FAM_X1 still crowded A, B,
        CI, CON, S, SN and ZN after 120 rounds. Seven nets cross the cut right
