@@ -61,8 +61,12 @@ datasheet: $(DATASHEET)
 # Layout, abstracts and tracks
 # ------------------------------------------------------------------------------
 
-$(MAG) $(LEF) $(TRACKS) &: $(TEMPLATE) $(SCHEMATICS) $(DRAWER)
-	$(call timed,views,$(PYTHON) -m ignis.build views --out $(VIEWS))
+# One drawing run a cell, so make -j draws cells side by side.
+$(VIEWS)/mag/%.mag $(VIEWS)/lef/%.lef &: $(TEMPLATE) cdl/%.cdl $(DRAWER)
+	$(call timed,views $*,$(PYTHON) -m ignis.build views --out $(VIEWS) $*)
+
+$(VIEWS)/lef/ignis_core.lef $(TRACKS) &: $(TEMPLATE) ignis/build.py ignis/lef.py ignis/template.py
+	$(PYTHON) -m ignis.build site --out $(VIEWS)
 
 # GDS and extraction read the committed layout, the one that signoff judges.
 $(BUILD)/gds/%.gds: mag/%.mag ignis/magic.py
