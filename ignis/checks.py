@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# checks.py    Row-template checks on committed layouts and abstracts
+# checks.py    Template and device checks of committed cells
 # ------------------------------------------------------------------------------
 
 import re
@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import ROOT, cells, template
+from . import ROOT, cdl, cells, lvt, template
 from .magic import UNIT
 
 
@@ -309,9 +309,10 @@ def main(argv=None):
         failed = 0
         for name in names:
             faults = check_cell(name, t) + area_faults([name]) + escape_faults(ROOT / "lef" / f"{name}.lef", t)
+            faults += lvt.faults(name)
             print(f"{'FAIL' if faults else 'pass'}  {name}" + "".join(f"\n      {fault}" for fault in faults))
             failed += bool(faults)
-    except (CheckError, template.TemplateError) as error:
+    except (CheckError, template.TemplateError, cdl.SchematicError, cells.CellError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 1 if failed else 0

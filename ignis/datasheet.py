@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import itertools
+import math
 import re
 import sys
 import tomllib
@@ -10,6 +12,7 @@ from pathlib import Path
 
 from . import ROOT, cdl, libread, template
 from .cells import NAMES, CellError, load
+from .characterise import CharacteriseError, evaluate
 from .libread import LibertyError
 from .verilog import SPECIFY_LOAD, SPECIFY_SLEW, ModelError, arcs, description, library_path, shown
 
@@ -88,6 +91,13 @@ def _ff(farads):
     return f"{farads * 1e15:.2f}"
 
 
+def _significant(value, digits=3):
+    if value == 0:
+        return "0"
+    places = max(0, digits - 1 - math.floor(math.log10(abs(value))))
+    return f"{value:.{places}f}"
+
+
 def _sites(width, rows):
     sites = width * 1000 / rows.site_width
     return round(sites) if abs(sites - round(sites)) < 1e-6 else sites
@@ -156,6 +166,88 @@ def _leakage(library, cell):
     return len(values), min(values), max(values)
 
 
+def degraded_states(inputs, nodes):
+    """[(state, nodes held)] of every input state that leaves a node at its degraded level.
+
+    nodes is {node: function of the inputs that is 1 where the node is degraded}.
+    """
+    found = []
+    for levels in itertools.product((0, 1), repeat=len(inputs)):
+        state, held = dict(zip(inputs, levels)), []
+        for node, function in nodes.items():
+            try:
+                if evaluate(function, state):
+                    held.append(node)
+            except CharacteriseError as error:
+                raise DatasheetError(f"the function of the degraded node {node}: {error}") from None
+        if held:
+            found.append((state, held))
+    return found
+
+
+def _minterm(when, inputs):
+    """Levels of the inputs, in order, that a when names, or None if it is not one whole state."""
+    tree = libread.expression(when)
+    levels = {}
+    for term in tree[1:] if tree[0] == "and" else (tree,):
+        if term[0] == "pin":
+            name, level = term[1], 1
+        elif term[0] == "not" and term[1][0] == "pin":
+            name, level = term[1][1], 0
+        else:
+            return None
+        if name in levels:
+            return None
+        levels[name] = level
+    return tuple(levels[pin] for pin in inputs) if set(levels) == set(inputs) else None
+
+
+def _state_leakage(library, cell, inputs):
+    """{levels: watts} of the leakage groups that name one whole input state."""
+    found = {}
+    for group in library.cell(cell).all("leakage_power"):
+        when = group.get("when")
+        levels = _minterm(when, inputs) if when else None
+        if levels is None:
+            continue
+        if levels in found:
+            raise DatasheetError(f"{library.path}:{group.line}: {cell} has a second leakage entry for {when}")
+        found[levels] = library.number(group, "value") * library.leakage_unit
+    return found
+
+
+def _state_name(state):
+    return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
+
+
+def _static(cell, libraries, inputs, nodes):
+    """Text and table of the static current in every degraded state."""
+    try:
+        states = degraded_states(inputs, nodes)
+    except DatasheetError as error:
+        raise DatasheetError(f"{cell}: {error}") from None
+    leakage = {corner: _state_leakage(library, cell, inputs) for corner, library in libraries.items()}
+    rows = []
+    for state, held in states:
+        row = [*state.values(), " and ".join(held)]
+        for corner, library in libraries.items():
+            watts = leakage[corner].get(tuple(state.values()))
+            if watts is None:
+                raise DatasheetError(f"{library.path}: {cell} has no leakage for the state {_state_name(state)}, "
+                                     f"in which {_listed(held)} {'is' if len(held) == 1 else 'are'} degraded")
+            row.append(_significant(watts / library.condition("nom_voltage") * 1e9))
+        rows.append(row)
+    one = len(nodes) == 1
+    lines = [f"The XNOR node{'' if one else 's'} {_listed(list(nodes))} of {cell} {'is' if one else 'are'} pulled high "
+             f"through NMOS pass gates in the input states below, so {'it reaches' if one else 'they reach'} only VDD "
+             "less a threshold. The PMOS of the restoring inverter that a degraded node drives is then not fully off, "
+             f"and {cell} draws a static current. Each current is the Liberty leakage of its state divided by VDD at "
+             "that corner. The characteriser reads that leakage from a DC operating point of the extracted cell, at "
+             "which the node has settled. Currents are in nA.", ""]
+    heads = [*inputs, "degraded node"] + [f"current {corner}" for corner in libraries]
+    return lines + table(heads, rows)
+
+
 def _condition(when):
     return libread.write(libread.expression(when), invert="!") if when else "any"
 
@@ -202,9 +294,13 @@ def _timing(cell, libraries):
     return lines + table(heads, timing)
 
 
-def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path=LIMITS):
-    """Datasheet text of a cell with inputs and outputs; libraries is {corner: Library}."""
+def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path=LIMITS, degraded=None):
+    """Datasheet text of a cell with inputs and outputs; libraries is {corner: Library}.
+
+    degraded is {node: function of the inputs under which the node is degraded}.
+    """
     rows = rows or template.load()
+    degraded = degraded or {}
     corners = list(libraries)
     schematic = cdl.read(cell, schematic_path)
     width, height = size(cell, lef_path)
@@ -264,9 +360,20 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
         states, least, greatest = _leakage(library, cell)
         leakage.append([corner, states, f"{least * 1e9:.3g}", f"{greatest * 1e9:.3g}"])
     lines += table(["corner", "states", "least", "greatest"], leakage)
+    number = 7
+
+    # static current
+    if degraded:
+        absent = [node for node in degraded if node not in schematic.nets()]
+        if absent:
+            raise DatasheetError(f"{cell}: the degraded node{'s' if len(absent) > 1 else ''} {_listed(absent)} "
+                                 f"{'are' if len(absent) > 1 else 'is'} no net of the schematic")
+        inputs = [port for port in schematic.ports if schematic.directions.get(port) == "input"]
+        lines += section(number, "Static current") + _static(cell, libraries, inputs, degraded)
+        number += 1
 
     # characterisation
-    lines += section(7, "Characterisation")
+    lines += section(number, "Characterisation")
     lines += ["The figures above are read from the Liberty files below. Each was written by the generator that its header names.", ""]
     runs = []
     for corner, library in libraries.items():
@@ -286,13 +393,13 @@ def write(cells, library_files, folder, lef_folder=ROOT / "lef", limits_path=LIM
     folder.mkdir(parents=True, exist_ok=True)
     libraries, written = None, []
     for cell in cells:
-        kind = load(cell).kind
+        description = load(cell)
         lef_path = Path(lef_folder) / f"{cell}.lef"
-        if kind == "logic":
+        if description.kind == "logic":
             libraries = libraries or {corner: libread.Library(path) for corner, path in library_files.items()}
-            text = logic(cell, libraries, lef_path, limits_path=limits_path)
+            text = logic(cell, libraries, lef_path, limits_path=limits_path, degraded=description.degraded)
         else:
-            text = passive(cell, kind, lef_path)
+            text = passive(cell, description.kind, lef_path)
         path = folder / f"{cell}.rst"
         path.write_text(text)
         written.append(path)

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from ignis import datasheet, libread
+from ignis import cdl, datasheet, libread
+from ignis.cells import load
 from ignis.libread import LibertyError
 
 CASES = Path(__file__).parent / "cases"
@@ -185,3 +186,118 @@ def test_missing_leakage_fails(tmp_path):
     path.write_text(re.sub(r'    leakage_power \(\) \{ when : "!?A"; value : [\d.]+; \}\n', "", text))
     with pytest.raises(datasheet.DatasheetError, match="INV_X1 has no leakage"):
         sheet("INV_X1", {**FILES, "tt_025C_1v80": path})
+
+
+# ------------------------------------------------------------------------------
+# Static current of degraded XNOR nodes
+# ------------------------------------------------------------------------------
+
+# Made up for XOR_X1 of the sample library: N1 is degraded when A and B are
+# high, and Y whenever they differ.
+MADE_UP = {"N1": "A&B", "Y": "A^B"}
+
+
+def static(files=FILES, degraded=MADE_UP):
+    return datasheet.logic("XOR_X1", libraries(files), ABSTRACTS, SCHEMATICS, degraded=degraded)
+
+
+def without(tmp_path, corner, line):
+    text = FILES[corner].read_text()
+    assert line in text
+    path = tmp_path / f"{corner}.lib"
+    path.write_text(text.replace(line, ""))
+    return path
+
+
+def test_degraded_states_of_a_made_up_cell():
+    found = datasheet.degraded_states(["A", "B"], MADE_UP)
+    assert found == [({"A": 0, "B": 1}, ["Y"]), ({"A": 1, "B": 0}, ["Y"]), ({"A": 1, "B": 1}, ["N1"])]
+    assert datasheet.degraded_states(["A", "B"], {"N1": "A&B", "Y": "A|B"})[-1] == ({"A": 1, "B": 1}, ["N1", "Y"])
+
+
+def test_adders_degraded_states_come_from_their_descriptions():
+    expected = {"FAH_X1": [("011", "XNOR2"), ("101", "XNOR2"), ("110", "XNOR1"), ("111", "XNOR1")],
+                "FAHN_X1": [("010", "XNOR2"), ("100", "XNOR2"), ("110", "XNOR1"), ("111", "XNOR1")]}
+    for name, states in expected.items():
+        schematic = cdl.read(name)
+        inputs = [port for port in schematic.ports if schematic.directions[port] == "input"]
+        found = datasheet.degraded_states(inputs, load(name).degraded)
+        assert [("".join(map(str, state.values())), " ".join(held)) for state, held in found] == states, name
+        assert set(load(name).degraded) <= set(schematic.nets()), name
+    assert load("FAM_X1").degraded == {} and load("INV_X1").degraded == {}
+
+
+def test_static_current_is_leakage_over_vdd():
+    text = static()
+    # A = B = 1: 0.9 nW / 1.80 V = 0.500 nA at tt, 0.045 nW / 1.60 V = 0.028125 nA at ss
+    assert row(text, "1", "1") == ["1", "1", "N1", "0.500", "0.0281"]
+    # A = 0, B = 1: 0.7 nW / 1.80 V and 0.035 nW / 1.60 V
+    assert row(text, "0", "1") == ["0", "1", "Y", "0.389", "0.0219"]
+    assert row(text, "A", "B") == ["A", "B", "degraded node", "current tt_025C_1v80", "current ss_n40C_1v60"]
+    assert not any(line.startswith("0  0 ") for line in text.splitlines())
+    assert "Each current is the Liberty leakage of its state divided by VDD at that corner." in text
+    assert "7. Static current" in text and "8. Characterisation" in text
+
+
+def test_no_degraded_node_no_section():
+    text = sheet("XOR_X1")
+    assert "Static current" not in text and "7. Characterisation" in text
+
+
+def test_state_without_leakage_fails(tmp_path):
+    path = without(tmp_path, "ss_n40C_1v60", '    leakage_power () { when : "A&B"; value : 0.0450; }\n')
+    with pytest.raises(datasheet.DatasheetError, match="XOR_X1 has no leakage for the state A&B, in which N1 is degraded"):
+        static({**FILES, "ss_n40C_1v60": path})
+
+
+def test_state_is_matched_in_any_order_and_partial_conditions_are_passed_over(tmp_path):
+    text = FILES["tt_025C_1v80"].read_text()
+    changed = text.replace('when : "A&B"; value : 0.9;', 'when : "B & A"; value : 0.9;')
+    changed = changed.replace('    leakage_power () { when : "!A&B"; value : 0.7; }\n',
+                              '    leakage_power () { when : "B"; value : 5.0; }\n'
+                              '    leakage_power () { when : "!A&B"; value : 0.7; }\n')
+    assert changed.count("0.9;") == 1 and '"B"; value : 5.0' in changed
+    path = tmp_path / "reordered.lib"
+    path.write_text(changed)
+    text = static({**FILES, "tt_025C_1v80": path})
+    assert row(text, "1", "1")[3] == "0.500" and row(text, "0", "1")[3] == "0.389"
+
+
+def test_second_entry_for_a_state_fails(tmp_path):
+    text = FILES["tt_025C_1v80"].read_text()
+    path = tmp_path / "twice.lib"
+    path.write_text(text.replace('when : "!A&B"; value : 0.7;', 'when : "B&A"; value : 0.7;'))
+    with pytest.raises(datasheet.DatasheetError, match=r"twice.lib:\d+: XOR_X1 has a second leakage entry for A&B"):
+        static({**FILES, "tt_025C_1v80": path})
+
+
+def test_degraded_node_off_the_schematic_fails():
+    with pytest.raises(datasheet.DatasheetError, match="XOR_X1: the degraded node XNOR1 is no net of the schematic"):
+        static(degraded={"XNOR1": "A&B"})
+
+
+def test_garbled_degraded_function_fails():
+    with pytest.raises(datasheet.DatasheetError, match="XOR_X1: the function of the degraded node N1: .* names CI, which is no input"):
+        static(degraded={"N1": "(A^B)&CI"})
+    with pytest.raises(datasheet.DatasheetError, match="mixes"):
+        static(degraded={"N1": "A^B&A"})
+
+
+def test_writer_takes_the_nodes_from_the_cell(monkeypatch, tmp_path):
+    taken = {}
+
+    def logic(cell, *arguments, degraded=None, **options):
+        taken[cell] = degraded
+        return ""
+
+    monkeypatch.setattr(datasheet, "logic", logic)
+    datasheet.write(["FAH_X1", "FAHN_X1", "FAM_X1"], FILES, tmp_path)
+    assert taken == {"FAH_X1": {"XNOR1": "A&B", "XNOR2": "(A^B)&CI"},
+                     "FAHN_X1": {"XNOR1": "A_N&B_N", "XNOR2": "(A_N^B_N)&!CI_N"}, "FAM_X1": {}}
+
+
+def test_garbled_leakage_condition_fails(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text(FILES["tt_025C_1v80"].read_text().replace('when : "A&B"; value : 0.9;', 'when : "A&(B"; value : 0.9;'))
+    with pytest.raises(LibertyError, match=r"cannot read the expression 'A&\(B'"):
+        static({**FILES, "tt_025C_1v80": path})

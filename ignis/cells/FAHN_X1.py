@@ -18,4 +18,6 @@ CELL = Cell(
           "XNOR2 MP10 Y2 MP9 VPWR | "
           "S MP11 VPWR MP8 P").split(),
     lvt=("MN1", "MN2", "MN3", "MN4", "MN5"),
+    # the second XNOR sees the inner CI, which is !CI_N
+    degraded={"XNOR1": "A_N&B_N", "XNOR2": "(A_N^B_N)&!CI_N"},
 )

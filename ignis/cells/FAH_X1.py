@@ -19,4 +19,5 @@ CELL = Cell(
           "XNOR2 MP10 Y2 MP9 VPWR | "
           "S MP11 VPWR MP8 P").split(),
     lvt=("MN1", "MN2", "MN3", "MN4", "MN5"),
+    degraded={"XNOR1": "A&B", "XNOR2": "(A^B)&CI"},
 )

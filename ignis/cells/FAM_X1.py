@@ -17,4 +17,5 @@ CELL = Cell(
     prow=("VPWR MP13 CO | "
           "XP MP1 VPWR MP2 XP MP3 CON MP5 PC MP4 VPWR | "
           "S MP14 VPWR MP10 PS1 MP11 PS2 MP12 SN MP9 ZP MP6 VPWR MP7 ZP MP8 VPWR").split(),
+    lvt=("MN1", "MN2", "MN3", "MN4", "MN5"),
 )

@@ -23,6 +23,7 @@ class Cell:
     contacts: dict = field(default_factory=dict)
     parasitics: str = "rc"
     lvt: tuple = ()                 # devices on the carry path that may use nfet_01v8_lvt
+    degraded: dict = field(default_factory=dict)    # XNOR node: inputs that leave it at VDD less a threshold
 
     @property
     def pins(self):
