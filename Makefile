@@ -63,7 +63,7 @@ datasheet: $(DATASHEET)
 
 # One drawing run a cell, so make -j draws cells side by side.
 $(VIEWS)/mag/%.mag $(VIEWS)/lef/%.lef &: $(TEMPLATE) cdl/%.cdl $(DRAWER)
-	$(call timed,views $*,$(PYTHON) -m ignis.build views --out $(VIEWS) $*)
+	$(call timed,views $*,$(PYTHON) -m ignis.build views $* --out $(VIEWS))
 
 $(VIEWS)/lef/ignis_core.lef $(TRACKS) &: $(TEMPLATE) ignis/build.py ignis/lef.py ignis/template.py
 	$(PYTHON) -m ignis.build site --out $(VIEWS)

@@ -34,7 +34,7 @@ SLEW_HIGH_PCT = 80
 STEPS_PER_WINDOW = 20           # a point's window over its maximum time step
 STEPS_PER_SLEW = 10             # and its expected output slew over it, above the screening load
 EDGE_START_PS = 50
-SCREEN_SETTLE_NS = 2.0          # settling time after a ramp while screening, plus
+SCREEN_SETTLE_NS = 8.0          # settling time after a ramp while screening, plus
 SCREEN_SETTLE_NS_PER_PF = 100.0 # this much per pF of load
 SETTLE_SLEWS = 4                # settling time of the sweep in output slews past the delay
 SETTLED_SHARE = 0.02            # an output this close to its rail has settled
@@ -575,6 +575,7 @@ def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMIT
     try:
         # screening
         text = session.screen()
+        session.save()
         check_errors(text, folder)
         mid = [SCREEN]
         expected = bench.leakage_keys()
@@ -586,7 +587,9 @@ def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMIT
         for vector in vectors.values():
             check_settled(bench, vector, values, "screen", mid)
 
-        # pick the slowest side state of each arc
+        # screened delays of each arc's side states; every state is swept, since on
+        # the hybrid adders the slowest state at the screening point is not the
+        # slowest at the grid's far corner
         picks = []
         for arc in bench.arcs:
             delays = {"rise": {}, "fall": {}}
@@ -596,11 +599,8 @@ def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMIT
                 key = f"screen.{vector.tag}.{SCREEN[0] + 1}.{SCREEN[1] + 1}.{arc.output}"
                 delays[first][state] = values[f"{key}.d1"]
                 delays["fall" if first == "rise" else "rise"][state] = values[f"{key}.d2"]
-            picks.append((arc, slowest(delays["rise"]), slowest(delays["fall"]), delays))
-
-        # sweep the picked states over the grid
-        swept = sorted({Vector(arc.input, arc.sides, state).tag
-                        for arc, rise, fall, _ in picks for state in (rise, fall)})
+            picks.append((arc, delays))
+        swept = sorted({Vector(arc.input, arc.sides, state).tag for arc, _ in picks for state in arc.states})
         # The screening run already holds each vector at the screening point.
         grid = [(i, j) for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
         fresh = [point for point in grid if point != SCREEN]
@@ -631,25 +631,35 @@ def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMIT
                 falls.append(values[f"{key}.q2"] / the_corner.vdd * 1e12)
         capacitance[pin] = {"rise": sum(rises) / len(rises), "fall": sum(falls) / len(falls)}
 
-    # tables
+    # tables, each point from the side state slowest there
     result_arcs = []
-    for arc, rise_state, fall_state, delays in picks:
+    for arc, delays in picks:
         entry = {"input": arc.input, "output": arc.output, "sense": arc.sense, "when": arc.when,
                  "states": [label(s) for s in arc.states],
-                 "rise_state": label(rise_state), "fall_state": label(fall_state),
                  "screen_ns": {edge: {label(s): d * 1e9 for s, d in delays[edge].items()} for edge in delays}}
-        for edge, state in (("rise", rise_state), ("fall", fall_state)):
-            vector = vectors[Vector(arc.input, arc.sides, state).tag]
-            window = "1" if bench.switching(vector)[arc.output] == edge else "2"
-            keys = [[f"sweep.{vector.tag}.{i + 1}.{j + 1}" for j in range(len(LOADS_PF))]
-                    for i in range(len(SLEWS_NS))]
-            delay = [[sweep[f"{key}.{arc.output}.d{window}"] * 1e9 for key in row] for row in keys]
-            slew = [[sweep[f"{key}.{arc.output}.s{window}"] * 1e9 for key in row] for row in keys]
-            energy = [[window_energy(bench, vector, sweep, key, window, leakage, LOADS_PF[j] * 1e-12)
-                       for j, key in enumerate(row)] for row in keys]
-            entry[f"cell_{edge}"] = delay
-            entry[f"{edge}_transition"] = slew
-            entry[f"{edge}_energy"] = energy
+        for edge in ("rise", "fall"):
+            tables = {"delay": [], "slew": [], "energy": [], "state": []}
+            for i in range(len(SLEWS_NS)):
+                rows = {name: [] for name in tables}
+                for j in range(len(LOADS_PF)):
+                    found = {}
+                    for state in arc.states:
+                        vector = vectors[Vector(arc.input, arc.sides, state).tag]
+                        window = "1" if bench.switching(vector)[arc.output] == edge else "2"
+                        key = f"sweep.{vector.tag}.{i + 1}.{j + 1}"
+                        found[state] = (sweep[f"{key}.{arc.output}.d{window}"], vector, key, window)
+                    state = slowest({state: item[0] for state, item in found.items()})
+                    delay, vector, key, window = found[state]
+                    rows["delay"].append(delay * 1e9)
+                    rows["slew"].append(sweep[f"{key}.{arc.output}.s{window}"] * 1e9)
+                    rows["energy"].append(window_energy(bench, vector, sweep, key, window, leakage, LOADS_PF[j] * 1e-12))
+                    rows["state"].append(label(state))
+                for name in tables:
+                    tables[name].append(rows[name])
+            entry[f"cell_{edge}"] = tables["delay"]
+            entry[f"{edge}_transition"] = tables["slew"]
+            entry[f"{edge}_energy"] = tables["energy"]
+            entry[f"{edge}_states"] = tables["state"]
         result_arcs.append(entry)
 
     result.update({

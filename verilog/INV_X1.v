@@ -16,7 +16,7 @@ module INV_X1 (A, Y, VPWR, VGND);
     assign Y = ~A;
 
     specify
-        (A -=> Y) = (0.033144, 0.025073);
+        (A -=> Y) = (0.03317, 0.025074);
     endspecify
 endmodule
 

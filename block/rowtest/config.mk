@@ -18,8 +18,8 @@ export SDC_FILE            = $(BLOCK_DIR)/constraint.sdc
 # Core edges lie on the site grid and on met1 tracks, so pins land on track.
 # The cells fill about 34% of the core, where the block router found the
 # earlier FAM_X1's pins hardest to reach.
-export DIE_AREA  = 0 0 43.2 39.96
-export CORE_AREA = 1.44 3.33 41.76 36.63
+export DIE_AREA  = 0 0 41.28 43.29
+export CORE_AREA = 1.44 3.33 39.84 39.96
 
 export OR_SEED = 1
 
