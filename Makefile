@@ -2,7 +2,7 @@
 # Makefile    Views, characterisation and sign-off of ignis
 # ------------------------------------------------------------------------------
 
-CELLS   := TAP FILL1 FILL2 INV_X1 FAM_X1
+CELLS   := TAP FILL1 FILL2 INV_X1 FAM_X1 FAH_X1 FAHN_X1
 CORNERS := tt_025C_1v80 ss_n40C_1v60
 
 PYTHON  ?= python3
@@ -88,7 +88,7 @@ $(foreach corner,$(CORNERS),$(eval $(call characterise,$(corner))))
 # ------------------------------------------------------------------------------
 
 define liberty
-$(VIEWS)/lib/ignis__$(1).lib: $(CELLS:%=$(BUILD)/char/%/$(1).json) $(WRITERS) lef/FAM_X1.lef lef/INV_X1.lef
+$(VIEWS)/lib/ignis__$(1).lib: $(CELLS:%=$(BUILD)/char/%/$(1).json) $(WRITERS) $(CELLS:%=lef/%.lef)
 	$$(call timed,liberty $(1),$(PYTHON) -m ignis.liberty $(1) --out $(VIEWS)/lib)
 endef
 
