@@ -1,0 +1,90 @@
+High level of the XNOR nodes of FAH_X1 and FAHN_X1
+* ------------------------------------------------------------------------------
+* xnor_level.sp    XNOR node levels of the hybrid adders
+* ------------------------------------------------------------------------------
+
+* Trapezoidal integration, since Gear steps of 500 ps put the slowly charging
+* XNOR nodes up to 70 mV high. These stay within 2 mV of a run at 50 ps.
+.option method=trap
+
+.param ramp=50p
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+
+* Each state is held for 20 ns. The pins step through a Gray sequence, so
+* every degraded XNOR state is entered from one in which that node was low:
+*   state          0   1   2   3   4   5   6   7
+*   A B CI        000 010 110 100 101 111 011 001   (FAH_X1)
+*   A_N B_N CI_N  000 010 110 100 101 111 011 001   (FAHN_X1)
+* Each pin is driven by an INV_X1, so its source carries the inverse.
+Vpwr vpwr 0 {vdd}
+Vgnd vgnd 0 0
+
+Vpin1 pin1_n 0 PWL(0 {vdd} 40n {vdd} '40n+ramp' 0 120n 0 '120n+ramp' {vdd})
+Vpin2 pin2_n 0 PWL(0 {vdd} 20n {vdd} '20n+ramp' 0 60n 0 '60n+ramp' {vdd}
++                  100n {vdd} '100n+ramp' 0 140n 0 '140n+ramp' {vdd})
+Vpin3 pin3_n 0 PWL(0 {vdd} 80n {vdd} '80n+ramp' 0)
+
+* ------------------------------------------------------------------------------
+* Adders under test
+* ------------------------------------------------------------------------------
+
+* Loads as in a ripple chain: S into the A input of a like adder with B high,
+* and the carry into the carry input of the next bit's adder in propagate.
+Xdrive_fah_a  pin1_n a_fah  vpwr vgnd INV_X1
+Xdrive_fah_b  pin2_n b_fah  vpwr vgnd INV_X1
+Xdrive_fah_ci pin3_n ci_fah vpwr vgnd INV_X1
+Xfah a_fah b_fah ci_fah carry_fah s_fah vpwr vgnd FAH_X1
+Xload_fah_s   s_fah vpwr vgnd load_fah_s_co load_fah_s_s vpwr vgnd FAH_X1
+Xload_fah_co  vpwr vgnd carry_fah load_fah_co_co load_fah_co_s vpwr vgnd FAHN_X1
+
+Xdrive_fahn_a  pin1_n a_fahn  vpwr vgnd INV_X1
+Xdrive_fahn_b  pin2_n b_fahn  vpwr vgnd INV_X1
+Xdrive_fahn_ci pin3_n ci_fahn vpwr vgnd INV_X1
+Xfahn a_fahn b_fahn ci_fahn carry_fahn s_fahn vpwr vgnd FAHN_X1
+Xload_fahn_s  s_fahn vpwr vgnd load_fahn_s_co load_fahn_s_s vpwr vgnd FAHN_X1
+Xload_fahn_co vpwr vgnd carry_fahn load_fahn_co_co load_fahn_co_s vpwr vgnd FAH_X1
+
+* ------------------------------------------------------------------------------
+* Levels
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+tran 10p 160n 0 500p
+
+* logic level of each XNOR node in states 0 to 7
+compose logic_xnor1_fah  values 1 0 1 0 0 1 0 1
+compose logic_xnor2_fah  values 1 0 1 0 1 0 1 0
+compose logic_xnor1_fahn values 1 0 1 0 0 1 0 1
+compose logic_xnor2_fahn values 0 1 0 1 0 1 0 1
+
+* A node that rises in state k is read at the end of that state, 20 ns after the
+* edge that drove it. The subthreshold pass gate is still charging it then.
+let supply = v(vpwr)[0]
+foreach cell fah fahn
+  let least = 1e9
+  foreach node xnor1 xnor2
+    let k = 1
+    repeat 7
+      let now = logic_{$node}_{$cell}[$&k]
+      let before = logic_{$node}_{$cell}[$&k - 1]
+      if now > before
+        let t = (k + 1)*20e-9
+        unlet level
+        meas tran level find v(x{$cell}.{$node}) at=$&t
+        echo {$cell}_{$node}_$&k = $&level
+        if level < least
+          let least = level
+        end
+      end
+      let k = k + 1
+    end
+  end
+  let percent = 100*least/supply
+  echo {$cell}_xnor_pct = $&percent
+end
+.endc
+.end
