@@ -101,9 +101,9 @@ $(foreach corner,$(CORNERS),$(eval $(call liberty,$(corner))))
 $(VERILOG) &: $(LIB) ignis/verilog.py $(WRITERS)
 	$(PYTHON) -m ignis.verilog --lib $(VIEWS)/lib/ignis__tt_025C_1v80.lib --out $(VIEWS)/verilog
 
-$(DATASHEET) &: $(LIB) $(SCHEMATICS) ignis/datasheet.py $(WRITERS)
+$(DATASHEET) &: $(LIB) $(CHAR) $(SCHEMATICS) ignis/datasheet.py $(WRITERS)
 	$(PYTHON) -m ignis.datasheet $(foreach corner,$(CORNERS),--lib $(corner)=$(VIEWS)/lib/ignis__$(corner).lib) \
-	    --out $(VIEWS)/doc/datasheet
+	    --char $(BUILD)/char --out $(VIEWS)/doc/datasheet
 
 # ------------------------------------------------------------------------------
 # Platform and routed block

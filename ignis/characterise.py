@@ -38,6 +38,8 @@ SCREEN_SETTLE_NS = 8.0          # settling time after a ramp while screening, pl
 SCREEN_SETTLE_NS_PER_PF = 100.0 # this much per pF of load
 SETTLE_SLEWS = 4                # settling time of the sweep in output slews past the delay
 SETTLED_SHARE = 0.02            # an output this close to its rail has settled
+HELD_NS = 20.0                  # a degraded state's current is read this long after it is entered
+HELD_AVERAGE_NS = 1.0           # over this last part of the hold
 
 LIMITS = ROOT / "signoff" / "ignis.limits.toml"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -258,8 +260,9 @@ class Bench:
     """The ngspice deck and control blocks of one cell at one corner."""
 
     def __init__(self, cell, corner, netlist, inputs, outputs, function, power="VPWR", ground="VGND",
-                 integration=SWEEP):
+                 integration=SWEEP, degraded=None):
         self.cell = cell
+        self.degraded = dict(degraded or {})
         self.integration = integration
         self.corner = corner
         self.netlist = Path(netlist)
@@ -329,6 +332,7 @@ class Bench:
     def deck(self):
         lines = self.circuit() + ["", ".control", "set num_threads=1"]
         lines += self.leakage_block()
+        lines += self.held_block()
         settles = [(SCREEN_SETTLE_NS + SCREEN_SETTLE_NS_PER_PF * load) * 1e-9 for load in LOADS_PF]
         for vector in self.vectors():
             lines += self.vector_block(vector, [SCREEN], settles, "screen")
@@ -364,6 +368,55 @@ class Bench:
                       f"echo \"leak.{label(state)} = $&leak\"",
                       "destroy all"]
         return lines
+
+    def held_states(self):
+        """[(state, state it is entered from)] of every state that leaves a node at its degraded level.
+
+        Each is entered from the first state one input away in which none of its
+        degraded nodes is degraded; on an XNOR that neighbour holds the node low.
+        """
+        found = []
+        for state in itertools.product((0, 1), repeat=len(self.inputs)):
+            nodes = self.degraded_nodes(state)
+            if not nodes:
+                continue
+            for index in range(len(state)):
+                before = state[:index] + (1 - state[index],) + state[index + 1:]
+                if not nodes & self.degraded_nodes(before):
+                    found.append((state, before))
+                    break
+            else:
+                raise CharacteriseError(f"{self.cell}: no state one input away from {label(state)} frees {sorted(nodes)}")
+        return found
+
+    def degraded_nodes(self, state):
+        levels = dict(zip(self.inputs, state))
+        return {node for node, function in self.degraded.items() if evaluate(function, levels)}
+
+    def held_block(self):
+        """Supply current HELD_NS after each degraded state is entered, averaged over its last HELD_AVERAGE_NS."""
+        vdd = self.corner.vdd
+        states = self.held_states()
+        if not states:
+            return []
+        lines = ["", "* current in each degraded state, some ns after it is entered"]
+        ramp, hold = 1e-10, HELD_NS * 1e-9
+        t1 = EDGE_START_PS * 1e-12
+        end = t1 + ramp + hold
+        for state, before in states:
+            for pin, old, new in zip(self.inputs, before, state):
+                corners = ((0, old * vdd), (t1, old * vdd), (t1 + ramp, new * vdd), (2 * end, new * vdd))
+                points = " ".join(f"{time:.9g} {volts:g}" for time, volts in corners)
+                lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {points} ]")
+            lines += [f"tran {hold / 200:.4g} {end:.9g} 0 {hold / 200:.4g}",
+                      f"meas tran held AVG i(vpower) FROM={end - HELD_AVERAGE_NS * 1e-9:.9g} TO={end:.9g}",
+                      "let held = -held*1e9",
+                      f"echo \"held.{label(state)} = $&held\"",
+                      "destroy all"]
+        return lines
+
+    def held_keys(self):
+        return [f"held.{label(state)}" for state, _ in self.held_states()]
 
     def max_step(self, hold, load, slew=None):
         """Longest time step of one run (s), from its window (s) and, above the screening load (pF), its output slew (s).
@@ -570,7 +623,8 @@ def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMIT
         netlist = folder / "schematic.spice"
         netlist.write_text(schematic_netlist(schematic))
 
-    bench = Bench(cell_name, the_corner, netlist, inputs, outputs, cell.function, integration=integration)
+    bench = Bench(cell_name, the_corner, netlist, inputs, outputs, cell.function, integration=integration,
+                  degraded=cell.degraded)
     session = Session(folder, bench.deck())
     try:
         # screening
@@ -578,11 +632,12 @@ def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMIT
         session.save()
         check_errors(text, folder)
         mid = [SCREEN]
-        expected = bench.leakage_keys()
+        expected = bench.leakage_keys() + bench.held_keys()
         for vector in bench.vectors():
             expected += bench.expected(vector, "screen", mid)
         values = parse(text, expected)
         leakage = {key.split(".")[1]: values[key] for key in bench.leakage_keys()}
+        held = {key.split(".")[1]: values[key] for key in bench.held_keys()}
         vectors = {v.tag: v for v in bench.vectors()}
         for vector in vectors.values():
             check_settled(bench, vector, values, "screen", mid)
@@ -670,6 +725,9 @@ def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMIT
         "capacitance_pf": capacitance,
         "leakage_nw": [{"state": dict(zip(inputs, map(int, key))), "value": value * 1e9}
                        for key, value in sorted(leakage.items())],
+        "held_current_na": [{"state": dict(zip(inputs, state)), "from": dict(zip(inputs, before)),
+                             "after_ns": HELD_NS, "value": held[label(state)]}
+                            for state, before in bench.held_states()],
         "arcs": result_arcs,
         "transients": len(vectors) + len(swept) * len(fresh),
         "seconds": round(time.monotonic() - start, 2),

@@ -4,6 +4,7 @@
 
 import argparse
 import itertools
+import json
 import math
 import re
 import sys
@@ -20,6 +21,7 @@ CORNERS = ("tt_025C_1v80", "ss_n40C_1v60")
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
 AREA_REFERENCE = "sky130_fd_sc_hs__fa_1"
 LIMITS = ROOT / "signoff" / "ignis.limits.toml"
+CHAR = ROOT / "build" / "char"
 RULE = "-" * 78
 
 
@@ -220,31 +222,67 @@ def _state_name(state):
     return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
 
 
-def _static(cell, libraries, inputs, nodes):
+def held_currents(cell, corners, folder=CHAR):
+    """{corner: {levels: (nA, levels entered from)}} of the characteriser's degraded-state currents."""
+    found = {}
+    for corner in corners:
+        path = Path(folder) / cell / f"{corner}.json"
+        if not path.is_file():
+            raise DatasheetError(f"{cell}: no characterisation results at {path}")
+        try:
+            entries = json.loads(path.read_text())["held_current_na"]
+            found[corner] = {tuple(entry["state"].values()): (float(entry["value"]), tuple(entry["from"].values()))
+                             for entry in entries}
+        except (ValueError, KeyError, TypeError, AttributeError) as error:
+            raise DatasheetError(f"{path}: no readable degraded-state currents ({error})") from None
+    return found
+
+
+def _static(cell, libraries, inputs, nodes, held=None):
     """Text and table of the static current in every degraded state."""
     try:
         states = degraded_states(inputs, nodes)
     except DatasheetError as error:
         raise DatasheetError(f"{cell}: {error}") from None
     leakage = {corner: _state_leakage(library, cell, inputs) for corner, library in libraries.items()}
+    held = held or {}
     rows = []
-    for state, held in states:
-        row = [*state.values(), " and ".join(held)]
+    for state, names in states:
+        levels = tuple(state.values())
+        entered = {held[corner][levels][1] for corner in held if levels in held[corner]}
+        row = [*state.values(), " and ".join(names)]
+        if held:
+            row.append(" ".join(str(level) for level in entered.pop()) if len(entered) == 1 else "")
         for corner, library in libraries.items():
-            watts = leakage[corner].get(tuple(state.values()))
+            watts = leakage[corner].get(levels)
             if watts is None:
                 raise DatasheetError(f"{library.path}: {cell} has no leakage for the state {_state_name(state)}, "
-                                     f"in which {_listed(held)} {'is' if len(held) == 1 else 'are'} degraded")
+                                     f"in which {_listed(names)} {'is' if len(names) == 1 else 'are'} degraded")
+            if held:
+                if levels not in held.get(corner, {}):
+                    raise DatasheetError(f"{cell}: no current 20 ns into the state {_state_name(state)} at {corner}")
+                row.append(_significant(held[corner][levels][0]))
             row.append(_significant(watts / library.condition("nom_voltage") * 1e9))
         rows.append(row)
     one = len(nodes) == 1
     lines = [f"The XNOR node{'' if one else 's'} {_listed(list(nodes))} of {cell} {'is' if one else 'are'} pulled high "
              f"through NMOS pass gates in the input states below, so {'it reaches' if one else 'they reach'} only VDD "
              "less a threshold. The PMOS of the restoring inverter that a degraded node drives is then not fully off, "
-             f"and {cell} draws a static current. Each current is the Liberty leakage of its state divided by VDD at "
-             "that corner. The characteriser reads that leakage from a DC operating point of the extracted cell, at "
-             "which the node has settled. Currents are in nA.", ""]
-    heads = [*inputs, "degraded node"] + [f"current {corner}" for corner in libraries]
+             f"and {cell} draws a static current.", ""]
+    if held:
+        lines += ["Each state is entered from the state one input away that the table gives, in which the node was "
+                  "low. The current 20 ns after that edge is read by the characteriser from a transient of the extracted "
+                  "cell, averaged over the last nanosecond, the time at which the xnor_level bench reads the node. The "
+                  "node keeps rising for microseconds and the current falls with it, down to the settled current, which "
+                  "is the Liberty leakage of the state (a DC operating point) divided by VDD. Currents are in nA.", ""]
+        heads = [*inputs, "degraded node", f"from {' '.join(inputs)}"]
+        for corner in libraries:
+            heads += [f"20 ns {corner}", f"settled {corner}"]
+    else:
+        lines += ["Each current is the Liberty leakage of its state divided by VDD at that corner. The characteriser "
+                  "reads that leakage from a DC operating point of the extracted cell, at which the node has settled. "
+                  "Currents are in nA.", ""]
+        heads = [*inputs, "degraded node"] + [f"current {corner}" for corner in libraries]
     return lines + table(heads, rows)
 
 
@@ -294,7 +332,7 @@ def _timing(cell, libraries):
     return lines + table(heads, timing)
 
 
-def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path=LIMITS, degraded=None):
+def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path=LIMITS, degraded=None, held=None):
     """Datasheet text of a cell with inputs and outputs; libraries is {corner: Library}.
 
     degraded is {node: function of the inputs under which the node is degraded}.
@@ -369,7 +407,7 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
             raise DatasheetError(f"{cell}: the degraded node{'s' if len(absent) > 1 else ''} {_listed(absent)} "
                                  f"{'are' if len(absent) > 1 else 'is'} no net of the schematic")
         inputs = [port for port in schematic.ports if schematic.directions.get(port) == "input"]
-        lines += section(number, "Static current") + _static(cell, libraries, inputs, degraded)
+        lines += section(number, "Static current") + _static(cell, libraries, inputs, degraded, held)
         number += 1
 
     # characterisation
@@ -387,7 +425,7 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
 # Command
 # ------------------------------------------------------------------------------
 
-def write(cells, library_files, folder, lef_folder=ROOT / "lef", limits_path=LIMITS):
+def write(cells, library_files, folder, lef_folder=ROOT / "lef", limits_path=LIMITS, char_folder=None):
     """Write folder/CELL.rst for each cell; library_files is {corner: path}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -397,7 +435,8 @@ def write(cells, library_files, folder, lef_folder=ROOT / "lef", limits_path=LIM
         lef_path = Path(lef_folder) / f"{cell}.lef"
         if description.kind == "logic":
             libraries = libraries or {corner: libread.Library(path) for corner, path in library_files.items()}
-            text = logic(cell, libraries, lef_path, limits_path=limits_path, degraded=description.degraded)
+            held = held_currents(cell, libraries, char_folder) if description.degraded and char_folder else None
+            text = logic(cell, libraries, lef_path, limits_path=limits_path, degraded=description.degraded, held=held)
         else:
             text = passive(cell, description.kind, lef_path)
         path = folder / f"{cell}.rst"
@@ -413,6 +452,7 @@ def main(argv=None):
                         help="Liberty file of a corner (default: lib/ignis__CORNER.lib for both corners)")
     parser.add_argument("--lef", default=ROOT / "lef", help="folder of CELL.lef")
     parser.add_argument("--out", default=ROOT / "doc" / "datasheet", help="folder for CELL.rst")
+    parser.add_argument("--char", default=CHAR, help="folder of CELL/CORNER.json from the characteriser")
     options = parser.parse_args(argv)
     files = {corner: library_path(corner) for corner in CORNERS}
     for given in options.lib:
@@ -421,7 +461,7 @@ def main(argv=None):
             parser.error(f"--lib wants CORNER=PATH with a corner of {', '.join(CORNERS)}, not '{given}'")
         files[corner] = Path(path)
     try:
-        for path in write(options.cells, files, options.out, options.lef):
+        for path in write(options.cells, files, options.out, options.lef, char_folder=options.char):
             print(f"wrote {shown(path)}")
     except (DatasheetError, ModelError, LibertyError, cdl.SchematicError, CellError, template.TemplateError) as error:
         print(f"ignis.datasheet: {error}", file=sys.stderr)

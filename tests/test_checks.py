@@ -137,9 +137,10 @@ def test_landing_just_clear_passes_and_just_short_fails(t, tmp_path):
         assert any("landing" in fault for fault in faults) == fails, (gap, faults)
 
 
-def test_adder_area_is_within_its_limit():
-    assert checks.area_limits()["FAM_X1"] == 28.77
-    assert checks.area_faults(["FAM_X1"]) == []
+@pytest.mark.parametrize("name", ["FAM_X1", "FAH_X1", "FAHN_X1"])
+def test_adder_area_is_within_its_limit(name):
+    assert checks.area_limits()[name] == 28.77
+    assert checks.area_faults([name]) == []
 
 
 def test_area_just_past_the_limit_fails(tmp_path):
