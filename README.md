@@ -2,7 +2,7 @@
 
 ignis-carry is a standard-cell library for SKY130 (sky130A, 1.8 V devices) whose central cells are fast full adders: a 28-transistor mirror adder (FAM_X1) and a pair of hybrid pass-gate adders (FAH_X1 and FAHN_X1) that alternate along a ripple chain with no inverter on the carry path. Inverters, a buffer, tie, tap and fill cells, and two static flip-flops complete the library, and an 8-bit registered accumulator macro (ACC8) is tiled from it. Its figure of merit is speed after extraction, with area and energy reported beside the kit's own cells.
 
-Every cell is drawn by a Python generator that writes Magic layout from the cell's CDL schematic and placement. The layout is checked by `signoff`, characterised by the project's own ngspice runs on the extracted netlist, and written out as LEF, Liberty (tt_025C_1v80 and ss_n40C_1v60), Verilog and a datasheet. The cells drawn so far are TAP, FILL1, FILL2, INV_X1 and FAM_X1, and every other part of the library stands on signoff/pending until it is built.
+Every cell is drawn by a Python generator that writes Magic layout from the cell's CDL schematic and placement. The layout is checked by `signoff`, characterised by the project's own ngspice runs on the extracted netlist, and written out as LEF, Liberty (tt_025C_1v80 and ss_n40C_1v60), Verilog and a datasheet. The cells drawn so far are TAP, FILL1, FILL2, INV_X1, FAM_X1, FAH_X1 and FAHN_X1, and every other part of the library stands on signoff/pending until it is built.
 
 ## Build and test
 
@@ -90,7 +90,7 @@ export PRE_CTS_TCL             = $(IGNIS_ROOT)/block/hooks/cts.tcl
 
 ### A design of one's own
 
-The library has no buffer, tie cell or flip-flop yet, so a design must be a structural netlist of INV_X1 and FAM_X1, with every constant driven from a port. It is given as SYNTH_NETLIST_FILES, which skips synthesis, never as VERILOG_FILES. The netlist leaves out VPWR and VGND, as adder4.v does, because the platform's pdn.tcl connects the VPWR and VGND pins of every cell to the nets of those names. TAP is placed by the flow as tap and end cap with `tapcell -distance 13.44`, and FILL1 and FILL2 fill the rows. A copy of block/example becomes one's own design once the netlist, DESIGN_NAME, the `current_design` line of the SDC and the floorplan are changed. The module name must equal DESIGN_NAME, which also names the results folder.
+The library has no buffer, tie cell or flip-flop yet, so a design must be a structural netlist of INV_X1, FAM_X1, FAH_X1 and FAHN_X1, with every constant driven from a port. A ripple chain of the hybrid adders alternates FAH_X1 and FAHN_X1: FAH_X1 gives the inverted carry CON, which feeds the CI_N of the FAHN_X1 after it, and that bit takes its operands inverted (A_N, B_N), as block/rowtest shows. It is given as SYNTH_NETLIST_FILES, which skips synthesis, never as VERILOG_FILES. The netlist leaves out VPWR and VGND, as adder4.v does, because the platform's pdn.tcl connects the VPWR and VGND pins of every cell to the nets of those names. TAP is placed by the flow as tap and end cap with `tapcell -distance 13.44`, and FILL1 and FILL2 fill the rows. A copy of block/example becomes one's own design once the netlist, DESIGN_NAME, the `current_design` line of the SDC and the floorplan are changed. The module name must equal DESIGN_NAME, which also names the results folder.
 
 The flow's buffering and clock tree steps are left out by the settings below, which the example and block/rowtest share. The two hook scripts stand in block/hooks.
 
@@ -109,6 +109,8 @@ The flow's buffering and clock tree steps are left out by the settings below, wh
 The power grid lays met4 straps 26.88 um apart and met5 straps 26.64 um apart over the core, and its step, 2_4_floorplan_pdn, stops with `[ERROR PDN-0185] Insufficient width` when the core cannot hold the first VPWR and VGND pair past the strap offset. The least core is 28.80 um wide (60 sites) and 29.97 um high (9 rows). With the example's netlist, a core of 28.80 by 29.97 um passed, 28.32 um wide (59 sites) failed on met4 and 26.64 um high (8 rows) failed on met5 (library at commit 21247b1). tests/test_example.py repeats these three runs.
 
 CORE_UTILIZATION sizes the core from the cell area, which gives a small design too small a core. The example at CORE_UTILIZATION 30 got a core 23.52 um wide and stopped at PDN-0185. A small design therefore sets DIE_AREA and CORE_AREA, with every edge on the 0.48 um site grid in x and on the 0.37 um met1 pitch in y, and the core a whole number of 3.33 um rows high, as the example does. Its core of 33.60 by 33.30 um holds the adder at 16% utilisation. At OR_SEED 1, 2 and 3 it routed with no violation and passed the routed check below (library at commit 66bb332).
+
+The core's right edge must not fall on a met4 strap. The straps stand 13.44 um into the core and every 26.88 um after that, so a core 40.32 um wide has one centred on its edge. block/rowtest with that core was left with two met3 spacing faults between port wires and VGND beside the strap, and LVS found those two ports shorted to VGND (cells as drawn at commit c1c853c). Its core is now 38.40 um wide, and it routes clean.
 
 ### Checking the routed design
 
@@ -181,9 +183,10 @@ The repository is laid out as follows.
 | ignis/ | the Python package: template reader, cell generators, Magic writer, LEF, Liberty, Verilog and datasheet writers, characteriser, sizing sweep, platform, row-template checks |
 | cdl/, mag/, lef/, lib/, verilog/ | the library's views |
 | platform/ignis/ | OpenROAD-flow-scripts platform files of the project's own |
+| benches/ | ngspice decks of the swing and xnor_level benches |
 | block/ | rowtest (the routed test block), example (a 4-bit adder to start a design from) and hooks (the flow's resize and clock tree hooks) |
 | signoff/ | ignis.toml, the locked ignis.limits.toml, pending |
 | doc/ | datasheets, design_review.rst, budget.rst, sizing.rst |
-| tests/ | pytest tests, with own inputs in tests/cases/ |
+| tests/ | pytest tests, with own inputs in tests/cases/ and planted faults in tests/faults/ |
 | .ci/run | continuous integration from a fresh machine |
 | build/ | everything built; never committed |
