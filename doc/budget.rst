@@ -22,7 +22,7 @@ that builds its step.
 
 The estimate and the measured figure of each step are given in the table
 below. The measured figures come from .ci/run on a fresh clone of commit
-78275b7 with an empty HOME, held to 2 cores by ``taskset -c 0,1`` on this
+de8b2ba with an empty HOME, held to 2 cores by ``taskset -c 0,1`` on this
 8-core machine while other work ran on its other cores. A figure given as
 core-minutes adds the single-thread times that the characteriser printed in
 that run.
@@ -36,25 +36,28 @@ that run.
      - Measured
    * - Magic GDS and ``signoff extract`` of all cells
      - 2
-     - under 0.5 (the extraction of all five cells took 7 s in a separate
-       run)
+     - 0.3: GDS 1 to 2 s a cell, extraction of all seven cells 13 s
    * - Adders, 3 cells at 2 corners, side states screened
      - 12
-     - 4.2 for FAM_X1 alone: 115 s at tt_025C_1v80 and 138 s at
-       ss_n40C_1v60, 432 transients each (section 3)
+     - 9.6 for the three adders, 432 transients each: FAM_X1 118 s at
+       tt_025C_1v80 and 100 s at ss_n40C_1v60, FAH_X1 91 s and 72 s, FAHN_X1
+       95 s and 100 s (section 3)
    * - DFFR_X1 and DFFSR_X1 at 2 corners, 3 by 3 constraint tables
      - 24
      - not built yet
    * - Other cells at 2 corners
      - 6
-     - 0.3: INV_X1 9 s and 11 s, TAP, FILL1 and FILL2 no simulation
+     - 0.3: INV_X1 9 s and 10 s, TAP, FILL1 and FILL2 no simulation
    * - Routed block through OpenROAD-flow-scripts
      - 4
-     - 90 s of wall time for the 8-bit ripple adder of block/rowtest, with
-       NUM_CORES=2 beside the characterisation; it passes the routed check
+     - 148 s of wall time for block/rowtest (an 8-bit FAM_X1 ripple adder
+       and a 4-bit FAH_X1 and FAHN_X1 chain), with NUM_CORES=2 beside the
+       characterisation; it passes the routed check
    * - signoff run on the library, with faults
      - 15
-     - 37 s of wall time, no fault listed yet
+     - 284 s of wall time with one fault: spec 221 s, of which the swing
+       bench's 30 mismatch samples at ss_n40C_1v60 take the most, arcs 152 s
+       and faults 61 s, side by side
    * - Reference bench at 2 corners
      - 10
      - not built yet
@@ -69,19 +72,23 @@ that run.
      - not built yet
    * - Total
      - 109
-     - 440 s of wall time for all of .ci/run on 2 cores: packages 15 s,
-       build 235 s, pytest 152 s and signoff 37 s
+     - 1003 s of wall time for all of .ci/run on 2 cores: packages 18 s,
+       build 510 s, pytest 191 s and signoff 284 s
 
-In that run the drawing of all cells took 85 s, 80 s of it for FAM_X1,
-whose cell router now prices met2 at 30 times met1 (doc/design_review.rst,
-TR-2). GDS took 1 to 2 s a cell and extraction 12 s. The unit tests took
-152 s, of which the README example through floorplan and power grid
-(tests/test_example.py) took about 50 s and the 1 ps table re-simulation
-(tests/test_tables.py) about 30 s.
+In that run the drawing took 93 s for FAM_X1 and 40 s and 41 s for FAH_X1
+and FAHN_X1, each cell in a run of its own, and the cell router prices met2 at
+30 times met1 (doc/design_review.rst, TR-2). Extraction of all cells is one
+run, so characterisation waits for the slowest drawing. The unit tests took
+191 s, of which the README example through floorplan and power grid
+(tests/test_example.py) took about 55 s, the 1 ps table re-simulation
+(tests/test_tables.py) about 30 s and the swing and XNOR cross-checks
+(tests/test_benches.py) about 25 s.
 
 Earlier runs on 2 cores took 506 s at commit 83330e8, 1053 s at 20e9390 once
-the routed block joined the build, and 680 s at 66bb332 with the redrawn
-FAM_X1 and the old characteriser (FAM_X1 373 s and 445 s, block 97 s).
+the routed block joined the build, 680 s at 66bb332 with the redrawn FAM_X1
+and the old characteriser (FAM_X1 373 s and 445 s, block 97 s), and 440 s at
+78275b7 with the faster characteriser (FAM_X1 115 s and 138 s, block 90 s,
+pytest 152 s, signoff 37 s).
 
 3 Characterisation cost
 =======================
@@ -274,15 +281,15 @@ of the slower state. On b633f78 the largest deviation was 0.84%
 4 Outlook
 =========
 
-At the CI figures of section 2, FAM_X1 costs about 4.2 core-minutes at 2
-corners. Each of its 12 screened vectors is the slowest state of at least one
-output edge, so each is swept over the 6 by 6 grid, and none can be dropped
-without breaking the slowest-state rule that arcs judges. FAH_X1 and FAHN_X1
-at the same cost bring three adders at three corners to about 19
-core-minutes, within the plan's target of 22.5.
+At the CI figures of section 2, the three adders cost 9.6 core-minutes at 2
+corners, about 14 at three corners, within the plan's target of 22.5. Every
+side state of every arc is swept over the 6 by 6 grid, because on the hybrid
+adders the slowest state changes across the grid (doc/design_review.rst,
+HA-1), so a three-input adder always runs 12 vectors.
 
-The drawing of FAM_X1 (80 s) is now the longest step before characterisation
-can start, and every cell is drawn in that one run.
+The drawing of FAM_X1 (93 s) is the longest step before characterisation
+can start. The swing bench's mismatch samples are the largest part of the
+signoff run.
 
 The sizing sweep of FAM_X1 (doc/sizing.rst) is not part of CI. Its 171 points
 took 3931 s at tt_025C_1v80 and 3896 s at ss_n40C_1v60, run side by side.

@@ -275,9 +275,10 @@ full rules and the kit's KLayout deck, and reported the cases below.
        times met1, so less met2 is left over the pins. The router keeps cuts
        of one net apart as it does cuts of two, since Magic merged two
        overlapping via1 of B into a long cut that the abstract did not show.
-     - Routed block block/rowtest, now an 8-bit ripple adder at 34%
-       utilisation (signoff ``routed``); the pin escape, cut spacing and
-       crossing count tests in tests/test_checks.py and tests/test_layout.py
+     - Routed block block/rowtest, an 8-bit FAM_X1 ripple adder beside a
+       4-bit FAH_X1 and FAHN_X1 chain at 33% utilisation (signoff
+       ``routed``); the pin escape, cut spacing and crossing count tests in
+       tests/test_checks.py and tests/test_layout.py
    * - TR-3
      - tapcell places taps every 13.44 um in the first and last rows, twice
        as dense as the inner rows.
@@ -291,3 +292,120 @@ full rules and the kit's KLayout deck, and reported the cases below.
      - The grid is gate columns on track 3 and site centres on tracks 1, 2, 5,
        6 and 7.
      - tech/template.toml, ignis.checks
+
+5 Review of the hybrid adders
+=============================
+
+Drawing and characterising FAH_X1 and FAHN_X1 changed the characteriser and
+the abstracts. The cases below came from that work, and a reviewer with no
+part in it then worked the changed cells, characteriser, benches, block and
+README through the cases it could break, on a copy of the project at commit
+191473d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Item
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - HA-1
+     - The sum path of both hybrid adders is about 2.2 times fa_1's at
+       ss_n40C_1v60: FAH_X1 A to S rise takes 2750 ps at 27 ps and 1.5 fF
+       in its Liberty, fa_1's worst sum 1265 ps in the kit's. An XNOR node
+       creeps towards VDD less a threshold and its restoring inverter, at
+       the band limits (n 0.81 um, p 0.42 um), trips late. On the
+       schematic at ss and -40 C the worst A to S went from 1351 ps to
+       705 ps with nfet_01v8_lvt pass gates, 677 ps with an lvt restoring
+       NMOS and 396 ps with both; a PMOS keeper gave 1594 ps.
+     - high
+     - None within the plan, which allows nfet_01v8_lvt on the carry path
+       only. It needs lvt on the sum path or another XNOR, and then the
+       hybrid sizing study.
+     - Reference bench rows fah_sum and fahn_sum (release 1, not built
+       yet); review:HA-1 on signoff/pending
+   * - HA-2
+     - The slowest side state of a sum arc changes across the grid. FAH_X1
+       A to S fall was swept in the state slowest at the screening point
+       and tabled 850 ps at 0.2 ns and 0.1 pF, where signoff's slowest state
+       gave 1484 ps, so arcs failed.
+     - high
+     - Every side state of every arc is swept, and each table point takes
+       the state slowest there.
+     - signoff ``arcs`` at both corners
+   * - HA-3
+     - Transition and energy came from the state of the greatest delay.
+       FAHN_X1 A_N to S fall at ss tabled 135 ps where another state's edge
+       took 2891 ps, 21 times as long, so static timing under-reports the
+       slew into the next cell.
+     - medium
+     - Delay, transition and energy are each the greatest over the side
+       states at every point.
+     - tests/test_characterise.py (unequal values in both orders), signoff
+       ``arcs``
+   * - HA-4
+     - Input capacitance was the mean over side states. FAH_X1 CI loads
+       10.2 fF in the states that open its pass gates against 8.75 fF
+       tabled, and an INV_X1 driving FAH_X1 A rose 13% slower than Liberty
+       said.
+     - low
+     - The greatest over side states.
+     - tests/test_characterise.py, signoff ``arcs``
+   * - HA-5
+     - The screening window, 2 ns past the ramp at 12 fF, ended before
+       FAH_X1's S had crossed at ss (2.7 to 3.3 ns), and the characteriser
+       stopped on measurements out of interval.
+     - medium
+     - 8 ns past the ramp, plus 100 ns for each pF of load.
+     - The characteriser's settledness check at every point
+   * - HA-6
+     - The settled current of a degraded state understates what the cell
+       draws in it. FAH_X1 in state 111 at tt draws 182 nA 20 ns after it
+       is entered, 34 nA after 1 us, 11 nA after 20 us and 6 nA at DC.
+     - medium
+     - Datasheets give the current 20 ns into each degraded state beside
+       the settled one, and the power cross-check of the reference bench
+       must take the first.
+     - tests/test_held.py (a second transient at a 1 ps step, within 5%)
+   * - HA-7
+     - A met4 strap on the core's right edge: block/rowtest with a 40.32 um
+       core was left with two met3 spacing faults between port wires and
+       VGND, and two ports shorted to VGND. The README example with a strap
+       on its edge routed clean.
+     - medium
+     - block/rowtest's core is 38.40 um wide, and the README warns of the
+       strap.
+     - Routed block block/rowtest (signoff ``routed``)
+   * - HA-8
+     - A user routing the hybrid adders by the README failed the routed
+       check, because its routed.toml listed FAM_X1, which the design did
+       not use, and not FAHN_X1, which it did.
+     - low
+     - The README lists every drawn cell, says how FAH_X1 and FAHN_X1
+       alternate, and that ``cells`` lists exactly the cells used.
+     - README; tests/test_example.py holds its example to block/example
+   * - HA-9
+     - FAH_X1 and FAHN_X1 pass the crossing count with four nets, yet
+       their router left met2 on 10 of 15 and 14 of 16 met2 tracks, where
+       the plan allows met2 only where no column order passes.
+     - low
+     - None. The cell router prices met2 at 30 times met1 in place of the
+       plan's rule, and an 8-bit chain of both cells in every orientation
+       routed clean and passed the routed check.
+     - Routed block block/rowtest
+   * - HA-10
+     - FAH_X1 takes 15 sites. A search of its column orders with one gate
+       a column found none on 14, because each row needs four chains.
+     - low
+     - None on one gate row. The stretch row fah_area_target stays missed.
+     - stretch:fah_area_target on signoff/pending
+   * - HA-11
+     - After the characteriser was made faster, INV_X1's transitions at
+       the slowest input ramp are up to 2.4% off a 1 ps run, where they
+       were 0.7%.
+     - low
+     - None. signoff's ``arcs`` allows 5%, and the step bound that would
+       mend it made FAM_X1 much slower.
+     - signoff ``arcs``; doc/budget.rst, section 3

@@ -198,6 +198,30 @@ def arcs(inputs, function):
     return found
 
 
+def greatest(figures):
+    """(delay, transition, energy, state of that delay): each the greatest over the side states.
+
+    A degraded XNOR node gives one state the slow output edge and another the
+    long delay, so each table takes its own worst state.
+    """
+    if not figures:
+        raise CharacteriseError("no side state to pick from")
+    state = slowest({state: values[0] for state, values in figures.items()})
+    worst = [max(values[index] for values in figures.values()) for index in (1, 2)]
+    return figures[state][0], worst[0], worst[1], state
+
+
+def input_capacitance(rises, falls):
+    """Capacitance of an input (pF) from its charge in each side state, rising and falling.
+
+    The greatest over side states: a pass-gate input loads its driver most in
+    the states that open its gate.
+    """
+    if not rises or not falls:
+        raise CharacteriseError("no side state to take an input capacitance from")
+    return {"rise": max(rises), "fall": max(falls)}
+
+
 def slowest(delays):
     """State of the greatest delay; a tie goes to the first state in sorted order."""
     if not delays:
@@ -684,7 +708,7 @@ def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMIT
                 key = f"screen.{vector.tag}.{SCREEN[0] + 1}.{SCREEN[1] + 1}"
                 rises.append(-values[f"{key}.q1"] / the_corner.vdd * 1e12)
                 falls.append(values[f"{key}.q2"] / the_corner.vdd * 1e12)
-        capacitance[pin] = {"rise": sum(rises) / len(rises), "fall": sum(falls) / len(falls)}
+        capacitance[pin] = input_capacitance(rises, falls)
 
     # tables, each point from the side state slowest there
     result_arcs = []
@@ -703,11 +727,13 @@ def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMIT
                         window = "1" if bench.switching(vector)[arc.output] == edge else "2"
                         key = f"sweep.{vector.tag}.{i + 1}.{j + 1}"
                         found[state] = (sweep[f"{key}.{arc.output}.d{window}"], vector, key, window)
-                    state = slowest({state: item[0] for state, item in found.items()})
-                    delay, vector, key, window = found[state]
+                    figures = {state: (delay, sweep[f"{key}.{arc.output}.s{window}"],
+                                       window_energy(bench, vector, sweep, key, window, leakage, LOADS_PF[j] * 1e-12))
+                               for state, (delay, vector, key, window) in found.items()}
+                    delay, slew, energy, state = greatest(figures)
                     rows["delay"].append(delay * 1e9)
-                    rows["slew"].append(sweep[f"{key}.{arc.output}.s{window}"] * 1e9)
-                    rows["energy"].append(window_energy(bench, vector, sweep, key, window, leakage, LOADS_PF[j] * 1e-12))
+                    rows["slew"].append(slew * 1e9)
+                    rows["energy"].append(energy)
                     rows["state"].append(label(state))
                 for name in tables:
                     tables[name].append(rows[name])

@@ -265,3 +265,30 @@ def test_inverter_schematic_run(tmp_path):
     assert (tmp_path / "ngspice.log").is_file()
     assert 0 < result["ngspice_cpu_seconds"] <= result["seconds"]
     assert result["transients"] == 1 + 6 * 6 - 1
+
+
+# ------------------------------------------------------------------------------
+# Worst over side states at a table point
+# ------------------------------------------------------------------------------
+
+def test_greatest_takes_delay_and_transition_from_different_states_in_either_order():
+    # One state with the long delay, the other with the slow edge, as a degraded XNOR node gives.
+    first = {(0, 1): (2.4e-9, 79e-12, 1.0), (1, 0): (1.3e-9, 1.12e-9, 3.0)}
+    second = {(1, 0): (1.3e-9, 1.12e-9, 3.0), (0, 1): (2.4e-9, 79e-12, 1.0)}
+    for figures in (first, second):
+        assert ch.greatest(figures) == (2.4e-9, 1.12e-9, 3.0, (0, 1))
+
+
+def test_greatest_of_nothing_fails():
+    with pytest.raises(ch.CharacteriseError, match="no side state"):
+        ch.greatest({})
+
+
+def test_input_capacitance_is_the_greatest_state_in_either_order():
+    assert ch.input_capacitance([0.0087, 0.0102], [0.0090, 0.0085]) == {"rise": 0.0102, "fall": 0.0090}
+    assert ch.input_capacitance([0.0102, 0.0087], [0.0085, 0.0090]) == {"rise": 0.0102, "fall": 0.0090}
+
+
+def test_input_capacitance_of_nothing_fails():
+    with pytest.raises(ch.CharacteriseError, match="no side state"):
+        ch.input_capacitance([], [0.001])

@@ -145,7 +145,7 @@ odb = "$work/results/ignis/adder4/base/6_final.odb"
 gds = "$work/results/ignis/adder4/base/6_final.gds"
 ```
 
-A design of one's own changes `name` and the two paths to its DESIGN_NAME. The name must not be ignis, because every run empties build/signoff/NAME first. The check is run from the repository's root, with the work folder given as a variable:
+A design of one's own changes `name` and the two paths to its DESIGN_NAME, and `cells` lists exactly the cells that the design uses, with TAP, FILL1 and FILL2: the check fails on a listed cell with no instance and on an instance of a cell not listed. The name must not be ignis, because every run empties build/signoff/NAME first. The check is run from the repository's root, with the work folder given as a variable:
 
 ```
 cd $IGNIS_ROOT
