@@ -247,6 +247,8 @@ def parse(text, expected):
             values[name] = float(word)
         except ValueError:
             raise CharacteriseError(f"measurement {name} is garbled: '{line.strip()}'") from None
+        if values[name] != values[name]:
+            raise CharacteriseError(f"measurement {name} is not a number: '{line.strip()}'")
     missing = [name for name in expected if name not in values]
     if missing:
         shown = ", ".join(missing[:5]) + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")

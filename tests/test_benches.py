@@ -12,6 +12,7 @@ import pytest
 
 from ignis import ROOT
 from ignis.cells import load
+from ignis import characterise as ch
 from ignis.characterise import evaluate
 
 BENCHES = ROOT / "benches"
@@ -28,7 +29,6 @@ RAMP_NS = 0.05
 DC_TOLERANCE = 0.010
 XNOR_TOLERANCE = 0.005
 
-VALUE_LINE = re.compile(r"^([A-Za-z0-9_.]+) =(.*)$")
 
 
 class BenchError(Exception):
@@ -110,24 +110,10 @@ def run(text, folder):
 
 def printed(text, names):
     """The named 'name = value' lines; a missing, repeated or garbled one fails."""
-    values = {}
-    for line in text.splitlines():
-        match = VALUE_LINE.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        name, word = match.group(1), match.group(2).strip()
-        if name in values:
-            raise BenchError(f"{name} printed twice")
-        try:
-            values[name] = float(word)
-        except ValueError:
-            raise BenchError(f"{name} is garbled: '{line.strip()}'") from None
-        if values[name] != values[name]:
-            raise BenchError(f"{name} is not a number: '{line.strip()}'")
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"not printed: {', '.join(missing)}")
-    return values
+    try:
+        return ch.parse(text, names)
+    except ch.CharacteriseError as error:
+        raise BenchError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
@@ -277,7 +263,7 @@ def test_xnor_level_takes_the_lowest_in_either_order(tmp_path, first, second):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("text, message", [
-    ("fah_margin_pct = 97.5\n", "not printed: fahn_margin_pct"),
+    ("fah_margin_pct = 97.5\n", "missing: fahn_margin_pct"),
     ("fah_margin_pct = 97.5\nfahn_margin_pct = \n", "garbled"),
     ("fah_margin_pct = 97.5\nfahn_margin_pct = 9x7\n", "garbled"),
     ("fah_margin_pct = 97.5\nfahn_margin_pct = nan\n", "not a number"),

@@ -292,3 +292,8 @@ def test_input_capacitance_is_the_greatest_state_in_either_order():
 def test_input_capacitance_of_nothing_fails():
     with pytest.raises(ch.CharacteriseError, match="no side state"):
         ch.input_capacitance([], [0.001])
+
+
+def test_parse_fails_on_a_measurement_that_is_not_a_number():
+    with pytest.raises(ch.CharacteriseError, match="leak.0 is not a number"):
+        ch.parse("leak.0 = nan\n", ["leak.0"])
