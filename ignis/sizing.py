@@ -78,57 +78,78 @@ BLOCKS = [("nfet", STARTING), ("nfet", CARRY), ("lvt", LVT), ("nfet", OUTPUT)]
 # FAH_X1 and FAHN_X1 groups and grid
 # ------------------------------------------------------------------------------
 
-# A member named CELL.DEVICE belongs to that cell alone. FAH_X1's second XNOR
-# hangs on the carry from FAHN_X1, and FAHN_X1's on its own CI inverter, so the
-# two are sized apart.
+# A member named CELL.DEVICE belongs to that cell alone. Where the two cells
+# load the chain differently their devices are sized apart: FAH_X1's carry
+# input reaches its second XNOR and restoring inverter, FAHN_X1's reaches its
+# CI inverter.
+def _each(prefix, devices):
+    return tuple(f"{prefix}.{device}" for device in devices)
+
+
 HYBRID_GROUPS = {
-    "carry_n":      ("MN1", "MN2", "MN3", "MN4", "MN5"),
-    "carry_p":      ("MP1", "MP2", "MP3", "MP4", "MP5"),
-    "xnor1_p":      ("MP6", "MP7"),
-    "xnor1_n":      ("MN6", "MN7"),
-    "restore1_n":   ("MN8",),
-    "restore1_p":   ("MP8",),
-    "fah_xnor2_p":  ("FAH_X1.MP9", "FAH_X1.MP10"),
-    "fah_xnor2_n":  ("FAH_X1.MN9", "FAH_X1.MN10"),
-    "fahn_xnor2_p": ("FAHN_X1.MP9", "FAHN_X1.MP10"),
-    "fahn_xnor2_n": ("FAHN_X1.MN9", "FAHN_X1.MN10"),
-    "restore2_n":   ("MN11",),
-    "restore2_p":   ("MP11",),
-    "cin_n":        ("MN12",),
-    "cin_p":        ("MP12",),
+    "fah_carry_n":     _each("FAH_X1", ("MN1", "MN2", "MN3", "MN4", "MN5")),
+    "fah_carry_p":     _each("FAH_X1", ("MP1", "MP2", "MP3", "MP4", "MP5")),
+    "fahn_carry_n":    _each("FAHN_X1", ("MN1", "MN2", "MN3", "MN4", "MN5")),
+    "fahn_carry_p":    _each("FAHN_X1", ("MP1", "MP2", "MP3", "MP4", "MP5")),
+    "xnor1_p":         ("MP6", "MP7"),
+    "xnor1_n":         ("MN6", "MN7"),
+    "restore1_n":      ("MN8",),
+    "restore1_p":      ("MP8",),
+    "fah_xnor2_p":     _each("FAH_X1", ("MP9", "MP10")),
+    "fah_xnor2_n":     _each("FAH_X1", ("MN9", "MN10")),
+    "fahn_xnor2_p":    _each("FAHN_X1", ("MP9", "MP10")),
+    "fahn_xnor2_n":    _each("FAHN_X1", ("MN9", "MN10")),
+    "fah_restore2_n":  _each("FAH_X1", ("MN11",)),
+    "fah_restore2_p":  _each("FAH_X1", ("MP11",)),
+    "fahn_restore2_n": _each("FAHN_X1", ("MN11",)),
+    "fahn_restore2_p": _each("FAHN_X1", ("MP11",)),
+    "cin_n":           ("MN12",),
+    "cin_p":           ("MP12",),
 }
 
 # The schematics' widths at the start of the study, every sum-path width at a
 # band limit.
-HYBRID_STARTING = {"carry_n": (0.73,), "carry_p": (1.415,), "xnor1_p": (0.42,), "xnor1_n": (0.81,),
-                   "restore1_n": (0.81,), "restore1_p": (0.42,), "fah_xnor2_p": (0.42,),
-                   "fah_xnor2_n": (0.81,), "fahn_xnor2_p": (0.42,), "fahn_xnor2_n": (0.81,),
-                   "restore2_n": (0.81,), "restore2_p": (0.42,), "cin_n": (0.42,), "cin_p": (0.64,)}
+HYBRID_STARTING = {
+    "fah_carry_n": (0.73,), "fah_carry_p": (1.415,), "fahn_carry_n": (0.73,), "fahn_carry_p": (1.415,),
+    "xnor1_p": (0.42,), "xnor1_n": (0.81,), "restore1_n": (0.81,), "restore1_p": (0.42,),
+    "fah_xnor2_p": (0.42,), "fah_xnor2_n": (0.81,), "fahn_xnor2_p": (0.42,), "fahn_xnor2_n": (0.81,),
+    "fah_restore2_n": (0.81,), "fah_restore2_p": (0.42,), "fahn_restore2_n": (0.81,),
+    "fahn_restore2_p": (0.42,), "cin_n": (0.42,), "cin_p": (0.64,),
+}
 
 
 def _alone(group, widths):
     return {**HYBRID_STARTING, group: widths}
 
 
-# The first blocks move one group at a time from the start, over its whole band.
+# The first blocks move one group at a time from the start.
 HYBRID_ONE_AT_A_TIME = [
-    _alone("carry_n", (0.55, 0.65, 0.81)),
-    _alone("carry_p", (1.00, 1.20)),
-    _alone("xnor1_p", (0.55, 0.70, 1.00)),
-    _alone("xnor1_n", (0.55, 0.65)),
-    _alone("restore1_n", (0.55, 0.65)),
-    _alone("restore1_p", (0.55, 0.70)),
-    _alone("fah_xnor2_p", (0.55, 0.70, 1.00)),
-    _alone("fah_xnor2_n", (0.42, 0.55, 0.65)),
-    _alone("fahn_xnor2_p", (0.55, 0.70, 1.00)),
-    _alone("fahn_xnor2_n", (0.55, 0.65)),
-    _alone("restore2_n", (0.55, 0.65)),
-    _alone("restore2_p", (0.55, 0.70, 1.00, 1.415)),
-    _alone("cin_n", (0.55, 0.81)),
-    _alone("cin_p", (0.42, 0.85, 1.20)),
+    _alone("fah_carry_n", (0.42, 0.55, 0.65)),
+    _alone("fahn_carry_n", (0.42, 0.55, 0.65)),
+    _alone("fah_carry_p", (1.00, 1.20)),
+    _alone("fahn_carry_p", (1.20,)),
+    _alone("xnor1_p", (0.55, 0.70)),
+    _alone("xnor1_n", (0.65,)),
+    _alone("restore1_n", (0.65,)),
+    _alone("restore1_p", (0.55,)),
+    _alone("fah_xnor2_p", (0.55,)),
+    _alone("fah_xnor2_n", (0.55, 0.65, 0.73)),
+    _alone("fahn_xnor2_p", (0.55,)),
+    _alone("fahn_xnor2_n", (0.55, 0.65, 0.73)),
+    _alone("fah_restore2_n", (0.55, 0.65)),
+    _alone("fah_restore2_p", (0.55, 0.70, 1.00)),
+    _alone("fahn_restore2_n", (0.55, 0.65)),
+    _alone("fahn_restore2_p", (0.55, 0.70, 1.00, 1.415)),
+    _alone("cin_n", (0.55,)),
+    _alone("cin_p", (0.42, 0.85)),
 ]
+# The carry of FAHN_X1 rises through its PMOS stack into FAH_X1's CI, which
+# also carries the diffusion of FAH_X1's second pass gates, so the widths that
+# load that node are then moved together.
+HYBRID_CARRY = {**HYBRID_STARTING, "fah_carry_n": (0.55, 0.65, 0.73), "fahn_carry_n": (0.42, 0.55),
+                "fah_xnor2_n": (0.65, 0.81)}
 HYBRID_BLOCKS = ([("nfet", HYBRID_STARTING), ("lvt", HYBRID_STARTING)]
-                 + [("nfet", grid) for grid in HYBRID_ONE_AT_A_TIME])
+                 + [("nfet", grid) for grid in HYBRID_ONE_AT_A_TIME] + [("nfet", HYBRID_CARRY)])
 
 # ------------------------------------------------------------------------------
 # Studies
@@ -160,6 +181,7 @@ class Study:
     then: str                # second key of the pick
     drivers_in_energy: bool  # the last input inverters draw from the adder's own supply
     swing: bool
+    unsettled: bool          # a point with an output off its rail is recorded, not an error
 
     @property
     def cells(self):
@@ -182,17 +204,19 @@ FAM = Study(
     name="fam",
     adders=(Adder("FAM_X1", "", "fam", ("A", "B", "CI"), "CO", False, False, "fam"),),
     groups=GROUPS, starting=STARTING, blocks=BLOCKS, chosen_models=CHOSEN_MODELS,
-    period_ns=2.0, then="energy_fj", drivers_in_energy=False, swing=False,
+    period_ns=2.0, then="energy_fj", drivers_in_energy=False, swing=False, unsettled=False,
 )
 
 # A ripple chain alternates the two, so each carry loads the other cell's carry
-# input. The sum takes up to 1.4 ns at ss_n40C_1v60, so a vector lasts 4 ns.
+# input. The sum takes up to 2.3 ns at ss_n40C_1v60 in the grid, so a vector
+# lasts 4 ns, and a point whose sum has not settled by then is recorded as
+# unsettled and never picked.
 HYBRID = Study(
     name="hybrid",
     adders=(Adder("FAH_X1", "fah_", "fah", ("A", "B", "CI"), "CON", True, False, "fahn"),
             Adder("FAHN_X1", "fahn_", "fahn", ("A_N", "B_N", "CI_N"), "CO", True, True, "fah", True)),
     groups=HYBRID_GROUPS, starting=HYBRID_STARTING, blocks=HYBRID_BLOCKS, chosen_models=("nfet",),
-    period_ns=4.0, then="sum_ps", drivers_in_energy=True, swing=True,
+    period_ns=4.0, then="sum_ps", drivers_in_energy=True, swing=True, unsettled=True,
 )
 
 STUDIES = {study.name: study for study in (FAM, HYBRID)}
@@ -216,6 +240,14 @@ CROSS_CHECK = 0.05     # sweep delay against the same transition alone at a 1 ps
 
 class SizingError(Exception):
     pass
+
+
+class Unsettled(SizingError):
+    """An output off its rail at the end of a vector."""
+
+    def __init__(self, text, where):
+        super().__init__(text)
+        self.where = where
 
 
 @dataclass(frozen=True)
@@ -353,7 +385,7 @@ def subcircuit(schematic, name, widths, lvt, strip, study=FAM):
     for device in schematic.devices.values():
         group = names.get(device.name)
         width = widths.get(group, device.w) if widths else device.w
-        model = NFET_LVT if lvt and group == "carry_n" else device.model
+        model = NFET_LVT if lvt and group and group.endswith("carry_n") else device.model
         lines.append(device_line(device, width, model, strip))
     lines.append(".ends")
     return lines
@@ -535,8 +567,9 @@ def arcs(values, vdd, walk=None, adder=FAM.adders[0]):
             net = "co" if output == adder.carry else "s"
             level = values[f"v{k}_{p}{net}"] / vdd
             if (expected and level < 1 - LEVEL) or (not expected and level > LEVEL):
-                raise SizingError(f"vector {k}: {where}{output} reads {level:.2f} VDD, "
-                                  f"{'high' if expected else 'low'} was expected")
+                raise Unsettled(f"vector {k}: {where}{output} reads {level:.2f} VDD, "
+                                f"{'high' if expected else 'low'} was expected",
+                                f"{adder.cell + ':' if p else ''}{output}@{k}")
     found = []
     for k in range(1, len(walk)):
         before, after = states(walk[k - 1]), states(walk[k])
@@ -597,26 +630,39 @@ def label(arc):
     return f"{arc.cell + ':' if arc.cell else ''}{arc.pin}->{arc.output}_{arc.edge}@{arc.transition}"
 
 
+UNSETTLED = "unsettled"
+
+
 def summarise(made, values, vdd, study=FAM):
     transitions = len(sequence()) - 1
     results = []
     for point in made:
-        slow_carry, slow_sum, energy, each = [], [], [], {}
+        slow_carry, slow_sum, energy, each, off = [], [], [], {}, None
         for adder in study.adders:
-            found = arcs(values[point.index], vdd, adder=adder)
+            energy.append(-values[point.index][f"{adder.prefix}charge"] * vdd / transitions * 1e15)
+            each[f"{adder.prefix}energy_fj"] = energy[-1]
+            try:
+                found = arcs(values[point.index], vdd, adder=adder)
+            except Unsettled as error:
+                if not study.unsettled:
+                    raise
+                off = off or error.where
+                each[f"{adder.prefix}carry_ps"] = each[f"{adder.prefix}sum_ps"] = math.inf
+                continue
             slow_carry.append(worst(found, adder.carry))
             slow_sum.append(worst(found, "S"))
-            energy.append(-values[point.index][f"{adder.prefix}charge"] * vdd / transitions * 1e15)
             each[f"{adder.prefix}carry_ps"] = slow_carry[-1].delay * 1e12
             each[f"{adder.prefix}sum_ps"] = slow_sum[-1].delay * 1e12
-            each[f"{adder.prefix}energy_fj"] = energy[-1]
+        extra = tuple((name, each[name]) for name in study.extra)
+        if off:
+            results.append(Result(point, math.inf, UNSETTLED, math.inf, off, sum(energy) / len(energy), extra))
+            continue
 
         # A bit of a chain is either adder, and the energy is that of an average bit
         slowest_carry = max(slow_carry, key=lambda arc: arc.delay)
         slowest_sum = max(slow_sum, key=lambda arc: arc.delay)
         results.append(Result(point, slowest_carry.delay * 1e12, label(slowest_carry),
-                              slowest_sum.delay * 1e12, label(slowest_sum), sum(energy) / len(energy),
-                              tuple((name, each[name]) for name in study.extra)))
+                              slowest_sum.delay * 1e12, label(slowest_sum), sum(energy) / len(energy), extra))
     return results
 
 
@@ -645,12 +691,12 @@ def read_table(path, header):
     return table
 
 
-def number(path, line, text):
+def number(path, line, text, endless=False):
     try:
         value = float(text)
     except ValueError:
         raise SizingError(f"{path}, line {line}: a value is not a number") from None
-    if not math.isfinite(value):
+    if not (math.isfinite(value) or endless and value == math.inf):
         raise SizingError(f"{path}, line {line}: a value is {text}")
     return value
 
@@ -668,9 +714,13 @@ def read_results(path, study=FAM):
             raise SizingError(f"{path}, line {line}: a value is not a number") from None
         widths = tuple(number(path, line, w) for w in words[2:2 + count])
         tail = words[2 + count:]
-        extra = tuple((name, number(path, line, text)) for name, text in zip(study.extra, tail[5:]))
-        results.append(Result(Point(index, words[1], widths), number(path, line, tail[0]), tail[1],
-                              number(path, line, tail[2]), tail[3], number(path, line, tail[4]), extra))
+        off = tail[1] == UNSETTLED and study.unsettled
+        if off and (tail[0], tail[2]) != ("inf", "inf"):
+            raise SizingError(f"{path}, line {line}: an unsettled point has delays")
+        extra = tuple((name, number(path, line, text, off and not name.endswith("_fj")))
+                      for name, text in zip(study.extra, tail[5:]))
+        results.append(Result(Point(index, words[1], widths), number(path, line, tail[0], off), tail[1],
+                              number(path, line, tail[2], off), tail[3], number(path, line, tail[4]), extra))
     return results
 
 
@@ -682,7 +732,9 @@ GRAY          = (0b000, 0b010, 0b110, 0b100, 0b101, 0b111, 0b011, 0b001)
 HOLD_NS       = 20
 SWING_STEP_PS = 100
 TRIP_STEP_MV  = 2
-RESTORERS     = {"restore1": ("restore1_n", "restore1_p"), "restore2": ("restore2_n", "restore2_p")}
+RESTORERS     = {"restore1":      ("FAH_X1", "restore1_n", "restore1_p"),
+                 "fah_restore2":  ("FAH_X1", "fah_restore2_n", "fah_restore2_p"),
+                 "fahn_restore2": ("FAHN_X1", "fahn_restore2_n", "fahn_restore2_p")}
 
 
 def xnor_levels(adder, value):
@@ -758,20 +810,21 @@ def swing_bench(condition, schematics, driver, tech, study):
     return "\n".join(lines) + "\n"
 
 
-def trip_bench(condition, schematic, tech, study):
+def trip_bench(condition, schematics, tech, study):
     """The restoring inverters alone, for their DC trip points."""
     process, vdd, temp = SWING_CONDITIONS[condition]
     strip = (tech.gate_pitch - tech.gate_length) / 1000
     params = " ".join(f"{group}={w}" for group, w in zip(study.groups, starting_widths(study)))
     lines = [
-        f"* {schematic.name} restoring inverters, {condition}",
+        f"* {' and '.join(study.cells)} restoring inverters, {condition}",
         f".lib {Path(tech.pdk_root()) / 'libs.tech' / 'combined' / 'sky130.lib.spice'} {process}",
         f".temp {temp}",
         f".param {params}",
         "",
     ]
-    for name, groups in RESTORERS.items():
-        lines += [*inverter(schematic, name, groups, strip, study), ""]
+    cells = {schematic.name: schematic for schematic in schematics.values()}
+    for name, (cell, *groups) in RESTORERS.items():
+        lines += [*inverter(cells[cell], name, groups, strip, study), ""]
     lines += [f"Vdd vdd 0 {vdd}", "Vtrip trip_in 0 0",
               *(f"X{name} trip_in {name}_out vdd 0 {name}" for name in RESTORERS), ".end"]
     return "\n".join(lines) + "\n"
@@ -883,6 +936,8 @@ def pick(by_corner, start, variants=CHOSEN_MODELS, band=EQUAL_BAND, then="energy
     for corner in corners:
         if start not in by_corner[corner]:
             raise SizingError(f"{corner}: the starting sizes were not run")
+        if by_corner[corner][start].carry_arc == UNSETTLED:
+            raise SizingError(f"{corner}: the outputs of the starting sizes did not settle")
     if then not in ("energy_fj", "sum_ps"):
         raise SizingError(f"no pick by {then}")
 
@@ -914,14 +969,14 @@ def run_dir(corner, study=FAM):
     return ROOT / "build" / "sizing" / (corner if study is FAM else f"{study.name}/{corner}")
 
 
-def results_path(study, corner):
-    if study is FAM:
+def results_path(study, corner, folder=None):
+    if study is FAM and folder is None:
         return run_dir(corner) / "results.tsv"
-    return ROOT / "doc" / "sizing" / f"{study.name}_{corner}.tsv"
+    return (folder or ROOT / "doc" / "sizing") / f"{study.name}_{corner}.tsv"
 
 
-def swing_path(study):
-    return ROOT / "doc" / "sizing" / f"{study.name}_swing.tsv"
+def swing_path(study, folder=None):
+    return (folder or ROOT / "doc" / "sizing") / f"{study.name}_swing.tsv"
 
 
 def revision():
@@ -998,7 +1053,7 @@ def screen(study=HYBRID, jobs=1):
     for condition, (_, vdd, _) in SWING_CONDITIONS.items():
         def prepare(place, part, condition=condition):
             (place / "swing.cir").write_text(swing_bench(condition, schematics, driver, tech, study))
-            (place / "trip.cir").write_text(trip_bench(condition, schematics[study.adders[0].subckt], tech, study))
+            (place / "trip.cir").write_text(trip_bench(condition, schematics, tech, study))
             (place / "run.sp").write_text(swing_control(condition, part, ("swing.cir", "trip.cir"), study))
 
         def read(text, part, vdd=vdd):
@@ -1030,15 +1085,17 @@ def simulate(corner, made, folder, walk=None, step_ps=STEP_PS, study=FAM):
 
 def run_ngspice(folder):
     """Run folder/run.sp in batch and return its log."""
-    log = folder / "ngspice.log"
-    with log.open("w") as out:
+    # Messages go to a file of their own, because ngspice writes them unbuffered
+    # and they broke into the buffered measurement lines.
+    log, messages = folder / "ngspice.log", folder / "ngspice.err"
+    with log.open("w") as out, messages.open("w") as err:
         try:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=err,
+                                  stdin=subprocess.DEVNULL)
         except FileNotFoundError:
             raise SizingError("ngspice is not on PATH") from None
     if done.returncode:
-        raise SizingError(f"ngspice stopped with code {done.returncode}; see {log}")
+        raise SizingError(f"ngspice stopped with code {done.returncode}; see {log} and {messages}")
     return log
 
 
@@ -1076,6 +1133,43 @@ def cross_check(corner, folder=None, study=FAM, output="carry"):
     return arc, same[0]
 
 
+def parse_label(text):
+    """(cell, pin, output, edge, transition) of an arc as the results files name it."""
+    cell, _, arc = text.rpartition(":")
+    try:
+        pins, _, transition = arc.partition("@")
+        pin, _, output = pins.partition("->")
+        output, _, edge = output.rpartition("_")
+        if not (pin and output and edge in ("rise", "fall")):
+            raise ValueError
+        return cell, pin, output, edge, int(transition)
+    except ValueError:
+        raise SizingError(f"cannot read the arc {text!r}") from None
+
+
+def recorded_check(corner, folder, study=HYBRID, output="carry"):
+    """(the recorded worst delay of the schematics' widths, the same transition simulated alone at a 1 ps step)."""
+    widths = schematic_widths(study)
+    rows = [r for r in read_results(results_path(study, corner), study)
+            if r.point.variant == "nfet" and r.point.widths == widths]
+    if len(rows) != 1:
+        raise SizingError(f"{corner}: {len(rows)} recorded points have the schematics' widths")
+    text, recorded = (rows[0].carry_arc, rows[0].carry_ps) if output == "carry" else (rows[0].sum_arc, rows[0].sum_ps)
+    cell, pin, name, edge, transition = parse_label(text)
+    adder = next((a for a in study.adders if a.cell == cell or not a.prefix), None)
+    if adder is None:
+        raise SizingError(f"no adder {cell} in the {study.name} study")
+    walk, vdd = sequence(), CORNERS[corner][1]
+    if not 1 <= transition < len(walk):
+        raise SizingError(f"the sequence has no transition {transition}")
+    pair = [walk[transition - 1], walk[transition]]
+    alone = arcs(simulate(corner, [Point(0, "nfet", widths)], folder, pair, 1, study)[0], vdd, pair, adder)
+    same = [arc for arc in alone if (arc.pin, arc.output, arc.edge) == (pin, name, edge)]
+    if len(same) != 1:
+        raise SizingError(f"the single-edge run has {len(same)} arcs {pin} to {name} {edge}")
+    return recorded, same[0].delay * 1e12
+
+
 def agrees(sequence_ps, alone_ps, tolerance=CROSS_CHECK):
     """Whether a delay of the sweep lies within the tolerance of its single-edge run."""
     if alone_ps <= 0:
@@ -1089,17 +1183,17 @@ def lvt_ratios(table):
             for variant, widths in table if variant == "lvt" and ("nfet", widths) in table}
 
 
-def by_corner_of(study):
+def by_corner_of(study, folder=None):
     by_corner = {}
     for corner in CORNERS:
-        results = read_results(results_path(study, corner), study)
+        results = read_results(results_path(study, corner, folder), study)
         by_corner[corner] = {(r.point.variant, r.point.widths): r for r in results}
     return by_corner
 
 
-def swing_of(study, keys):
+def swing_of(study, keys, folder=None):
     """{key: {condition: Swing}} over the whole grid, failing where a point or condition is missing."""
-    path = swing_path(study)
+    path = swing_path(study, folder)
     table = {}
     for found in read_swing(path, study):
         key = (found.point.variant, found.point.widths)
@@ -1112,13 +1206,13 @@ def swing_of(study, keys):
     return table
 
 
-def chosen(study=FAM):
+def chosen(study=FAM, folder=None):
     """The picked key, the results by corner and, for a study with a swing screen, its figures."""
-    by_corner = by_corner_of(study)
+    by_corner = by_corner_of(study, folder)
     start = ("nfet", starting_widths(study))
     swing, keep = None, None
     if study.swing:
-        swing = swing_of(study, by_corner[next(iter(CORNERS))])
+        swing = swing_of(study, by_corner[next(iter(CORNERS))], folder)
         keep = {key for key, found in swing.items() if min(s.margin for s in found.values()) >= SWING_LIMIT}
     key = pick(by_corner, start, study.chosen_models, then=study.then, keep=keep)
     return key, by_corner, swing
