@@ -143,13 +143,21 @@ HYBRID_ONE_AT_A_TIME = [
     _alone("cin_n", (0.55,)),
     _alone("cin_p", (0.42, 0.85)),
 ]
+
 # The carry of FAHN_X1 rises through its PMOS stack into FAH_X1's CI, which
 # also carries the diffusion of FAH_X1's second pass gates, so the widths that
 # load that node are then moved together.
 HYBRID_CARRY = {**HYBRID_STARTING, "fah_carry_n": (0.55, 0.65, 0.73), "fahn_carry_n": (0.42, 0.55),
                 "fah_xnor2_n": (0.65, 0.81)}
+
+# The second restoring inverters set the sum at ss_n40C_1v60. FAHN_X1's drives
+# no carry node, while FAH_X1's hangs on CI through the pass gates, so they are
+# moved on the best point of the carry block.
+HYBRID_SUM = {**HYBRID_STARTING, "fah_carry_n": (0.55,), "fahn_carry_n": (0.42,), "fah_xnor2_n": (0.65,),
+              "fah_restore2_n": (0.65, 0.81), "fah_restore2_p": (0.42, 0.55), "fahn_restore2_p": (0.70, 1.00)}
 HYBRID_BLOCKS = ([("nfet", HYBRID_STARTING), ("lvt", HYBRID_STARTING)]
-                 + [("nfet", grid) for grid in HYBRID_ONE_AT_A_TIME] + [("nfet", HYBRID_CARRY)])
+                 + [("nfet", grid) for grid in HYBRID_ONE_AT_A_TIME]
+                 + [("nfet", HYBRID_CARRY), ("nfet", HYBRID_SUM)])
 
 # ------------------------------------------------------------------------------
 # Studies

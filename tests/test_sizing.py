@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from ignis import sizing
+from ignis import cells, sizing
 from ignis.sizing import Arc, Point, Result, SizingError
 
 START = (0.65, 1.00, 0.65, 1.00, 0.65, 1.00, 0.65, 1.00)
@@ -500,6 +500,38 @@ def test_pair_members_of_one_group_at_two_widths_fail(monkeypatch):
     monkeypatch.setattr(sizing, "read_cells", lambda study: schematics)
     with pytest.raises(SizingError, match=r"fahn_xnor2_n: the schematics give widths \[0.55, 0.81\]"):
         sizing.schematic_widths(HYBRID)
+
+
+@pytest.mark.parametrize("moved, fails", [
+    ({"fah_xnor2_n": 0.815}, True),
+    ({"fah_xnor2_n": 0.81}, False),
+    ({"fahn_carry_p": 1.42}, True),
+    ({"fahn_carry_p": 1.415}, False),
+    ({"cin_p": 0.415}, True),
+    ({"cin_p": 0.42}, False),
+])
+def test_pair_widths_outside_the_bands_fail(moved, fails):
+    made = [Point(0, "nfet", hybrid_widths(**moved))]
+    if fails:
+        with pytest.raises(SizingError, match="lies outside"):
+            sizing.check_bands(made, {"n": 0.81, "p": 1.415}, HYBRID)
+    else:
+        sizing.check_bands(made, {"n": 0.81, "p": 1.415}, HYBRID)
+
+
+def test_pair_grid_keeps_to_the_bands():
+    sizing.check_bands(sizing.points(study=HYBRID), sizing.bands_of(sizing.template.load()), HYBRID)
+
+
+@pytest.mark.parametrize("variant", ["nfet", "lvt"])
+def test_lvt_bench_keeps_to_the_carry_path(variant):
+    # Every nfet_01v8_lvt of the bench's adders is on its cell's list of carry devices
+    schematics = sizing.read_cells(HYBRID)
+    strip = 0.3
+    for name, schematic in schematics.items():
+        lines = sizing.subcircuit(schematic, name, {g: g for g in HYBRID.groups}, variant == "lvt", strip, HYBRID)
+        lvt = sorted(line.split()[0][1:] for line in lines if sizing.NFET_LVT in line)
+        assert lvt == (sorted(cells.load(schematic.name).lvt) if variant == "lvt" else [])
 
 
 @pytest.mark.parametrize("text", ["FAH_X1:A->CON_sideways@3", "FAH_X1:A->CON_rise@x", "A-CO_rise@3"])
