@@ -1040,7 +1040,8 @@ def sweep(corner, study=FAM, jobs=1):
                                                       study=study))
         (place / "run.sp").write_text(control(corner, part, decks, study=study))
 
-    began = time.monotonic()
+    # The commit is read before the run, because the sources can change under it
+    commit, began = revision(), time.monotonic()
     values = run_parts(run_dir(corner, study), made, jobs, prepare,
                        lambda text, part: parse(text, part, vdd, study=study))
     seconds = time.monotonic() - began
@@ -1048,7 +1049,7 @@ def sweep(corner, study=FAM, jobs=1):
     path = results_path(study, corner)
     write_results(path, results, study,
                   f"Written by python3 -m ignis.sizing {study.name} --corner {corner} --jobs {jobs} "
-                  f"at commit {revision()} on {socket.gethostname()} ({os.cpu_count()} cores): "
+                  f"at commit {commit} on {socket.gethostname()} ({os.cpu_count()} cores): "
                   f"{len(made)} points in {seconds:.0f} s")
     print(f"{corner}: {len(made)} points in {seconds:.0f} s, results in {path}")
     return results
@@ -1057,7 +1058,7 @@ def sweep(corner, study=FAM, jobs=1):
 def screen(study=HYBRID, jobs=1):
     """Swing, XNOR levels and trip points of every point of the grid at each swing condition."""
     tech, schematics, driver, made = prepared(study)
-    found, seconds = [], {}
+    found, seconds, commit = [], {}, revision()
     for condition, (_, vdd, _) in SWING_CONDITIONS.items():
         def prepare(place, part, condition=condition):
             (place / "swing.cir").write_text(swing_bench(condition, schematics, driver, tech, study))
@@ -1073,7 +1074,7 @@ def screen(study=HYBRID, jobs=1):
         found += summarise_swing(made, values, vdd, condition, study)
     path = swing_path(study)
     write_table(path, swing_header(study), [result.row() for result in found],
-                f"Written by python3 -m ignis.sizing {study.name} --swing --jobs {jobs} at commit {revision()} "
+                f"Written by python3 -m ignis.sizing {study.name} --swing --jobs {jobs} at commit {commit} "
                 f"on {socket.gethostname()} ({os.cpu_count()} cores): {len(made)} points at each of "
                 + ", ".join(f"{c} in {s:.0f} s" for c, s in seconds.items()))
     print(f"swing screen: {len(made)} points, results in {path}")
