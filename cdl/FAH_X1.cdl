@@ -10,11 +10,11 @@ MP2 XP B VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.415 l=0.15
 MP3 CON CI XP VPWR sky130_fd_pr__pfet_01v8 w=1.415 l=0.15
 MP4 PC A VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.415 l=0.15
 MP5 CON B PC VPWR sky130_fd_pr__pfet_01v8 w=1.415 l=0.15
-MN1 XN A VGND VGND sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-MN2 XN B VGND VGND sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-MN3 CON CI XN VGND sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-MN4 NC A VGND VGND sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-MN5 CON B NC VGND sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+MN1 XN A VGND VGND sky130_fd_pr__nfet_01v8 w=0.73 l=0.15
+MN2 XN B VGND VGND sky130_fd_pr__nfet_01v8 w=0.73 l=0.15
+MN3 CON CI XN VGND sky130_fd_pr__nfet_01v8 w=0.73 l=0.15
+MN4 NC A VGND VGND sky130_fd_pr__nfet_01v8 w=0.73 l=0.15
+MN5 CON B NC VGND sky130_fd_pr__nfet_01v8 w=0.73 l=0.15
 
 * first XNOR, XNOR1 = !(A ^ B), high at VDD less an NMOS threshold when A = B = 1
 MP6 Y1 A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

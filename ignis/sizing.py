@@ -190,6 +190,7 @@ class Study:
     drivers_in_energy: bool  # the last input inverters draw from the adder's own supply
     swing: bool
     unsettled: bool          # a point with an output off its rail is recorded, not an error
+    undrawn: tuple = ()      # (group, widths) that the cell generator cannot draw
 
     @property
     def cells(self):
@@ -215,6 +216,11 @@ FAM = Study(
     period_ns=2.0, then="energy_fj", drivers_in_energy=False, swing=False, unsettled=False,
 )
 
+# FAH_X1 with its carry NMOS at 0.55 or 0.65 um stops the cell generator with a
+# notch in A on metal1 over the carry stage that it cannot fill, and at 0.42 um
+# with CI and S crowding on metal1, so those points are never picked.
+UNDRAWN = (("fah_carry_n", (0.42, 0.55, 0.65)),)
+
 # A ripple chain alternates the two, so each carry loads the other cell's carry
 # input. The sum takes up to 2.3 ns at ss_n40C_1v60 in the grid, so a vector
 # lasts 4 ns, and a point whose sum has not settled by then is recorded as
@@ -225,6 +231,7 @@ HYBRID = Study(
             Adder("FAHN_X1", "fahn_", "fahn", ("A_N", "B_N", "CI_N"), "CO", True, True, "fah", True)),
     groups=HYBRID_GROUPS, starting=HYBRID_STARTING, blocks=HYBRID_BLOCKS, chosen_models=("nfet",),
     period_ns=4.0, then="sum_ps", drivers_in_energy=True, swing=True, unsettled=True,
+    undrawn=UNDRAWN,
 )
 
 STUDIES = {study.name: study for study in (FAM, HYBRID)}
@@ -957,7 +964,7 @@ def pick(by_corner, start, variants=CHOSEN_MODELS, band=EQUAL_BAND, then="energy
                and (keep is None or key in keep)]
     if not allowed:
         raise SizingError(f"no {' or '.join(variants)} point keeps its sum delay within the limit"
-                          f"{'' if keep is None else ' and its outputs within the swing limit'}")
+                          f"{'' if keep is None else ' among the points allowed (swing limit, drawing)'}")
     best = min(ratio(key, "carry_ps") for key in allowed)
     near = [key for key in allowed if ratio(key, "carry_ps") <= best * (1 + band)]
     if then == "sum_ps":
@@ -1223,8 +1230,17 @@ def chosen(study=FAM, folder=None):
     if study.swing:
         swing = swing_of(study, by_corner[next(iter(CORNERS))], folder)
         keep = {key for key, found in swing.items() if min(s.margin for s in found.values()) >= SWING_LIMIT}
+    if study.undrawn:
+        keys = keep if keep is not None else set(by_corner[next(iter(CORNERS))])
+        keep = {key for key in keys if drawn(study, key[1])}
     key = pick(by_corner, start, study.chosen_models, then=study.then, keep=keep)
     return key, by_corner, swing
+
+
+def drawn(study, widths):
+    """Whether the cell generator can draw every width of a point."""
+    index = {group: k for k, group in enumerate(study.groups)}
+    return not any(abs(widths[index[group]] - w) < 1e-9 for group, undrawn in study.undrawn for w in undrawn)
 
 
 def widths_text(study, widths):

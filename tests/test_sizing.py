@@ -2,6 +2,7 @@
 # test_sizing.py    Width sweep reader and pick
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import math
 
 import pytest
@@ -345,7 +346,7 @@ def test_pair_pick_keeps_to_the_allowed_points():
         table[SS][("nfet", widths)] = result(widths, *slow)
     keep = {("nfet", HSTART), ("nfet", WIDE)}
     assert sizing.pick(table, ("nfet", HSTART), then="sum_ps", keep=keep) == ("nfet", WIDE)
-    with pytest.raises(SizingError, match="swing limit"):
+    with pytest.raises(SizingError, match="points allowed"):
         sizing.pick(table, ("nfet", HSTART), then="sum_ps", keep=set())
 
 
@@ -427,6 +428,12 @@ def write_sweep(folder, margins):
 def test_swing_limit_either_side(tmp_path, margin, chosen):
     write_sweep(tmp_path, {NARROW: margin})
     assert sizing.chosen(HYBRID, tmp_path)[0] == ("nfet", chosen)
+
+
+@pytest.mark.parametrize("undrawn, chosen", [((("fah_xnor2_n", (0.55,)),), WIDE), ((("fah_xnor2_n", (0.65,)),), NARROW)])
+def test_point_the_generator_cannot_draw_is_never_picked(tmp_path, undrawn, chosen):
+    write_sweep(tmp_path, {})
+    assert sizing.chosen(dataclasses.replace(HYBRID, undrawn=undrawn), tmp_path)[0] == ("nfet", chosen)
 
 
 def test_missing_swing_file_fails(tmp_path):
