@@ -7,8 +7,6 @@ rect -38 284 1478 704
 << nmos >>
 rect 657 51 687 213
 rect 753 51 783 213
-rect 945 51 975 213
-rect 1041 51 1071 213
 rect 1233 51 1263 213
 rect 1329 51 1359 213
 rect 81 67 111 213
@@ -16,6 +14,8 @@ rect 177 67 207 213
 rect 273 67 303 213
 rect 369 67 399 213
 rect 465 67 495 213
+rect 945 83 975 213
+rect 1041 83 1071 213
 << pmos >>
 rect 81 332 111 615
 rect 177 332 207 615
@@ -32,9 +32,6 @@ rect 1329 332 1359 416
 rect 603 51 657 75
 rect 687 51 753 75
 rect 783 51 837 75
-rect 891 51 945 75
-rect 975 51 1041 75
-rect 1071 51 1125 75
 rect 1179 51 1233 75
 rect 1263 51 1329 73
 rect 1359 51 1413 75
@@ -52,12 +49,6 @@ rect 687 75 703 109
 rect 737 75 753 213
 rect 783 75 795 109
 rect 829 75 837 213
-rect 891 75 899 109
-rect 933 75 945 213
-rect 975 75 991 109
-rect 1025 75 1041 213
-rect 1071 75 1083 109
-rect 1117 75 1125 213
 rect 1179 75 1187 109
 rect 1221 75 1233 213
 rect 1359 75 1371 109
@@ -72,13 +63,16 @@ rect 303 81 319 115
 rect 353 81 369 183
 rect 495 81 507 115
 rect 541 81 549 213
+rect 891 83 933 123
+rect 933 83 945 157
+rect 975 83 1025 123
+rect 1025 83 1041 157
+rect 1071 83 1117 123
+rect 1117 83 1125 157
 rect 1263 107 1313 141
 rect 603 109 645 143
 rect 687 109 737 143
 rect 783 109 829 143
-rect 891 109 933 143
-rect 975 109 1025 143
-rect 1071 109 1117 143
 rect 1179 109 1221 143
 rect 1359 109 1405 143
 rect 27 115 69 149
@@ -86,13 +80,13 @@ rect 111 115 161 149
 rect 207 115 257 149
 rect 303 115 353 149
 rect 495 115 541 149
+rect 891 123 899 157
+rect 975 123 991 157
+rect 1071 123 1083 157
 rect 1263 141 1279 175
 rect 603 143 611 177
 rect 687 143 703 177
 rect 783 143 795 177
-rect 891 143 899 177
-rect 975 143 991 177
-rect 1071 143 1083 177
 rect 1179 143 1187 177
 rect 1359 143 1371 177
 rect 27 149 35 183
@@ -100,13 +94,13 @@ rect 111 149 127 183
 rect 207 149 223 183
 rect 303 149 319 183
 rect 495 149 507 183
+rect 891 157 945 213
+rect 975 157 1041 213
+rect 1071 157 1125 213
 rect 1263 175 1313 213
 rect 603 177 645 213
 rect 687 177 737 213
 rect 783 177 829 213
-rect 891 177 933 213
-rect 975 177 1025 213
-rect 1071 177 1117 213
 rect 1179 177 1221 213
 rect 1359 177 1405 213
 rect 27 183 69 213
@@ -201,9 +195,6 @@ rect 1279 73 1313 107
 rect 611 75 645 109
 rect 703 75 737 109
 rect 795 75 829 109
-rect 899 75 933 109
-rect 991 75 1025 109
-rect 1083 75 1117 109
 rect 1187 75 1221 109
 rect 1371 75 1405 109
 rect 35 81 69 115
@@ -211,13 +202,13 @@ rect 127 81 161 115
 rect 223 81 257 115
 rect 319 81 353 115
 rect 507 81 541 115
+rect 899 123 933 157
+rect 991 123 1025 157
+rect 1083 123 1117 157
 rect 1279 141 1313 175
 rect 611 143 645 177
 rect 703 143 737 177
 rect 795 143 829 177
-rect 899 143 933 177
-rect 991 143 1025 177
-rect 1083 143 1117 177
 rect 1187 143 1221 177
 rect 1371 143 1405 177
 rect 35 149 69 183
@@ -256,8 +247,6 @@ rect 507 561 541 595
 << poly >>
 rect 657 25 687 51
 rect 753 25 783 51
-rect 945 25 975 51
-rect 1041 25 1071 51
 rect 1233 25 1263 51
 rect 1329 25 1359 51
 rect 81 41 111 67
@@ -265,6 +254,8 @@ rect 177 41 207 67
 rect 273 41 303 67
 rect 369 41 399 67
 rect 465 41 495 67
+rect 945 57 975 83
+rect 1041 57 1071 83
 rect 81 213 111 235
 rect 177 213 207 235
 rect 273 213 303 235
@@ -379,11 +370,6 @@ rect 611 59 645 75
 rect 703 59 737 75
 rect 795 59 829 75
 rect 829 59 833 131
-rect 895 59 899 131
-rect 899 59 933 75
-rect 991 59 1025 75
-rect 1083 59 1117 75
-rect 1117 59 1121 94
 rect 1183 59 1187 94
 rect 1187 59 1221 75
 rect 1371 59 1405 75
@@ -393,13 +379,13 @@ rect 35 65 69 81
 rect 223 65 257 81
 rect 319 65 353 81
 rect 541 81 545 199
+rect 895 107 899 131
+rect 899 107 933 123
+rect 1083 107 1087 123
 rect 1279 107 1313 141
 rect 641 109 645 143
 rect 795 109 799 143
 rect 799 109 829 131
-rect 899 109 929 131
-rect 929 109 933 143
-rect 1083 109 1087 143
 rect 1217 109 1221 143
 rect 1371 109 1375 143
 rect 1375 109 1405 131
@@ -412,22 +398,20 @@ rect 223 128 257 149
 rect 319 128 353 149
 rect 607 128 641 143
 rect 703 128 737 143
-rect 991 128 1025 143
-rect 1087 128 1121 143
+rect 1117 128 1121 173
 rect 1183 128 1217 143
 rect 607 143 611 193
-rect 1117 143 1121 193
 rect 1183 143 1187 193
+rect 929 157 933 173
+rect 991 157 1025 173
+rect 1083 157 1117 173
 rect 829 165 833 193
-rect 895 165 899 193
+rect 895 165 929 173
 rect 1405 165 1409 193
 rect 1279 175 1313 191
 rect 611 177 645 193
 rect 703 177 737 193
 rect 795 177 829 193
-rect 899 177 933 193
-rect 991 177 1025 193
-rect 1083 177 1117 193
 rect 1187 177 1221 193
 rect 1371 177 1405 193
 rect 35 183 69 199
