@@ -293,3 +293,6 @@ signoff run.
 
 The sizing sweep of FAM_X1 (doc/sizing.rst) is not part of CI. Its 171 points
 took 3931 s at tt_025C_1v80 and 3896 s at ss_n40C_1v60, run side by side.
+The sweep of FAH_X1 and FAHN_X1 is not part of CI either. Its 56 points took
+1119 s at ss_n40C_1v60 and 929 s at tt_025C_1v80, and its swing screen
+1046 s, each run over three ngspice sessions on three cores.

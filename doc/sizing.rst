@@ -1,13 +1,13 @@
 .. -----------------------------------------------------------------------------
-.. sizing.rst    Device widths of FAM_X1
+.. sizing.rst    Device widths of the full adders
 .. -----------------------------------------------------------------------------
 
-=============
-FAM_X1 sizing
-=============
+=================
+Full adder sizing
+=================
 
-1 Design
-========
+1 FAM_X1 design
+===============
 
 FAM_X1 is the 28-transistor mirror full adder. Its carry stage (10 devices)
 gives CON, its sum stage (14 devices) takes CON with the three inputs and gives
@@ -73,8 +73,8 @@ table below against the starting sizes.
 The chosen widths stand in cdl/FAM_X1.cdl. Every NMOS is
 sky130_fd_pr__nfet_01v8 (section 5).
 
-2 Bench
-=======
+2 FAM_X1 bench
+==============
 
 The bench follows the test bench of Impact of Layout Style and Parasitic
 Capacitances in Full Adder (section II). Each input is driven from an ideal
@@ -103,8 +103,8 @@ W + 0.33 um). Without it a wider device would carry no junction load of its
 own. The figures are from the schematic with no wiring, so they are not those
 of the extracted cell.
 
-3 Sweep
-=======
+3 FAM_X1 sweep
+==============
 
 The grid is the union of four blocks, each a full product of the lists shown
 in the table below. The carry block moves the carry stage and the CO inverter,
@@ -310,8 +310,8 @@ moves by no more than 0.3 ps at either corner, while the worst sum delay runs
 from 253.5 to 271.7 ps at tt_025C_1v80 and from 401.1 to 432.1 ps at
 ss_n40C_1v60.
 
-4 Chosen sizes
-==============
+4 FAM_X1 chosen sizes
+=====================
 
 The best score (0.810) and that of the chosen point (0.816) lie within 1% of
 each other, and the chosen point draws 2% less energy at both corners. Its
@@ -363,8 +363,8 @@ The S inverter at 0.55 / 1.20 cut the worst sum delay by 3% at both corners
 for 0.4% more energy at the starting sizes, but was not run with the chosen
 widths, so it is not taken.
 
-5 Low-threshold carry NMOS
-==========================
+5 FAM_X1 low-threshold carry NMOS
+=================================
 
 With sky130_fd_pr__nfet_01v8_lvt in the carry stage, the worst carry delay at
 equal widths falls by 2.1% to 14.7% at tt_025C_1v80 and by 2.1% to 13.1% at
@@ -438,8 +438,8 @@ The carry stage is a diffusion chain of its own, one site from the sum stage,
 so an lvtn layer over its five NMOS would keep the kit's spacing from every
 other gate. For a gain of about 1% lvt is not used.
 
-6 Runs
-======
+6 FAM_X1 runs
+=============
 
 The figures of sections 3 to 5 come from the run below, made on the schematic
 of cdl/FAM_X1.cdl with ngspice 45. Each sweep is one ngspice session of one
@@ -463,3 +463,574 @@ The worst carry delay of the chosen widths at tt_025C_1v80, 145.0 ps from CI
 to a rising CO in transition 25 of the sequence, was simulated again as that
 one transition alone at a 1 ps maximum step (``sizing.cross_check``, run by
 tests/test_sizing.py). It gave 147.0 ps, 1.4% apart, where the test allows 5%.
+
+The FAM_X1 study stands as recorded above and was not run again when the tool
+took the hybrid pair. At commit 669dd02 the same cross-check gave the same
+145.0 ps and 147.0 ps.
+
+7 FAH_X1 and FAHN_X1 design
+===========================
+
+FAH_X1 and FAHN_X1 alternate along a ripple chain, so they are sized
+together. Each has a mirror carry stage with no output inverter (10 devices),
+a first XNOR of A and B with NMOS pass gates and its restoring inverter, and a
+second XNOR with CI and its restoring inverter. FAHN_X1 adds an inverter that
+makes true CI from CI_N for its sum. Every device is one finger of
+L = 0.15 um in a fixed column, so FAH_X1 stays 15 sites wide and FAHN_X1 16
+sites at any width within the bands of section 1.
+
+FAHN_X1's carry output drives FAH_X1's CI, which reaches FAH_X1's carry stage
+and the diffusion of its second pass gates. FAH_X1's carry output drives
+FAHN_X1's CI_N, which reaches FAHN_X1's carry stage and its CI inverter. The
+carry stages and second XNOR stages are therefore sized per cell, and the
+first XNOR, first restoring inverter and CI inverter are shared groups. The
+groups are given in the table below with the starting and chosen widths.
+Every other device keeps its starting width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 34 14 14 18
+
+   * - Group
+     - Devices
+     - Start W (um)
+     - Chosen W (um)
+     - Model
+   * - fah_carry_n
+     - FAH_X1 MN1 to MN5
+     - 0.73
+     - 0.73
+     - nfet_01v8
+   * - fah_carry_p
+     - FAH_X1 MP1 to MP5
+     - 1.415
+     - 1.415
+     - pfet_01v8
+   * - fahn_carry_n
+     - FAHN_X1 MN1 to MN5
+     - 0.73
+     - 0.55
+     - nfet_01v8
+   * - fahn_carry_p
+     - FAHN_X1 MP1 to MP5
+     - 1.415
+     - 1.415
+     - pfet_01v8
+   * - xnor1_p
+     - MP6, MP7
+     - 0.42
+     - 0.42
+     - pfet_01v8
+   * - xnor1_n
+     - MN6, MN7
+     - 0.81
+     - 0.81
+     - nfet_01v8
+   * - restore1_n
+     - MN8
+     - 0.81
+     - 0.81
+     - nfet_01v8
+   * - restore1_p
+     - MP8
+     - 0.42
+     - 0.42
+     - pfet_01v8
+   * - fah_xnor2_p
+     - FAH_X1 MP9, MP10
+     - 0.42
+     - 0.42
+     - pfet_01v8
+   * - fah_xnor2_n
+     - FAH_X1 MN9, MN10
+     - 0.81
+     - 0.65
+     - nfet_01v8
+   * - fahn_xnor2_p
+     - FAHN_X1 MP9, MP10
+     - 0.42
+     - 0.42
+     - pfet_01v8
+   * - fahn_xnor2_n
+     - FAHN_X1 MN9, MN10
+     - 0.81
+     - 0.81
+     - nfet_01v8
+   * - fah_restore2_n
+     - FAH_X1 MN11
+     - 0.81
+     - 0.81
+     - nfet_01v8
+   * - fah_restore2_p
+     - FAH_X1 MP11
+     - 0.42
+     - 0.42
+     - pfet_01v8
+   * - fahn_restore2_n
+     - FAHN_X1 MN11
+     - 0.81
+     - 0.81
+     - nfet_01v8
+   * - fahn_restore2_p
+     - FAHN_X1 MP11
+     - 0.42
+     - 0.42
+     - pfet_01v8
+   * - cin_n
+     - FAHN_X1 MN12
+     - 0.42
+     - 0.42
+     - nfet_01v8
+   * - cin_p
+     - FAHN_X1 MP12
+     - 0.64
+     - 0.64
+     - pfet_01v8
+
+The chosen widths stand in cdl/FAH_X1.cdl and cdl/FAHN_X1.cdl. Every NMOS is
+sky130_fd_pr__nfet_01v8. The placements in ignis/cells carry no widths.
+
+8 FAH_X1 and FAHN_X1 bench and swing screen
+===========================================
+
+The pair runs on the bench of section 2 with these differences. Both adders
+stand in one deck and share the three sources, each behind two INV_X1 of its
+own, and FAHN_X1 takes the same waveforms on A_N, B_N and CI_N. FAH_X1's CON
+loads the CI_N input of a FAHN_X1 with A_N high and B_N low, and FAHN_X1's CO
+loads the CI input of a FAH_X1 with A high and B low, as in a chain. Each S
+loads the A input of a like adder. A vector lasts 4 ns, because the sum takes
+up to 2.3 ns at ss_n40C_1v60 in the grid. The second INV_X1 of each input
+draws from the supply of the adder it drives, so the energy includes the
+charge of that adder's input pins. The worst carry and sum delays are the
+greater of the two adders, and the energy is their mean, that of an average
+bit of a chain.
+
+A point at which an output of either adder is more than 10% of VDD off its
+rail at the end of a vector is recorded as unsettled and is never chosen.
+
+Every point is also run on a swing screen at ss and sf, 1.60 V, at -40 C and
+100 C. Each of the 8 input states is held for 20 ns in Gray order, as in the
+swing bench, and every output is read at the end of its state. The margin is
+the level of an output that should be high, or VDD less the level of one that
+should be low, as a share of VDD, and the least over states, outputs and both
+adders must be at least 90% at every condition. The screen also records the
+least high level of each XNOR node 20 ns after it rose and the DC trip point
+of each restoring inverter.
+
+9 FAH_X1 and FAHN_X1 sweep
+==========================
+
+The grid holds 56 points in four parts, shown in the table below. The start
+is run with nfet_01v8 and with nfet_01v8_lvt in both carry stages, the only
+devices that the cells' lvt lists allow. The one-at-a-time part moves a single
+group from the start. The carry block is a full product of the three groups
+that moved the worst carry delay most at ss_n40C_1v60 in a first run of the
+one-at-a-time part, which is not part of the recorded run. The restore block
+moves the second restoring inverters, which set the sum, on the carry block's
+best point at ss_n40C_1v60 alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Group
+     - One at a time
+     - Carry block
+     - Restore block
+   * - fah_carry_n
+     - 0.42, 0.55, 0.65
+     - 0.55, 0.65, 0.73
+     - 0.55
+   * - fah_carry_p
+     - 1.00, 1.20
+     - 1.415
+     - 1.415
+   * - fahn_carry_n
+     - 0.42, 0.55, 0.65
+     - 0.42, 0.55
+     - 0.42
+   * - fahn_carry_p
+     - 1.20
+     - 1.415
+     - 1.415
+   * - xnor1_p
+     - 0.55, 0.70
+     - 0.42
+     - 0.42
+   * - xnor1_n
+     - 0.65
+     - 0.81
+     - 0.81
+   * - restore1_n
+     - 0.65
+     - 0.81
+     - 0.81
+   * - restore1_p
+     - 0.55
+     - 0.42
+     - 0.42
+   * - fah_xnor2_p
+     - 0.55
+     - 0.42
+     - 0.42
+   * - fah_xnor2_n
+     - 0.55, 0.65, 0.73
+     - 0.65, 0.81
+     - 0.65
+   * - fahn_xnor2_p
+     - 0.55
+     - 0.42
+     - 0.42
+   * - fahn_xnor2_n
+     - 0.55, 0.65, 0.73
+     - 0.81
+     - 0.81
+   * - fah_restore2_n
+     - 0.55, 0.65
+     - 0.81
+     - 0.65, 0.81
+   * - fah_restore2_p
+     - 0.55, 0.70, 1.00
+     - 0.42
+     - 0.42, 0.55
+   * - fahn_restore2_n
+     - 0.55, 0.65
+     - 0.81
+     - 0.81
+   * - fahn_restore2_p
+     - 0.55, 0.70, 1.00, 1.415
+     - 0.42
+     - 0.70, 1.00
+   * - cin_n
+     - 0.55
+     - 0.42
+     - 0.42
+   * - cin_p
+     - 0.42, 0.85
+     - 0.64
+     - 0.64
+   * - Points
+     - 36 and the start
+     - 12, 10 of them new
+     - 8
+
+The pick is that of section 3 with the sum in place of the energy as the
+second key, and it passes over a point that the cell generator cannot draw. A point scores its worse corner, each corner's worst carry delay
+taken as a share of that corner's figure at the start. Among the points
+within the swing limit, with a worst sum delay no more than 10% above the
+start's at either corner and never unsettled, those that score within 1% of
+the best are counted as equal. Of these the ones whose worst sum delay,
+scored the same way, lies within 1% of the least are kept, and the one that
+draws the least energy is chosen.
+
+The table below gives the start and the points with the best carry score.
+Widths are in um in the order fah_carry_n / fahn_carry_n / fah_xnor2_n, every
+other group at its start. Delays are in ps and energy in fJ per transition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 8 8 8 8 8 8 8
+
+   * - Widths
+     - tt carry
+     - tt sum
+     - tt energy
+     - ss carry
+     - ss sum
+     - ss energy
+     - Score
+     - Sum share
+   * - 0.73 / 0.73 / 0.81 (start)
+     - 123.3
+     - 322.9
+     - 52.18
+     - 202.7
+     - 1835.6
+     - 37.83
+     - 1.000
+     - 1.000
+   * - 0.55 / 0.55 / 0.65 (not drawn)
+     - 108.0
+     - 318.9
+     - 49.28
+     - 176.4
+     - 1813.4
+     - 35.55
+     - 0.876
+     - 0.988
+   * - 0.65 / 0.55 / 0.65
+     - 109.0
+     - 318.9
+     - 49.93
+     - 177.8
+     - 1813.4
+     - 36.04
+     - 0.884
+     - 0.988
+   * - 0.73 / 0.55 / 0.65 (chosen)
+     - 109.7
+     - 318.9
+     - 50.45
+     - 178.9
+     - 1813.4
+     - 36.43
+     - 0.890
+     - 0.988
+   * - 0.55 / 0.55 / 0.81
+     - 112.6
+     - 318.9
+     - 49.86
+     - 184.4
+     - 1813.4
+     - 36.06
+     - 0.913
+     - 0.988
+   * - 0.65 / 0.55 / 0.81
+     - 113.6
+     - 318.9
+     - 50.51
+     - 185.8
+     - 1813.4
+     - 36.55
+     - 0.921
+     - 0.988
+   * - 0.73 / 0.55 / 0.81
+     - 114.3
+     - 320.0
+     - 51.02
+     - 186.9
+     - 1813.4
+     - 36.95
+     - 0.927
+     - 0.991
+   * - 0.55 / 0.42 / 0.65
+     - 121.9
+     - 316.0
+     - 48.44
+     - 167.4
+     - 1795.9
+     - 34.90
+     - 0.989
+     - 0.978
+
+The worst carry arc of the start and of the chosen point is A_N to a rising
+CO of FAHN_X1 at both corners, where CO rises through the PMOS stack into
+FAH_X1's CI. A narrower carry NMOS puts less drain junction on the carry node
+and less gate load on the inputs, and FAH_X1's narrower second pass gates
+put less diffusion on its CI. At 0.42 um FAHN_X1's falling CO becomes the
+slower edge at tt_025C_1v80 (126.5 ps alone, 121.9 ps in the carry block),
+so that width wins only at ss_n40C_1v60 (167.4 ps, the least of the grid).
+FAHN_X1's carry PMOS at 1.20 um slowed its rising CO to 139.6 ps and
+230.5 ps, and FAH_X1's at 1.00 um made its own rising CON the worst arc.
+FAH_X1's carry PMOS at 1.20 um cut the worst carry by 2% at both corners
+(120.9 ps and 198.9 ps), because its MP3 loads CI less, but it was not
+taken into the carry block, so a further sweep should combine it with the
+chosen widths.
+
+Narrowing a second pass gate or a second restoring NMOS to 0.55 um left S
+unsettled at ss_n40C_1v60 in 4 ns, as did FAH_X1's restoring NMOS at 0.65 um
+together with its pass gates at 0.65 um. Widening FAHN_X1's second restoring
+PMOS to 0.70 um or 1.00 um cut FAHN_X1's worst sum at ss_n40C_1v60 from
+1795.9 ps to 1590.7 ps or 1500.4 ps in the restore block, but its worst sum
+at tt_025C_1v80, now a falling S, went from 316.0 ps to 326.4 ps or
+341.5 ps, so the sum share at the worse corner rose. With FAH_X1's second
+restoring PMOS at 0.55 um as well, the worst sum at ss_n40C_1v60 fell to
+1578.9 ps, but the carry rose 1.1% above the best point of that block. The
+restore block was run on the carry block's best point at ss_n40C_1v60 alone,
+not on the chosen one, and a point that trades the tt_025C_1v80 sum for the
+ss_n40C_1v60 sum is never picked while both corners are scored alike.
+
+10 FAH_X1 and FAHN_X1 chosen sizes
+==================================
+
+The best carry score (0.876) has FAH_X1's carry NMOS at 0.55 um, and the one
+other point within 1% of it has them at 0.65 um. With either width the cell
+generator stops on FAH_X1 with a notch in A on metal1 over the carry stage
+that it cannot fill, and at 0.42 um with CI and S crowding on metal1. The
+study therefore marks those widths undrawn, and the pick takes the best point
+with FAH_X1's carry NMOS at its starting 0.73 um. That point scores 0.890, 1.6% behind the best. Its figures
+are compared with the start in the table below, for the pair and for each
+adder. Delays are in ps and energy in fJ per transition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt start
+     - tt chosen
+     - ss start
+     - ss chosen
+   * - Worst carry delay
+     - 123.3
+     - 109.7
+     - 202.7
+     - 178.9
+   * - Worst carry arc
+     - FAHN_X1 A_N to CO rise
+     - FAHN_X1 A_N to CO rise
+     - FAHN_X1 A_N to CO rise
+     - FAHN_X1 A_N to CO rise
+   * - Worst sum delay
+     - 322.9
+     - 318.9
+     - 1835.6
+     - 1813.4
+   * - Worst sum arc
+     - FAHN_X1 A_N to S rise
+     - FAHN_X1 A_N to S rise
+     - FAHN_X1 A_N to S rise
+     - FAHN_X1 A_N to S rise
+   * - Energy per transition
+     - 52.18
+     - 50.45
+     - 37.83
+     - 36.43
+   * - FAH_X1 worst carry delay
+     - 100.5
+     - 98.9
+     - 166.0
+     - 164.0
+   * - FAHN_X1 worst carry delay
+     - 123.3
+     - 109.7
+     - 202.7
+     - 178.9
+   * - FAH_X1 worst sum delay
+     - 320.0
+     - 318.2
+     - 1790.8
+     - 1698.7
+   * - FAHN_X1 worst sum delay
+     - 322.9
+     - 318.9
+     - 1835.6
+     - 1813.4
+   * - FAH_X1 energy
+     - 51.25
+     - 50.21
+     - 36.60
+     - 35.65
+   * - FAHN_X1 energy
+     - 53.10
+     - 50.68
+     - 39.06
+     - 37.20
+
+The worst carry delay falls by 11% at tt_025C_1v80 and 12% at
+ss_n40C_1v60, the worst sum delay by 1.2% at both, and the energy by 3.3%
+and 3.7%. The sum at ss_n40C_1v60 stays about 5.7 times that at
+tt_025C_1v80, because it waits for the second XNOR node, which rises slowly
+towards VDD less a threshold, to trip the restoring inverter. The pass gates
+and restoring NMOS of that stage start at the band limit, and narrowing
+either to 0.55 um left S unsettled (Design review, section 5, HA-1).
+
+Every point of the grid keeps its outputs within 0.5% of their rails at
+every condition of the swing screen (least margin 99.53%, with FAHN_X1's
+second restoring PMOS at 1.415 um), so the swing limit sets aside no point.
+At the chosen point the lowest high level of FAH_X1's second XNOR at
+ss_n40C_1v60 falls from 0.927 V to 0.919 V with its narrower pass gates, and
+every restoring inverter still trips at 0.699 V there (0.606 V at
+sf_n40C_1v60), since their widths are unchanged.
+
+The Liberty arcs of the rebuilt cells are compared with those of the cells at
+the starting widths in the table below, at an input slew of 27 ps and a load
+of 1.5 fF, in ps. The sum of both cells at ss_n40C_1v60 is set by the falling
+S, and its worst arc moves from 2456 ps to 2486 ps (FAHN_X1 A_N to S), while
+FAH_X1's A to S fall gains 5% from its narrower second pass gates. FAHN_X1's
+narrower carry NMOS speeds its rising CO by 12% at ss_n40C_1v60 and slows its
+falling CO from 76 ps to 98 ps at this light load, where the chain bench
+finds the rising edge the slower one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Arc
+     - tt start
+     - tt chosen
+     - ss start
+     - ss chosen
+   * - FAH_X1 A to CON rise
+     - 90
+     - 90
+     - 147
+     - 147
+   * - FAH_X1 A to CON fall
+     - 60
+     - 60
+     - 72
+     - 72
+   * - FAH_X1 A to S rise
+     - 343
+     - 341
+     - 634
+     - 631
+   * - FAH_X1 A to S fall
+     - 383
+     - 364
+     - 2431
+     - 2304
+   * - FAH_X1 CI to S fall
+     - 56
+     - 68
+     - 539
+     - 849
+   * - FAHN_X1 A_N to CO rise
+     - 99
+     - 88
+     - 161
+     - 142
+   * - FAHN_X1 A_N to CO fall
+     - 63
+     - 82
+     - 76
+     - 98
+   * - FAHN_X1 A_N to S rise
+     - 344
+     - 347
+     - 638
+     - 643
+   * - FAHN_X1 A_N to S fall
+     - 388
+     - 389
+     - 2456
+     - 2486
+
+Sizing alone therefore leaves the hybrid sum at ss_n40C_1v60 about twice the
+1265 ps that the design review gives for the worst sum of
+sky130_fd_sc_hd__fa_1 at the same point (Design review, section 5, HA-1).
+The start's figures are read from the Liberty of commit 5b2e13f, and the
+chosen ones from the Liberty that ``make update -j3`` rebuilt from the
+schematics of commit 669dd02 on cores 5 to 7 of the same machine.
+
+With nfet_01v8_lvt in both carry stages at the start, the worst carry delay
+falls by 3.0% at tt_025C_1v80 (119.6 ps) and 3.1% at ss_n40C_1v60
+(196.4 ps), a quarter of what the chosen widths give with nfet_01v8. The lvt
+variant was not run at the chosen widths, and the pick takes nfet_01v8 only.
+
+11 FAH_X1 and FAHN_X1 runs
+==========================
+
+The figures of sections 9 and 10 come from the runs below, made on the
+schematics with ngspice 45 on an 8-core machine, each run split over three
+ngspice sessions of one thread on cores 5 to 7. The two corners ran at
+commit d6b35b4 and the swing screen at commit 0ae711e, on the same grid. The
+results are committed in doc/sizing, one file for each corner and one for
+the swing screen, each headed by the command, commit and time of its run.
+
+.. code-block:: sh
+
+   taskset -c 5-7 python3 -m ignis.sizing hybrid --corner ss_n40C_1v60 --jobs 3
+   taskset -c 5-7 python3 -m ignis.sizing hybrid --corner tt_025C_1v80 --jobs 3
+   taskset -c 5-7 python3 -m ignis.sizing hybrid --swing --jobs 3
+   python3 -m ignis.sizing hybrid --pick
+
+The 56 points took 1119 s at ss_n40C_1v60 and 929 s at tt_025C_1v80, and the
+swing screen 1046 s over its four conditions, while other work shared the
+machine. The sweep is not part of CI. tests/test_sizing.py reads the
+committed results, holds the schematics' widths to the pick, and simulates
+the recorded worst carry delay of the chosen widths at tt_025C_1v80 again as
+that one transition alone at a 1 ps maximum step, which must agree within
+5%. The recorded 109.7 ps from A_N to a rising CO of FAHN_X1 in transition 12
+gave 112.4 ps alone, 2.4% apart.
