@@ -623,11 +623,12 @@ of each restoring inverter.
 The grid holds 56 points in four parts, shown in the table below. The start
 is run with nfet_01v8 and with nfet_01v8_lvt in both carry stages, the only
 devices that the cells' lvt lists allow. The one-at-a-time part moves a single
-group from the start. The carry block is a full product of the three groups
-that moved the worst carry delay most at ss_n40C_1v60 in a first run of the
-one-at-a-time part, which is not part of the recorded run. The restore block
+group from the start. The carry block is a full product of the groups that
+moved the worst carry delay most at tt_025C_1v80 in an earlier one-at-a-time
+run, in which the two carry stages were still one group. The restore block
 moves the second restoring inverters, which set the sum, on the carry block's
-best point at ss_n40C_1v60 alone.
+best point at ss_n40C_1v60 in a first run of the other 48 points. Neither
+earlier run is part of the recorded one.
 
 .. list-table::
    :header-rows: 1
@@ -710,7 +711,7 @@ best point at ss_n40C_1v60 alone.
      - 0.64
      - 0.64
    * - Points
-     - 36 and the start
+     - 36, and the start with nfet and lvt
      - 12, 10 of them new
      - 8
 
