@@ -40,22 +40,27 @@ LEF       := $(CELLS:%=$(VIEWS)/lef/%.lef) $(VIEWS)/lef/ignis_core.lef
 TRACKS    := $(VIEWS)/tech/ignis.tracks
 GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+KIT_ADDER := sky130_fd_sc_hd__fa_1
+KIT_EXTRACTED := $(BUILD)/extracted/$(KIT_ADDER).spice
 CHAR      := $(foreach cell,$(CELLS),$(CORNERS:%=$(BUILD)/char/$(cell)/%.json))
 LIB       := $(CORNERS:%=$(VIEWS)/lib/ignis__%.lib)
 VERILOG   := $(CELLS:%=$(VIEWS)/verilog/%.v)
 DATASHEET := $(CELLS:%=$(VIEWS)/doc/datasheet/%.rst)
+BENCHES   := $(VIEWS)/benches/reference.sp
+DOCUMENT  := doc/references/full-adder-layout-style-and-parasitics.txt
 
-.PHONY: all views gds extract char lib verilog datasheet platform block test update clean
+.PHONY: all views gds extract char lib verilog datasheet benches platform block test update reference clean
 
-all: views gds lib verilog datasheet block
+all: views gds lib verilog datasheet benches block
 
 views: $(MAG) $(LEF) $(TRACKS)
 gds: $(GDS)
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
 char: $(CHAR)
 lib: $(LIB)
 verilog: $(VERILOG)
 datasheet: $(DATASHEET)
+benches: $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # Layout, abstracts and tracks
@@ -75,6 +80,10 @@ $(BUILD)/gds/%.gds: mag/%.mag ignis/magic.py
 # One extraction run for every cell, since signoff keeps one work folder.
 $(EXTRACTED) &: $(CELLS:%=mag/%.mag) $(SCHEMATICS) $(CONFIG)
 	$(call timed,extract,$(SIGNOFF) extract $(CONFIG))
+
+# The reference bench and its tests simulate the kit's adder from the same extraction.
+$(KIT_EXTRACTED): $(CONFIG)
+	$(call timed,extract $(KIT_ADDER),$(SIGNOFF) extract $(CONFIG) $(KIT_ADDER))
 
 # ------------------------------------------------------------------------------
 # Characterisation, one ngspice session for each cell and corner
@@ -101,9 +110,17 @@ $(foreach corner,$(CORNERS),$(eval $(call liberty,$(corner))))
 $(VERILOG) &: $(LIB) ignis/verilog.py $(WRITERS)
 	$(PYTHON) -m ignis.verilog --lib $(VIEWS)/lib/ignis__tt_025C_1v80.lib --out $(VIEWS)/verilog
 
-$(DATASHEET) &: $(LIB) $(CHAR) $(SCHEMATICS) ignis/datasheet.py $(WRITERS)
+$(DATASHEET) &: $(LIB) $(CHAR) $(SCHEMATICS) doc/reference.csv $(DOCUMENT) ignis/datasheet.py ignis/reference.py \
+                $(WRITERS)
 	$(PYTHON) -m ignis.datasheet $(foreach corner,$(CORNERS),--lib $(corner)=$(VIEWS)/lib/ignis__$(corner).lib) \
-	    --char $(BUILD)/char --out $(VIEWS)/doc/datasheet
+	    --char $(BUILD)/char --reference doc/reference.csv --out $(VIEWS)/doc/datasheet
+
+# ------------------------------------------------------------------------------
+# Bench decks
+# ------------------------------------------------------------------------------
+
+$(VIEWS)/benches/reference.sp: $(SCHEMATICS) $(DESCRIBED) ignis/reference.py ignis/characterise.py
+	$(PYTHON) -m ignis.reference deck --out $@
 
 # ------------------------------------------------------------------------------
 # Platform and routed block
@@ -136,7 +153,7 @@ $(ROUTED)/6_final.gds: $(PLATFORM)/config.mk $(wildcard block/rowtest/* block/ho
 # ------------------------------------------------------------------------------
 
 # signoff exits 0 on SIGNOFF OPEN, when every failure is on signoff/pending.
-test: all
+test: all $(KIT_EXTRACTED)
 	$(call timed,pytest,$(PYTHON) -m pytest)
 	$(call timed,signoff,$(SIGNOFF) run $(CONFIG))
 
@@ -151,9 +168,21 @@ update: views
 	cp $(LEF) lef/
 	cp $(TRACKS) tech/
 	$(MAKE) all
-	mkdir -p lib verilog doc/datasheet
+	mkdir -p lib verilog doc/datasheet benches
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
+	cp $(DATASHEET) doc/datasheet/
+	cp $(BENCHES) benches/
+
+# After a change to the adders, the committed deck runs again at every corner and
+# its figures go to doc/reference.csv and the datasheets. The tree must be
+# committed first, since the results file names the commit of the run.
+RUNS := $(BUILD)/signoff/ignis.sim.reference/spec/reference
+
+reference: $(KIT_EXTRACTED)
+	$(call timed,reference bench,$(SIGNOFF) sim $(CONFIG) reference > $(BUILD)/reference.log)
+	$(PYTHON) -m ignis.reference record --runs $(RUNS)
+	$(MAKE) datasheet
 	cp $(DATASHEET) doc/datasheet/
 
 clean:

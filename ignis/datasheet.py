@@ -22,6 +22,9 @@ LVT = "sky130_fd_pr__nfet_01v8_lvt"
 AREA_REFERENCE = "sky130_fd_sc_hs__fa_1"
 LIMITS = ROOT / "signoff" / "ignis.limits.toml"
 CHAR = ROOT / "build" / "char"
+REFERENCE = ROOT / "doc" / "reference.csv"
+BENCHED = ("FAM_X1", "FAH_X1", "FAHN_X1")
+REFERENCE_DOCUMENT = "Impact of Layout Style and Parasitic Capacitances in Full Adder"
 RULE = "-" * 78
 
 
@@ -286,6 +289,66 @@ def _static(cell, libraries, inputs, nodes, held=None):
     return lines + table(heads, rows)
 
 
+def _bench(cell, corners, path):
+    """Text and table of the reference bench figures of an adder beside fa_1."""
+    from . import reference
+    try:
+        run, found = reference.results(path)
+    except reference.ReferenceError as error:
+        raise DatasheetError(f"{cell}: {error}") from None
+    kit = reference.KIT_ADDER
+    try:
+        process, supply = reference.document_process()
+        published = reference.document_figures()
+    except reference.ReferenceError as error:
+        raise DatasheetError(f"{cell}: {error}") from None
+    for corner in corners:
+        for name in (cell, kit):
+            if (corner, name) not in found:
+                raise DatasheetError(f"{cell}: {shown(path)} has no figures of {name} at {corner}")
+    rows = []
+    for label, column, digits in (("worst sum delay (ps)", "sum_ps", 1), ("worst carry delay (ps)", "carry_ps", 1),
+                                  ("power (uW)", "power_uw", 3), ("input power (uW)", "drive_uw", 3),
+                                  ("PDP (aJ)", "pdp_aj", 0)):
+        row = [label]
+        for corner in corners:
+            own, other = found[(corner, cell)], found[(corner, kit)]
+            ratio = own.get(column.split("_")[0] + "_ratio") if column != "drive_uw" else None
+            ratio = own[column] / other[column] if ratio is None else ratio
+            row += [f"{own[column]:.{digits}f}", f"{other[column]:.{digits}f}", f"{ratio:.3f}"]
+        rows.append(row)
+    heads = ["figure"]
+    for corner in corners:
+        heads += [f"{cell} {corner}", f"fa_1 {corner}", f"ratio {corner}"]
+    lines = [f"{cell} is measured beside {kit} (fa_1 below) in the same run of the reference bench "
+             "(benches/reference.sp), which rebuilds the test bench of the first reference document "
+             f"({REFERENCE_DOCUMENT}, section II and Fig. 3) on the extracted cells. Each input is driven "
+             "through two INV_X1, the carry output loads the carry input of the next adder of a ripple chain "
+             "held in propagate, and the sum output loads the A input of a like adder with B high. The inputs "
+             "step through 64 vectors, one every 10 ns, that hold every ordered pair of the 8 input states.",
+             "",
+             "A worst delay is the greatest 50% to 50% delay from a changing input pin to a changing output "
+             "over the sequence. Power is the mean power of the cell's own supply at 100 MHz, static current "
+             "included, and input power is that of the final driver inverters, which charge the input pins. "
+             "PDP is the sum of the two times the worst sum delay. The table below gives the figures and each "
+             "cell's ratio to fa_1 at both corners.",
+             ""]
+    lines += table(heads, rows)
+    lines += ["", f"The figures were recorded in {shown(path)} by python3 -m ignis.reference record from signoff's "
+                  f"run of the bench ({run}).",
+              "",
+              f"The reference document gives the figures below for its own static CMOS and hybrid adders "
+              f"({REFERENCE_DOCUMENT}, section II, Table I). They were simulated at gate level in a "
+              f"{process} um bulk process at {supply} V, so they are context only and bound nothing here.",
+              ""]
+    context = []
+    for design, values in published.items():
+        context.append([design, f"{values['sum_ps']:g}", f"{values['carry_ps']:g}", f"{values['power_uw']:g}",
+                        f"{values['pdp_aj']:g}"])
+    lines += table(["adder", "sum delay (ps)", "carry delay (ps)", "power (uW)", "PDP (aJ)"], context)
+    return lines
+
+
 def _condition(when):
     return libread.write(libread.expression(when), invert="!") if when else "any"
 
@@ -332,10 +395,12 @@ def _timing(cell, libraries):
     return lines + table(heads, timing)
 
 
-def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path=LIMITS, degraded=None, held=None):
+def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path=LIMITS, degraded=None, held=None,
+          bench=None):
     """Datasheet text of a cell with inputs and outputs; libraries is {corner: Library}.
 
     degraded is {node: function of the inputs under which the node is degraded}.
+    bench is the path of the reference bench figures, for the adders.
     """
     rows = rows or template.load()
     degraded = degraded or {}
@@ -344,6 +409,7 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
     width, height = size(cell, lef_path)
     sources = [shown(library.path) for library in libraries.values()]
     sources += [shown(schematic_path or cdl.path_of(cell)), shown(lef_path)]
+    sources += [shown(bench)] if bench else []
     lines = _banner(cell, sources) + _title(cell, schematic_path)
 
     # function
@@ -410,6 +476,11 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
         lines += section(number, "Static current") + _static(cell, libraries, inputs, degraded, held)
         number += 1
 
+    # reference bench
+    if bench:
+        lines += section(number, "Reference bench") + _bench(cell, corners, bench)
+        number += 1
+
     # characterisation
     lines += section(number, "Characterisation")
     lines += ["The figures above are read from the Liberty files below. Each was written by the generator that its header names.", ""]
@@ -425,7 +496,8 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
 # Command
 # ------------------------------------------------------------------------------
 
-def write(cells, library_files, folder, lef_folder=ROOT / "lef", limits_path=LIMITS, char_folder=None):
+def write(cells, library_files, folder, lef_folder=ROOT / "lef", limits_path=LIMITS, char_folder=None,
+          reference_path=REFERENCE):
     """Write folder/CELL.rst for each cell; library_files is {corner: path}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -436,7 +508,9 @@ def write(cells, library_files, folder, lef_folder=ROOT / "lef", limits_path=LIM
         if description.kind == "logic":
             libraries = libraries or {corner: libread.Library(path) for corner, path in library_files.items()}
             held = held_currents(cell, libraries, char_folder) if description.degraded and char_folder else None
-            text = logic(cell, libraries, lef_path, limits_path=limits_path, degraded=description.degraded, held=held)
+            bench = reference_path if reference_path and cell in BENCHED else None
+            text = logic(cell, libraries, lef_path, limits_path=limits_path, degraded=description.degraded, held=held,
+                         bench=bench)
         else:
             text = passive(cell, description.kind, lef_path)
         path = folder / f"{cell}.rst"
@@ -453,6 +527,7 @@ def main(argv=None):
     parser.add_argument("--lef", default=ROOT / "lef", help="folder of CELL.lef")
     parser.add_argument("--out", default=ROOT / "doc" / "datasheet", help="folder for CELL.rst")
     parser.add_argument("--char", default=CHAR, help="folder of CELL/CORNER.json from the characteriser")
+    parser.add_argument("--reference", default=REFERENCE, help="reference bench figures of the adders")
     options = parser.parse_args(argv)
     files = {corner: library_path(corner) for corner in CORNERS}
     for given in options.lib:
@@ -461,7 +536,8 @@ def main(argv=None):
             parser.error(f"--lib wants CORNER=PATH with a corner of {', '.join(CORNERS)}, not '{given}'")
         files[corner] = Path(path)
     try:
-        for path in write(options.cells, files, options.out, options.lef, char_folder=options.char):
+        for path in write(options.cells, files, options.out, options.lef, char_folder=options.char,
+                          reference_path=options.reference):
             print(f"wrote {shown(path)}")
     except (DatasheetError, ModelError, LibertyError, cdl.SchematicError, CellError, template.TemplateError) as error:
         print(f"ignis.datasheet: {error}", file=sys.stderr)

@@ -21,6 +21,8 @@ make test
 
 `make update` copies the built views over the committed ones, which signoff's `rebuilt` check holds equal to a fresh build.
 
+The reference bench (benches/reference.sp, written by `python3 -m ignis.reference deck`) measures the three adders beside the kit's sky130_fd_sc_hd__fa_1 in one run. Its figures reach the datasheets through doc/reference.csv, so after a change to an adder, and once the change is committed, `make reference` runs the bench at both corners with `signoff sim`, records its figures with `python3 -m ignis.reference record` and rewrites the datasheets. The results file and the datasheets are then committed together.
+
 ## Placing and routing a design on ignis
 
 A design is placed and routed on ignis by OpenROAD-flow-scripts from a structural netlist of the library's cells. block/example holds a 4-bit ripple adder of four FAM_X1 and fourteen INV_X1 (adder4.v), its constraints (constraint.sdc), its flow settings (config.mk) and a configuration for its DRC and LVS (routed.toml). It runs as it stands, and a copy of it is the starting point for a design of one's own. block/rowtest, which `make block` routes, is built the same way.
@@ -183,10 +185,10 @@ The repository is laid out as follows.
 | ignis/ | the Python package: template reader, cell generators, Magic writer, LEF, Liberty, Verilog and datasheet writers, characteriser, sizing sweep, platform, row-template checks |
 | cdl/, mag/, lef/, lib/, verilog/ | the library's views |
 | platform/ignis/ | OpenROAD-flow-scripts platform files of the project's own |
-| benches/ | ngspice decks of the swing and xnor_level benches |
+| benches/ | ngspice decks of the swing, xnor_level and reference benches |
 | block/ | rowtest (the routed test block), example (a 4-bit adder to start a design from) and hooks (the flow's resize and clock tree hooks) |
 | signoff/ | ignis.toml, the locked ignis.limits.toml, pending |
-| doc/ | datasheets, design_review.rst, budget.rst, sizing.rst |
+| doc/ | datasheets, design_review.rst, budget.rst, sizing.rst, reference.csv (the reference bench figures), references/ (the reference document) |
 | tests/ | pytest tests, with own inputs in tests/cases/ and planted faults in tests/faults/ |
 | .ci/run | continuous integration from a fresh machine |
 | build/ | everything built; never committed |
