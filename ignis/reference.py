@@ -4,6 +4,7 @@
 
 import argparse
 import csv
+import json
 import os
 import platform
 import re
@@ -23,6 +24,7 @@ DOCUMENT = ROOT / "doc" / "references" / "full-adder-layout-style-and-parasitics
 DOCUMENT_TITLE = "Impact of Layout Style and Parasitic Capacitances in Full Adder"
 SIGNOFF = ROOT / "build" / "signoff" / "ignis" / "spec"
 EXTRACTED = ROOT / "build" / "extracted"
+CHAR = ROOT / "build" / "char"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 KIT_ADDER = "sky130_fd_sc_hd__fa_1"
 DRIVER = "INV_X1"
@@ -590,23 +592,23 @@ def transition(states, vector, pin):
     return [earlier, states[vector - 1], states[vector]], PINS[int(pin)]
 
 
-def single_edge(key, history, pin, output, step_ps=1.0):
-    """One adder of the bench stepped through the states of history, one a slot.
+def single_edge(key, history, pin, output, step_ps=1.0, lead_ns=0.5, settle_ns=2.0):
+    """One adder of the bench stepped through the states of history.
 
-    The drivers, loads and source skews are the bench's, and the state before
-    the measured edge is held a whole slot, as in the bench, so degraded nodes
-    start from the same level. It prints the delay in the last slot from the
-    pin's 50% crossing to the output's last one.
+    The drivers, loads and source skews are the bench's. The state before the
+    measured edge is held a whole slot, as in the bench, so that degraded
+    nodes start from the same level. It prints the delay from the pin's 50%
+    crossing to the output's last one within settle_ns of the edge.
     """
     adder = ADDERS[key]
     flag = adder.inverted
     lines = [f"Single edge of {adder.cell} through states {' '.join(map(str, history))}", "", "Vdd vdd 0 {vdd}"]
-    times = starts(len(history) - 1)
+    times = [lead_ns + k * SLOT_NS for k in range(len(history) - 1)]
     for name in PINS:
         lines += source(name, flag, history[1:], times, start_level=bits(history[0])[name] ^ flag)
     lines += [""] + circuit(adder)
     first = times[-1]
-    stop = first + SLOT_NS
+    stop = first + settle_ns
     lines += ["", ".control", "set num_threads=1",
               f"save v(vdd) v({pin}_{key}) v({output}_{key})",
               f"tran {step_ps:g}p {_ns(stop)} 0 {step_ps:g}p",
@@ -876,8 +878,24 @@ def dynamic_power(nets, levels, vdd, states):
 
 
 def static_power(currents, vdd, states):
-    """Supply current of each state at its operating point, weighted by its share of the sequence (W)."""
+    """Supply current of each state, weighted by its share of the sequence (W)."""
     return sum(currents[state] for state in states) * vdd / len(states)
+
+
+def held_currents(adder, corner_name, folder=CHAR):
+    """{state: A} of the characteriser's currents 20 ns into each degraded state of a cell."""
+    path = Path(folder) / adder.cell / f"{corner_name}.json"
+    if not path.is_file():
+        raise ReferenceError(f"no characterisation results at {path}; python3 -m ignis.characterise writes them")
+    found = {}
+    try:
+        for entry in json.loads(path.read_text())["held_current_na"]:
+            levels = {adder.roles[port]: int(level) for port, level in entry["state"].items()}
+            state = next(state for state in range(8) if operands(adder, state) == levels)
+            found[state] = float(entry["value"]) * 1e-9
+    except (ValueError, KeyError, TypeError, AttributeError, StopIteration) as error:
+        raise ReferenceError(f"{path}: no readable degraded-state currents ({error!r})") from None
+    return found
 
 
 @dataclass(frozen=True)
@@ -888,8 +906,14 @@ class Estimate:
     nets: list
 
 
-def estimate(key, corner_name, folder, netlists=EXTRACTED, states=None):
-    """Power of an adder in the bench from its counted capacitance and its operating points."""
+def estimate(key, corner_name, folder, netlists=EXTRACTED, states=None, char=CHAR):
+    """Power of an adder in the bench from its counted capacitance and its static current.
+
+    A degraded state's current is the characteriser's, 20 ns after the state
+    is entered, since at DC the degraded node has crept up to the rail and
+    the current is a thirtieth of it. Every other state takes its operating
+    point's current.
+    """
     entry = corner(corner_name)
     states = states or sequence()
     folder = Path(folder)
@@ -914,6 +938,8 @@ def estimate(key, corner_name, folder, netlists=EXTRACTED, states=None):
         return dynamic_power([nets[index] for index in chosen], levels, entry.vdd, states)
 
     currents = {state: found[f"current_{state}"] for state in range(8)}
+    if ADDERS[key].cell != KIT_ADDER:
+        currents.update(held_currents(ADDERS[key], corner_name, char))
     return Estimate(part("cell"), static_power(currents, entry.vdd, states), part("drive"), nets)
 
 

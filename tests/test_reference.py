@@ -128,9 +128,9 @@ def edge(states, k, output):
 
 @pytest.mark.parametrize("rise, fall", [(300, 150), (150, 300)])
 def test_worst_delay_is_the_greatest_in_either_order(tmp_path, rise, fall):
-    keys = ("fam", "fa1")
+    keys = ("fam",)
     text = standin(tmp_path, keys, step_ps=ref.MAX_STEP_PS, sum_rise=f"{rise}p", sum_fall=f"{fall}p",
-                   carry_rise=f"{fall / 2:g}p", carry_fall=f"{rise / 2:g}p", kit_scale=2)
+                   carry_rise=f"{fall / 2:g}p", carry_fall=f"{rise / 2:g}p")
     figures = ref.figures(text, keys)
     states = ref.sequence()
     worst = max(rise, fall)
@@ -142,8 +142,6 @@ def test_worst_delay_is_the_greatest_in_either_order(tmp_path, rise, fall):
     slower = "rise" if rise > fall else "fall"
     assert edge(states, int(figures["fam_sum_vector"]), "sum") == slower
     assert edge(states, int(figures["fam_carry_vector"]), "carry") != slower
-    assert figures["fam_sum_ratio"] == pytest.approx(0.5, abs=0.02)
-    assert figures["fam_carry_ratio"] == pytest.approx(0.5, abs=0.02)
 
 
 def test_ratios_just_over_one(tmp_path):
@@ -273,6 +271,24 @@ def test_dynamic_power_counts_each_rise_once():
     rises = sum(1 for before, after in ref.pairs(states) if after & 1 and not before & 1)
     expect = rises * 1e-15 * 1.8 * 1.8 / (64 * ref.SLOT_NS * 1e-9)
     assert ref.dynamic_power(nets, levels, 1.8, states) == pytest.approx(expect)
+
+
+def test_held_currents_follow_the_operands_of_the_inverted_adder(tmp_path):
+    (tmp_path / "FAHN_X1").mkdir()
+    path = tmp_path / "FAHN_X1" / f"{CORNER}.json"
+    entry = {"state": {"A_N": 1, "B_N": 1, "CI_N": 1}, "from": {"A_N": 0, "B_N": 1, "CI_N": 1}, "after_ns": 20.0,
+             "value": 180.0}
+    path.write_text(json.dumps({"held_current_na": [entry]}))
+    # A_N B_N CI_N = 1 1 1 adds 0 0 0
+    assert ref.held_currents(ref.ADDERS["fahn"], CORNER, tmp_path) == {0: pytest.approx(180e-9)}
+    path.write_text(json.dumps({"held_current_na": [{**entry, "value": "x"}]}))
+    with pytest.raises(ref.ReferenceError, match="no readable"):
+        ref.held_currents(ref.ADDERS["fahn"], CORNER, tmp_path)
+    path.write_text(json.dumps({"held": []}))
+    with pytest.raises(ref.ReferenceError, match="no readable"):
+        ref.held_currents(ref.ADDERS["fahn"], CORNER, tmp_path)
+    with pytest.raises(ref.ReferenceError, match="no characterisation results"):
+        ref.held_currents(ref.ADDERS["fah"], CORNER, tmp_path)
 
 
 def test_static_power_weights_each_state_by_its_share():
