@@ -114,6 +114,10 @@ TAIL_NS = 1.0
 
 MAX_STEP_PS = 10.0
 
+# KLU took 54 s against Sparse's 97 s for the first 30 ns of the bench at tt,
+# with the same time step.
+OPTIONS = ".option klu"
+
 # Source edges are offset so that no two sources have a corner at the same
 # instant, on which ngspice 45 stopped with 'timestep too small'.
 SKEW_PS = {("a", False): 10, ("b", False): 14, ("ci", False): 18,
@@ -434,6 +438,8 @@ def deck(keys=tuple(ADDERS), states=None, vector_starts=None, title=None, step_p
               "* ------------------------------------------------------------------------------",
               "* Stimulus",
               "* ------------------------------------------------------------------------------",
+              "",
+              OPTIONS,
               "",
               "Vdd vdd 0 {vdd}"]
     for flag in inverted:
