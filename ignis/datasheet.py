@@ -328,7 +328,9 @@ def _bench(cell, corners, path):
              "step through 64 vectors, one every 10 ns, that hold every ordered pair of the 8 input states.",
              "",
              "A worst delay is the greatest 50% to 50% delay from a changing input pin to a changing output "
-             "over the sequence. Power is the mean power of the cell's own supply at 100 MHz, static current "
+             f"over the sequence, to {reference.BY_CELL[cell].port('sum')} for sum and "
+             f"{reference.BY_CELL[cell].port('carry')} for carry. "
+             "Power is the mean power of the cell's own supply at 100 MHz, static current "
              "included, and input power is that of the final driver inverters, which charge the input pins. "
              "PDP is the sum of the two times the worst sum delay. The table below gives the figures and each "
              "cell's ratio to fa_1 at both corners.",
