@@ -60,7 +60,10 @@ that run.
        and faults 61 s, side by side
    * - Reference bench at 2 corners
      - 10
-     - not built yet
+     - 32: 957 s at each corner, one ngspice session each, at a 10 ps
+       maximum step with KLU (``signoff sim`` of the deck of commit 9d3680b,
+       on 3 of this machine's 8 cores); the Sparse solver took 1.8 times
+       as long over the first 30 ns
    * - sky130_fd_sc_hd accumulator flow and its Magic extraction
      - 5
      - not built yet

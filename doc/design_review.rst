@@ -113,8 +113,8 @@ part stands on signoff/pending.
      - medium
      - The power cross-check adds the static current of each degraded state
        from a DC operating point. The datasheet gives that current per state.
-     - Power cross-check test of the reference bench (release 1, not built
-       yet)
+     - Power cross-check test of the reference bench
+       (tests/test_reference.py)
    * - DR-8
      - The dfrtp_1 hold table of sky130_fd_sc_hd runs from 5.0 ps to
        -19.4 ps. At a 5 ps entry the search must end within 1.5 ps, and a 5%
@@ -324,8 +324,8 @@ README through the cases it could break, on a copy of the project at commit
      - None within the plan, which allows nfet_01v8_lvt on the carry path
        only. It needs lvt on the sum path or another XNOR, and then the
        hybrid sizing study.
-     - Reference bench rows fah_sum and fahn_sum (release 1, not built
-       yet); review:HA-1 on signoff/pending
+     - Reference bench rows fah_sum and fahn_sum, missed at
+       ss_n40C_1v60 (doc/reference.csv); review:HA-1 on signoff/pending
    * - HA-2
      - The slowest side state of a sum arc changes across the grid. FAH_X1
        A to S fall was swept in the state slowest at the screening point

@@ -71,7 +71,6 @@ KIT_FUNCTION = {"COUT": "(A&B)|(CIN&(A|B))", "SUM": "A^B^CIN"}
 
 PINS = ("a", "b", "ci")
 OUTPUTS = ("sum", "carry")
-INVERTERS = ("INV_X1",)
 
 
 def ports(cell):
@@ -598,7 +597,7 @@ def transition(states, vector, pin):
     return [earlier, states[vector - 1], states[vector]], PINS[int(pin)]
 
 
-def single_edge(key, history, pin, output, step_ps=1.0, lead_ns=0.5, settle_ns=2.0):
+def single_edge(key, history, pin, output, step_ps=1.0, lead_ns=0.5, settle_ns=SLOT_NS):
     """One adder of the bench stepped through the states of history.
 
     The drivers, loads and source skews are the bench's. The state before the

@@ -323,9 +323,12 @@ def test_transition_of_the_first_vector_starts_from_the_held_state():
 def test_worst_delay_matches_a_single_edge(tmp_path, key, output):
     values = recorded(ref.ADDERS[key].cell)
     history, pin = ref.transition(ref.sequence(), values[f"{output}_vector"], values[f"{output}_pin"])
-    text = ref.single_edge(key, history, pin, output)
-    alone = ref.parse(ref.run(ref.assemble(text, ref.header(CORNER, (key,))), tmp_path), ["single_ps"])["single_ps"]
     bench = values[f"{output}_ps"]
+    # The run ends well past the recorded delay rather than a whole slot after
+    # the edge, which halves its time at a 1 ps step.
+    settle = min(ref.SLOT_NS, max(2.0, 3 * bench / 1000))
+    text = ref.single_edge(key, history, pin, output, settle_ns=settle)
+    alone = ref.parse(ref.run(ref.assemble(text, ref.header(CORNER, (key,))), tmp_path), ["single_ps"])["single_ps"]
     assert abs(bench - alone) <= DELAY_TOLERANCE * alone, f"bench {bench:.1f} ps, single edge {alone:.1f} ps"
 
 
