@@ -333,7 +333,9 @@ def _bench(cell, corners, path):
              "Power is the mean power of the cell's own supply at 100 MHz, static current "
              "included, and input power is that of the final driver inverters, which charge the input pins. "
              "PDP is the sum of the two times the worst sum delay. The table below gives the figures and each "
-             "cell's ratio to fa_1 at both corners.",
+             "cell's ratio to fa_1 at both corners. signoff extracts fa_1 with its capacitance only, while the "
+             "ignis adders are extracted with resistance and capacitance, so each ratio holds an fa_1 without "
+             "wire resistance.",
              ""]
     lines += table(heads, rows)
     lines += ["", f"The figures were recorded in {shown(path)} by python3 -m ignis.reference record from signoff's "

@@ -111,11 +111,14 @@ RAMP_PS = 50.0
 WINDOW_NS = 1.0         # every input pin must have crossed this soon after its vector starts
 TAIL_NS = 1.0
 
-MAX_STEP_PS = 10.0
+# The step inside each edge is set by trtol 0.3, and 200 ps bounds it only
+# while the cells sit still. Against a run at a 10 ps bound the figures moved
+# by at most 0.83% at either corner, at a fifth of the time (doc/budget.rst).
+MAX_STEP_PS = 200.0
 
 # KLU took 54 s against Sparse's 97 s for the first 30 ns of the bench at tt,
 # with the same time step.
-OPTIONS = ".option klu"
+OPTIONS = ".option klu trtol=0.3"
 
 # Source edges are offset so that no two sources have a corner at the same
 # instant, on which ngspice 45 stopped with 'timestep too small'.
