@@ -179,8 +179,11 @@ update: views
 # committed first, since the results file names the commit of the run.
 RUNS := $(BUILD)/signoff/ignis.sim.reference/spec/reference
 
+# signoff sim exits 1 when a row is missed, which is a result to record here.
+# Any other failure stops the recipe, and record refuses a run that lacks a figure.
 reference: $(KIT_EXTRACTED)
-	$(call timed,reference bench,$(SIGNOFF) sim $(CONFIG) reference > $(BUILD)/reference.log)
+	$(call timed,reference bench,$(SIGNOFF) sim $(CONFIG) reference > $(BUILD)/reference.log \
+	    || { test $$? -eq 1 && grep -q '^row .*, missed:' $(BUILD)/reference.log; })
 	$(PYTHON) -m ignis.reference record --runs $(RUNS)
 	$(MAKE) datasheet
 	cp $(DATASHEET) doc/datasheet/
