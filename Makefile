@@ -183,7 +183,7 @@ RUNS := $(BUILD)/signoff/ignis.sim.reference/spec/reference
 # Any other failure stops the recipe, and record refuses a run that lacks a figure.
 reference: $(KIT_EXTRACTED)
 	$(call timed,reference bench,$(SIGNOFF) sim $(CONFIG) reference > $(BUILD)/reference.log \
-	    || { test $$? -eq 1 && grep -q '^row .*, missed:' $(BUILD)/reference.log; })
+	    || { test $$? -eq 1 && grep -q '^row .* missed: ' $(BUILD)/reference.log; })
 	$(PYTHON) -m ignis.reference record --runs $(RUNS)
 	$(MAKE) datasheet
 	cp $(DATASHEET) doc/datasheet/

@@ -185,8 +185,8 @@ part stands on signoff/pending.
 
 A second review read the plan against the specification and simulated
 nothing, so its cases carry no severity yet. Each is listed below with the
-part that will cover it. None of these parts is built yet, and each case
-stands on signoff/pending under its key, review2:1 to review2:5.
+part that covers it. The reference bench now covers review2:3 and
+review2:4. Each other case stands on signoff/pending under its key.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +203,10 @@ stands on signoff/pending under its key, review2:1 to review2:5.
        level or a much later sum, and no row or Liberty corner bounds it.
      - Swing bench and a sum-delay check also at sf, 1.60 V, -40 C and 100 C,
        with the same 90% limit, and sf in the sizing study.
-     - Swing bench and sizing study with FAH_X1 and FAHN_X1 (release 1)
+     - Swing bench and sizing study with FAH_X1 and FAHN_X1. The sizing
+       study screens the swing of every point at sf, 1.60 V, -40 C and
+       100 C (doc/sizing.rst), while the swing bench and a sum-delay check
+       at sf are not built yet
    * - review2:2
      - Fast corner for hold. A shift register of DFFR_X1 with clock skew can
        break hold at ff_n40C_1v95, where no Liberty file exists. The fmax bench
@@ -219,14 +222,16 @@ stands on signoff/pending under its key, review2:1 to review2:5.
        such load, so the ratio favours the hybrid adders.
      - Hold the carry-load adder in propagate and the sum-load adder's B high,
        for every adder including fa_1.
-     - Reference bench (release 1)
+     - Reference bench (benches/reference.sp), whose carry-load adder has
+       A high and B low and whose sum-load adder has B high
    * - review2:4
      - Input-driver energy in PDP. The hybrid adders charge their XNOR nodes
        through pass gates from the input pins, so that energy comes from the
        drivers' supply and is left out of PDP. fa_1's inputs drive only gates.
      - Add the supply energy of the final input-driver inverters to the PDP
        power, for every adder including fa_1.
-     - Reference bench power and PDP (release 1)
+     - Reference bench, whose final driver inverters run on a supply of
+       their own that PDP adds (figure drive_uw in doc/reference.csv)
    * - review2:5
      - Flip-flop pulse widths. A 100 ps low pulse on RESET_B at ss_n40C_1v60
        ends before the latch flips and Q keeps its old 1, and a narrow CLK
