@@ -60,10 +60,12 @@ that run.
        and faults 61 s, side by side
    * - Reference bench at 2 corners
      - 10
-     - 32: 957 s at each corner, one ngspice session each, at a 10 ps
-       maximum step with KLU (``signoff sim`` of the deck of commit 9d3680b,
-       on 3 of this machine's 8 cores); the Sparse solver took 1.8 times
-       as long over the first 30 ns
+     - 6: 181 s of wall time for both corners side by side, one ngspice
+       session each, with trtol 0.3 and a 200 ps bound on the step (``make
+       reference`` at commit 7ba1d84, on 6 of this machine's 8 cores). At a
+       10 ps bound it took 957 s a corner (commit 9d3680b). On the cells of
+       that commit every figure of the two settings was within 0.83% at
+       either corner
    * - sky130_fd_sc_hd accumulator flow and its Magic extraction
      - 5
      - not built yet

@@ -330,7 +330,8 @@ README through the cases it could break, on a copy of the project at commit
        only. It needs lvt on the sum path or another XNOR, and then the
        hybrid sizing study.
      - Reference bench rows fah_sum and fahn_sum, missed at
-       ss_n40C_1v60 (doc/reference.csv); review:HA-1 on signoff/pending
+       ss_n40C_1v60 after the sizing study as well (doc/reference.csv,
+       doc/sizing.rst); review:HA-1 on signoff/pending
    * - HA-2
      - The slowest side state of a sum arc changes across the grid. FAH_X1
        A to S fall was swept in the state slowest at the screening point
@@ -414,3 +415,50 @@ README through the cases it could break, on a copy of the project at commit
      - None. signoff's ``arcs`` allows 5%, and the step bound that would
        mend it made FAM_X1 much slower.
      - signoff ``arcs``; doc/budget.rst, section 3
+
+6 Reference bench and sizing
+============================
+
+Building the reference bench and sizing the hybrid pair on it raised the
+cases below. They were found by the runs named in each row, and no reviewer
+outside the work has read them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Item
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - RB-1
+     - The reference bench at the plan's 10 ps bound on the time step took
+       957 s a corner, 32 core-minutes for two corners against a budget of
+       10.
+     - high
+     - trtol 0.3 sets the step within each edge and 200 ps bounds it while
+       the cells sit still. Every figure moved by at most 0.83% against the
+       10 ps run, and the worst FAM_X1 sum edge at tt_025C_1v80 simulated
+       alone at a 1 ps step gave 384.0 ps against 384.2 ps from the 10 ps
+       bench. The bench now takes about 3 minutes a corner.
+     - tests/test_reference.py (the worst delay against a single edge at a
+       1 ps step, within 5%); doc/budget.rst
+   * - RB-2
+     - signoff extracts the kit's fa_1 with its capacitance only, while the
+       ignis adders are extracted with resistance and capacitance, so every
+       ratio holds an fa_1 without wire resistance.
+     - low
+     - None. The issue asks for fa_1 from its ``signoff extract`` netlist,
+       and no setting of it gives fa_1 resistance. The datasheets say so.
+     - Datasheets of FAM_X1, FAH_X1 and FAHN_X1, section on the reference
+       bench
+   * - RB-3
+     - The sizing study's best point puts FAH_X1's carry NMOS at 0.55 um,
+       which the cell generator cannot draw (a notch in A on metal1 over the
+       carry stage, and at 0.42 um a metal1 route between CI and S fails).
+       The chosen point keeps 0.73 um and scores 0.890 against the best
+       0.876.
+     - low
+     - None yet. The study marks those widths undrawn and never picks them.
+     - tests/test_sizing.py; doc/sizing.rst
