@@ -11,11 +11,11 @@ MP2 XP B_N VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.415 l=0.15
 MP3 CO CI_N XP VPWR sky130_fd_pr__pfet_01v8 w=1.415 l=0.15
 MP4 PC A_N VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.415 l=0.15
 MP5 CO B_N PC VPWR sky130_fd_pr__pfet_01v8 w=1.415 l=0.15
-MN1 XN A_N VGND VGND sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-MN2 XN B_N VGND VGND sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-MN3 CO CI_N XN VGND sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-MN4 NC A_N VGND VGND sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-MN5 CO B_N NC VGND sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+MN1 XN A_N VGND VGND sky130_fd_pr__nfet_01v8 w=0.73 l=0.15
+MN2 XN B_N VGND VGND sky130_fd_pr__nfet_01v8 w=0.73 l=0.15
+MN3 CO CI_N XN VGND sky130_fd_pr__nfet_01v8 w=0.73 l=0.15
+MN4 NC A_N VGND VGND sky130_fd_pr__nfet_01v8 w=0.73 l=0.15
+MN5 CO B_N NC VGND sky130_fd_pr__nfet_01v8 w=0.73 l=0.15
 
 * first XNOR, XNOR1 = !(A_N ^ B_N) = !(A ^ B), high at VDD less an NMOS
 * threshold when A_N = B_N = 1

@@ -420,8 +420,10 @@ README through the cases it could break, on a copy of the project at commit
 ============================
 
 Building the reference bench and sizing the hybrid pair on it raised the
-cases below. They were found by the runs named in each row, and no reviewer
-outside the work has read them yet.
+cases RB-1 to RB-3 below, found by the runs named in each row. A reviewer
+with no part in that work then worked the bench, its tests and the sizing
+pick through the cases it could break, on a copy of the project at commit
+997efd1, and found RV5-1 to RV5-5.
 
 .. list-table::
    :header-rows: 1
@@ -457,8 +459,60 @@ outside the work has read them yet.
      - The sizing study's best point puts FAH_X1's carry NMOS at 0.55 um,
        which the cell generator cannot draw (a notch in A on metal1 over the
        carry stage, and at 0.42 um a metal1 route between CI and S fails).
-       The chosen point keeps 0.73 um and scores 0.890 against the best
-       0.876.
-     - low
+       FAHN_X1 draws with its carry NMOS at 0.42 to 0.65 um, but its CI_N
+       pin then has no escape, which tests/test_checks.py caught after the
+       first pick had taken 0.55 um. The chosen point keeps both at 0.73 um
+       and scores 0.963 against the best 0.876.
+     - medium
      - None yet. The study marks those widths undrawn and never picks them.
-     - tests/test_sizing.py; doc/sizing.rst
+       The generator must learn to keep the pin escape and fill the notch
+       before the better points can be used.
+     - tests/test_sizing.py; tests/test_checks.py; doc/sizing.rst
+   * - RV5-1
+     - The test of the worst-delay pick failed in both orders once the
+       bench took a 200 ps bound and trtol 0.3: the stand-in's carry read
+       162.8 ps for a planted 150 ps. Its edges come from behavioural
+       sources, whose error trtol does not see.
+     - high
+     - The stand-in delay tests bound the step at 10 ps, with the same
+       bounds on the delay. The bench's own setting is held on the
+       extracted cells by the single-edge test, and the reviewer found the
+       worst ss sums of FAH_X1 and FAHN_X1 within 0.31% of a 1 ps single
+       edge.
+     - tests/test_reference.py
+   * - RV5-2
+     - The power cross-check allows 30%, and the counted estimates of the
+       adder's own supply and of its input drivers lie within 30% of each
+       other (fa_1 2.16 uW and 1.80 uW at tt_025C_1v80), so a bench that
+       read one supply for the other would pass. The estimates are also 16%
+       to 25% below the bench's own supply figures.
+     - medium
+     - None yet. The estimate leaves out short-circuit current, and a
+       tighter check needs it counted first.
+     - tests/test_reference.py (listed miss, expected to fail)
+   * - RV5-3
+     - The input power that PDP adds (review2:4) had no cross-check.
+       Doubling FAH_X1's at tt_025C_1v80 moved its PDP ratio from 1.20 to
+       1.72 and no test failed.
+     - medium
+     - The input power is held to its counted estimate within 30%, for
+       FAH_X1 and fa_1.
+     - tests/test_reference.py
+   * - RV5-4
+     - ``python3 -m ignis.reference record`` wrote a results file from the
+       logs of another corner and of an older deck, under the current
+       commit.
+     - medium
+     - record refuses a run whose deck names another corner, or is older
+       than benches/reference.sp.
+     - tests/test_reference.py
+   * - RV5-5
+     - Where several pins change in one vector, the delay is taken from
+       each and the greatest kept, so from the pin that crosses first. The
+       pins' crossings spread by up to 83 ps at ss_n40C_1v60 (FAHN_X1,
+       vector 41), and FAM_X1's worst carry is 387.7 ps from A and
+       382.3 ps from B.
+     - low
+     - None. This is the plan's definition of a worst delay, and it is
+       applied alike to every adder and fa_1.
+     - doc/reference.csv records the vector and pin of every worst delay

@@ -509,7 +509,7 @@ Every other device keeps its starting width.
    * - fahn_carry_n
      - FAHN_X1 MN1 to MN5
      - 0.73
-     - 0.55
+     - 0.73
      - nfet_01v8
    * - fahn_carry_p
      - FAHN_X1 MP1 to MP5
@@ -716,7 +716,7 @@ earlier run is part of the recorded one.
      - 8
 
 The pick is that of section 3 with the sum in place of the energy as the
-second key, and it passes over a point that the cell generator cannot draw. A point scores its worse corner, each corner's worst carry delay
+second key, and it passes over a point whose layout fails (section 10). A point scores its worse corner, each corner's worst carry delay
 taken as a share of that corner's figure at the start. Among the points
 within the swing limit, with a worst sum delay no more than 10% above the
 start's at either corner and never unsettled, those that score within 1% of
@@ -759,7 +759,7 @@ other group at its start. Delays are in ps and energy in fJ per transition.
      - 35.55
      - 0.876
      - 0.988
-   * - 0.65 / 0.55 / 0.65
+   * - 0.65 / 0.55 / 0.65 (not drawn)
      - 109.0
      - 318.9
      - 49.93
@@ -768,7 +768,7 @@ other group at its start. Delays are in ps and energy in fJ per transition.
      - 36.04
      - 0.884
      - 0.988
-   * - 0.73 / 0.55 / 0.65 (chosen)
+   * - 0.73 / 0.55 / 0.65 (not drawn)
      - 109.7
      - 318.9
      - 50.45
@@ -777,7 +777,7 @@ other group at its start. Delays are in ps and energy in fJ per transition.
      - 36.43
      - 0.890
      - 0.988
-   * - 0.55 / 0.55 / 0.81
+   * - 0.55 / 0.55 / 0.81 (not drawn)
      - 112.6
      - 318.9
      - 49.86
@@ -786,7 +786,7 @@ other group at its start. Delays are in ps and energy in fJ per transition.
      - 36.06
      - 0.913
      - 0.988
-   * - 0.65 / 0.55 / 0.81
+   * - 0.65 / 0.55 / 0.81 (not drawn)
      - 113.6
      - 318.9
      - 50.51
@@ -795,7 +795,7 @@ other group at its start. Delays are in ps and energy in fJ per transition.
      - 36.55
      - 0.921
      - 0.988
-   * - 0.73 / 0.55 / 0.81
+   * - 0.73 / 0.55 / 0.81 (not drawn)
      - 114.3
      - 320.0
      - 51.02
@@ -804,7 +804,16 @@ other group at its start. Delays are in ps and energy in fJ per transition.
      - 36.95
      - 0.927
      - 0.991
-   * - 0.55 / 0.42 / 0.65
+   * - 0.73 / 0.73 / 0.65 (chosen)
+     - 118.7
+     - 322.9
+     - 51.60
+     - 194.7
+     - 1835.7
+     - 37.31
+     - 0.963
+     - 1.000
+   * - 0.55 / 0.42 / 0.65 (not drawn)
      - 121.9
      - 316.0
      - 48.44
@@ -844,14 +853,18 @@ ss_n40C_1v60 sum is never picked while both corners are scored alike.
 10 FAH_X1 and FAHN_X1 chosen sizes
 ==================================
 
-The best carry score (0.876) has FAH_X1's carry NMOS at 0.55 um, and the one
-other point within 1% of it has them at 0.65 um. With either width the cell
-generator stops on FAH_X1 with a notch in A on metal1 over the carry stage
-that it cannot fill, and at 0.42 um with CI and S crowding on metal1. The
-study therefore marks those widths undrawn, and the pick takes the best point
-with FAH_X1's carry NMOS at its starting 0.73 um. That point scores 0.890, 1.6% behind the best. Its figures
-are compared with the start in the table below, for the pair and for each
-adder. Delays are in ps and energy in fJ per transition.
+The best carry score (0.876) has FAH_X1's carry NMOS at 0.55 um, and every
+point within 6% of it narrows FAHN_X1's carry NMOS below its starting
+0.73 um. At 0.55 or 0.65 um the cell generator stops on FAH_X1 with a notch
+in A on metal1 over the carry stage that it cannot fill, and at 0.42 um with
+CI and S crowding on metal1. FAHN_X1 draws at 0.42, 0.55 and 0.65 um, but its
+CI_N pin is then left with no escape for the block router, which
+``ignis.checks`` refuses. The study therefore marks those widths undrawn in
+both cells, and the pick takes the best point with both carry NMOS at
+0.73 um, which narrows only FAH_X1's second pass gates to 0.65 um. It scores
+0.963 against the best 0.876. Its figures are compared with the start in the
+table below, for the pair and for each adder. Delays are in ps and energy in
+fJ per transition.
 
 .. list-table::
    :header-rows: 1
@@ -864,9 +877,9 @@ adder. Delays are in ps and energy in fJ per transition.
      - ss chosen
    * - Worst carry delay
      - 123.3
-     - 109.7
+     - 118.7
      - 202.7
-     - 178.9
+     - 194.7
    * - Worst carry arc
      - FAHN_X1 A_N to CO rise
      - FAHN_X1 A_N to CO rise
@@ -874,9 +887,9 @@ adder. Delays are in ps and energy in fJ per transition.
      - FAHN_X1 A_N to CO rise
    * - Worst sum delay
      - 322.9
-     - 318.9
+     - 322.9
      - 1835.6
-     - 1813.4
+     - 1835.7
    * - Worst sum arc
      - FAHN_X1 A_N to S rise
      - FAHN_X1 A_N to S rise
@@ -884,19 +897,19 @@ adder. Delays are in ps and energy in fJ per transition.
      - FAHN_X1 A_N to S rise
    * - Energy per transition
      - 52.18
-     - 50.45
+     - 51.60
      - 37.83
-     - 36.43
+     - 37.31
    * - FAH_X1 worst carry delay
      - 100.5
-     - 98.9
+     - 100.7
      - 166.0
-     - 164.0
+     - 166.9
    * - FAHN_X1 worst carry delay
      - 123.3
-     - 109.7
+     - 118.7
      - 202.7
-     - 178.9
+     - 194.7
    * - FAH_X1 worst sum delay
      - 320.0
      - 318.2
@@ -904,23 +917,23 @@ adder. Delays are in ps and energy in fJ per transition.
      - 1698.7
    * - FAHN_X1 worst sum delay
      - 322.9
-     - 318.9
+     - 322.9
      - 1835.6
-     - 1813.4
+     - 1835.7
    * - FAH_X1 energy
      - 51.25
-     - 50.21
+     - 50.48
      - 36.60
-     - 35.65
+     - 35.85
    * - FAHN_X1 energy
      - 53.10
-     - 50.68
+     - 52.72
      - 39.06
-     - 37.20
+     - 38.76
 
-The worst carry delay falls by 11% at tt_025C_1v80 and 12% at
-ss_n40C_1v60, the worst sum delay by 1.2% at both, and the energy by 3.3%
-and 3.7%. The sum at ss_n40C_1v60 stays about 5.7 times that at
+The worst carry delay falls by 3.7% at tt_025C_1v80 and 3.9% at
+ss_n40C_1v60, the worst sum delay stays as it was, and the energy falls by
+1.1% and 1.4%. The sum at ss_n40C_1v60 stays about 5.7 times that at
 tt_025C_1v80, because it waits for the second XNOR node, which rises slowly
 towards VDD less a threshold, to trip the restoring inverter. The pass gates
 and restoring NMOS of that stage start at the band limit, and narrowing
@@ -937,11 +950,9 @@ sf_n40C_1v60), since their widths are unchanged.
 The Liberty arcs of the rebuilt cells are compared with those of the cells at
 the starting widths in the table below, at an input slew of 27 ps and a load
 of 1.5 fF, in ps. The sum of both cells at ss_n40C_1v60 is set by the falling
-S, and its worst arc moves from 2456 ps to 2486 ps (FAHN_X1 A_N to S), while
-FAH_X1's A to S fall gains 5% from its narrower second pass gates. FAHN_X1's
-narrower carry NMOS speeds its rising CO by 12% at ss_n40C_1v60 and slows its
-falling CO from 76 ps to 98 ps at this light load, where the chain bench
-finds the rising edge the slower one.
+S. FAH_X1's A to S fall gains 5% from its narrower second pass gates, while
+its CI to S fall slows from 539 ps to 849 ps, and FAHN_X1 keeps its starting
+widths and arcs.
 
 .. list-table::
    :header-rows: 1
@@ -979,35 +990,35 @@ finds the rising edge the slower one.
      - 849
    * - FAHN_X1 A_N to CO rise
      - 99
-     - 88
+     - 99
      - 161
-     - 142
+     - 161
    * - FAHN_X1 A_N to CO fall
      - 63
-     - 82
+     - 63
      - 76
-     - 98
+     - 76
    * - FAHN_X1 A_N to S rise
      - 344
-     - 347
+     - 344
      - 638
-     - 643
+     - 638
    * - FAHN_X1 A_N to S fall
      - 388
-     - 389
+     - 388
      - 2456
-     - 2486
+     - 2456
 
 Sizing alone therefore leaves the hybrid sum at ss_n40C_1v60 about twice the
 1265 ps that the design review gives for the worst sum of
 sky130_fd_sc_hd__fa_1 at the same point (Design review, section 5, HA-1).
 The start's figures are read from the Liberty of commit 5b2e13f, and the
-chosen ones from the Liberty that ``make update -j3`` rebuilt from the
-schematics of commit 669dd02 on cores 5 to 7 of the same machine.
+chosen ones of FAH_X1 from the Liberty that ``make update -j3`` rebuilt from
+the schematics of commit 669dd02 on cores 5 to 7 of the same machine.
 
 With nfet_01v8_lvt in both carry stages at the start, the worst carry delay
 falls by 3.0% at tt_025C_1v80 (119.6 ps) and 3.1% at ss_n40C_1v60
-(196.4 ps), a quarter of what the chosen widths give with nfet_01v8. The lvt
+(196.4 ps), a little less than the chosen widths give with nfet_01v8. The lvt
 variant was not run at the chosen widths, and the pick takes nfet_01v8 only.
 
 11 FAH_X1 and FAHN_X1 runs

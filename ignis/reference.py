@@ -1000,6 +1000,19 @@ def run_line(root=ROOT):
             f"{cores} of {os.cpu_count()} cores, one ngspice thread a corner")
 
 
+def check_run(folder, where, deck=DECK):
+    """Refuse a run folder of another corner, or one older than the committed deck."""
+    deck_run = Path(folder) / "run.sp"
+    if not deck_run.is_file():
+        raise ReferenceError(f"no deck at {deck_run}")
+    first = deck_run.read_text().split("\n", 1)[0].strip()
+    expected = f"* run at {where.process}, {where.vdd:g} V, {where.temp:g} C"
+    if first != expected:
+        raise ReferenceError(f"{deck_run} begins '{first}', where a run at {where.name} begins '{expected}'")
+    if deck_run.stat().st_mtime < Path(deck).stat().st_mtime:
+        raise ReferenceError(f"{deck_run} is older than {deck}; run the bench again")
+
+
 def record(runs=SIGNOFF / "reference", out=RESULTS, run=None):
     """Write the figures of signoff's bench runs at every corner to the results file."""
     rows = []
@@ -1007,6 +1020,7 @@ def record(runs=SIGNOFF / "reference", out=RESULTS, run=None):
         log = Path(runs) / name / "run.log"
         if not log.is_file():
             raise ReferenceError(f"no bench run at {log}; signoff run signoff/ignis.toml --only spec writes it")
+        check_run(log.parent, corner(name))
         try:
             values = figures(log.read_text())
         except ReferenceError as error:

@@ -218,8 +218,9 @@ FAM = Study(
 
 # FAH_X1 with its carry NMOS at 0.55 or 0.65 um stops the cell generator with a
 # notch in A on metal1 over the carry stage that it cannot fill, and at 0.42 um
-# with CI and S crowding on metal1, so those points are never picked.
-UNDRAWN = (("fah_carry_n", (0.42, 0.55, 0.65)),)
+# with CI and S crowding on metal1. FAHN_X1 draws at those widths, but its CI_N
+# pin is then left with no escape (ignis.checks). Those points are never picked.
+UNDRAWN = (("fah_carry_n", (0.42, 0.55, 0.65)), ("fahn_carry_n", (0.42, 0.55, 0.65)))
 
 # A ripple chain alternates the two, so each carry loads the other cell's carry
 # input. The sum takes up to 2.3 ns at ss_n40C_1v60 in the grid, so a vector

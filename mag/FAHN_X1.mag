@@ -11,11 +11,11 @@ rect 1041 51 1071 213
 rect 1137 51 1167 213
 rect 1329 51 1359 213
 rect 1425 51 1455 213
-rect 81 103 111 213
-rect 177 103 207 213
-rect 273 103 303 213
-rect 369 103 399 213
-rect 465 103 495 213
+rect 81 67 111 213
+rect 177 67 207 213
+rect 273 67 303 213
+rect 369 67 399 213
+rect 465 67 495 213
 rect 561 129 591 213
 << pmos >>
 rect 81 332 111 615
@@ -40,6 +40,12 @@ rect 1167 51 1221 75
 rect 1275 51 1329 75
 rect 1359 51 1425 73
 rect 1455 51 1509 75
+rect 27 67 81 81
+rect 111 67 177 81
+rect 207 67 273 81
+rect 303 67 369 81
+rect 399 67 465 213
+rect 495 67 546 129
 rect 1359 73 1375 107
 rect 1409 73 1425 213
 rect 699 75 707 109
@@ -58,16 +64,14 @@ rect 1275 75 1283 109
 rect 1317 75 1329 213
 rect 1455 75 1467 109
 rect 1501 75 1509 213
-rect 27 103 69 133
-rect 69 103 81 167
-rect 111 103 161 133
-rect 161 103 177 167
-rect 207 103 257 133
-rect 257 103 273 167
-rect 303 103 353 133
-rect 353 103 369 167
-rect 399 103 465 213
-rect 495 103 546 129
+rect 27 81 35 115
+rect 69 81 81 213
+rect 111 81 127 115
+rect 161 81 177 183
+rect 207 81 223 115
+rect 257 81 273 183
+rect 303 81 319 115
+rect 353 81 369 183
 rect 1359 107 1409 141
 rect 699 109 741 143
 rect 783 109 833 143
@@ -77,13 +81,13 @@ rect 1071 109 1121 143
 rect 1167 109 1213 143
 rect 1275 109 1317 143
 rect 1455 109 1501 143
+rect 27 115 69 149
+rect 111 115 161 149
+rect 207 115 257 149
+rect 303 115 353 149
 rect 495 129 561 146
 rect 591 129 637 146
 rect 637 129 645 180
-rect 27 133 35 167
-rect 111 133 127 167
-rect 207 133 223 167
-rect 303 133 319 167
 rect 1359 141 1375 175
 rect 699 143 707 177
 rect 783 143 799 177
@@ -96,10 +100,10 @@ rect 1455 143 1467 177
 rect 495 146 511 180
 rect 545 146 561 213
 rect 591 146 603 180
-rect 27 167 81 213
-rect 111 167 177 213
-rect 207 167 273 213
-rect 303 167 369 213
+rect 27 149 35 183
+rect 111 149 127 183
+rect 207 149 223 183
+rect 303 149 319 183
 rect 1359 175 1409 213
 rect 699 177 741 213
 rect 783 177 833 213
@@ -111,6 +115,10 @@ rect 1275 177 1317 213
 rect 1455 177 1501 213
 rect 495 180 545 213
 rect 591 180 645 213
+rect 27 183 69 213
+rect 111 183 177 213
+rect 207 183 273 213
+rect 303 183 369 213
 << pdiff >>
 rect 27 332 81 355
 rect 111 332 177 357
@@ -202,10 +210,10 @@ rect 1087 75 1121 109
 rect 1179 75 1213 109
 rect 1283 75 1317 109
 rect 1467 75 1501 109
-rect 35 133 69 167
-rect 127 133 161 167
-rect 223 133 257 167
-rect 319 133 353 167
+rect 35 81 69 115
+rect 127 81 161 115
+rect 223 81 257 115
+rect 319 81 353 115
 rect 1375 141 1409 175
 rect 707 143 741 177
 rect 799 143 833 177
@@ -217,6 +225,10 @@ rect 1283 143 1317 177
 rect 1467 143 1501 177
 rect 511 146 545 180
 rect 603 146 637 180
+rect 35 149 69 183
+rect 127 149 161 183
+rect 223 149 257 183
+rect 319 149 353 183
 << pdiffc >>
 rect 35 355 69 389
 rect 223 355 257 389
@@ -250,11 +262,11 @@ rect 1041 25 1071 51
 rect 1137 25 1167 51
 rect 1329 25 1359 51
 rect 1425 25 1455 51
-rect 81 77 111 103
-rect 177 77 207 103
-rect 273 77 303 103
-rect 369 77 399 103
-rect 465 77 495 103
+rect 81 41 111 67
+rect 177 41 207 67
+rect 273 41 303 67
+rect 369 41 399 67
+rect 465 41 495 67
 rect 561 103 591 129
 rect 81 213 111 235
 rect 177 213 207 235
@@ -371,7 +383,7 @@ rect 1217 -17 1279 17
 rect 1313 -17 1375 17
 rect 1409 -17 1471 17
 rect 1505 -17 1536 17
-rect 127 17 161 133
+rect 127 17 161 81
 rect 511 17 545 146
 rect 1375 17 1409 73
 rect 703 59 707 94
@@ -387,7 +399,11 @@ rect 1213 59 1217 94
 rect 1279 59 1283 94
 rect 1283 59 1317 75
 rect 1467 59 1501 75
-rect 1501 59 1505 94
+rect 1501 59 1505 131
+rect 31 65 35 94
+rect 35 65 69 81
+rect 223 65 257 81
+rect 319 65 353 81
 rect 1375 107 1409 141
 rect 737 109 741 143
 rect 891 109 895 143
@@ -397,30 +413,27 @@ rect 1025 109 1029 143
 rect 1179 109 1183 143
 rect 1313 109 1317 143
 rect 1467 109 1471 143
-rect 65 117 69 133
-rect 31 128 35 167
-rect 35 128 65 133
-rect 223 128 257 133
-rect 319 128 353 133
+rect 1471 109 1501 131
+rect 65 115 69 149
+rect 127 115 161 149
+rect 31 128 35 199
+rect 35 128 65 149
+rect 223 128 257 149
+rect 319 128 353 149
 rect 703 128 737 143
 rect 799 128 833 143
 rect 1087 128 1121 143
 rect 1183 128 1217 143
 rect 1279 128 1313 143
-rect 1471 128 1505 143
 rect 603 130 641 131
 rect 603 131 607 146
 rect 703 143 707 193
 rect 1213 143 1217 193
 rect 1279 143 1283 193
-rect 1501 143 1505 193
 rect 637 165 641 196
 rect 925 165 929 193
 rect 991 165 995 193
-rect 31 167 69 183
-rect 127 167 161 183
-rect 223 167 257 183
-rect 319 167 353 183
+rect 1501 165 1505 193
 rect 1375 175 1409 191
 rect 707 177 741 193
 rect 799 177 833 193
@@ -432,6 +445,10 @@ rect 1283 177 1317 193
 rect 1467 177 1501 193
 rect 511 180 545 196
 rect 603 180 637 196
+rect 35 183 69 199
+rect 127 183 161 199
+rect 223 183 257 199
+rect 319 183 353 199
 rect 79 235 113 242
 rect 175 235 209 242
 rect 271 235 305 242
@@ -446,6 +463,8 @@ rect 1327 235 1361 242
 rect 1423 235 1457 242
 rect 943 242 977 279
 rect 977 242 1039 276
+rect 1231 242 1265 279
+rect 1265 242 1327 276
 rect 79 285 113 301
 rect 175 285 209 301
 rect 271 285 305 301
@@ -495,21 +514,20 @@ rect 511 416 545 649
 rect 603 416 607 432
 rect 415 424 449 464
 rect 607 424 641 538
-rect 895 424 929 498
 rect 35 457 69 491
 rect 223 457 257 491
 rect 319 457 353 491
 rect 127 459 161 493
-rect 929 464 977 498
-rect 943 498 977 535
-rect 977 501 1087 535
-rect 1087 501 1121 538
+rect 1039 464 1087 498
+rect 1039 498 1073 609
 rect 31 525 65 538
 rect 65 525 69 559
 rect 223 525 257 538
 rect 319 525 353 559
 rect 127 527 161 561
 rect 31 572 35 609
+rect 799 572 833 575
+rect 799 575 1039 609
 rect 35 593 69 609
 rect 223 593 257 609
 rect 319 593 353 609
@@ -556,10 +574,10 @@ rect 799 94 833 128
 rect 1087 94 1121 128
 rect 1183 94 1217 128
 rect 1279 94 1313 128
-rect 1471 94 1505 128
 rect 607 131 641 165
 rect 895 131 929 165
 rect 991 131 1025 165
+rect 1471 131 1505 165
 rect 79 242 113 276
 rect 175 242 209 276
 rect 271 242 305 276
@@ -573,6 +591,7 @@ rect 1135 242 1169 276
 rect 1327 242 1361 276
 rect 1423 242 1457 276
 rect 943 279 977 313
+rect 1231 279 1265 313
 rect 1087 353 1121 387
 rect 319 390 353 424
 rect 415 390 449 424
@@ -581,10 +600,11 @@ rect 895 390 929 424
 rect 1279 390 1313 424
 rect 1471 390 1505 424
 rect 415 464 449 498
+rect 1087 464 1121 498
 rect 31 538 65 572
 rect 223 538 257 572
 rect 607 538 641 572
-rect 1087 538 1121 572
+rect 799 538 833 572
 rect 31 649 65 683
 rect 127 649 161 683
 rect 223 649 257 683
@@ -630,8 +650,6 @@ rect 787 82 845 85
 rect 1075 82 1133 85
 rect 1171 82 1229 85
 rect 1267 82 1325 85
-rect 1459 82 1505 94
-rect 1505 82 1517 128
 rect 304 85 310 137
 rect 362 85 368 137
 rect 496 85 502 137
@@ -649,20 +667,17 @@ rect 1322 85 1328 137
 rect 19 94 31 128
 rect 211 94 223 128
 rect 257 94 269 140
-rect 1459 94 1466 122
-rect 1466 94 1471 128
 rect 65 97 211 125
-rect 1426 97 1459 122
 rect 595 119 653 131
 rect 883 119 929 131
 rect 929 119 941 165
 rect 979 119 1037 131
-rect 1408 122 1414 199
+rect 1459 119 1517 122
+rect 1456 122 1462 174
+rect 1514 122 1520 174
 rect 65 125 77 140
 rect 19 128 65 140
 rect 211 128 257 140
-rect 1466 128 1472 174
-rect 1472 128 1517 140
 rect 595 131 607 165
 rect 641 131 653 199
 rect 883 131 895 165
@@ -682,41 +697,41 @@ rect 178 171 514 199
 rect 653 171 686 199
 rect 754 171 782 230
 rect 782 171 883 177
-rect 979 171 1408 177
-rect 1414 174 1454 199
+rect 979 171 1456 174
+rect 979 174 1517 177
 rect 610 177 641 199
 rect 782 177 926 199
-rect 994 177 1408 199
+rect 994 177 1502 199
 rect 178 199 206 230
 rect 370 199 398 230
 rect 658 199 686 350
 rect 1138 199 1166 230
 rect 67 230 125 242
 rect 163 230 221 242
-rect 259 230 305 242
-rect 305 230 317 276
+rect 259 230 317 233
 rect 355 230 413 242
-rect 451 230 509 233
-rect 547 230 605 242
+rect 451 230 509 242
+rect 547 230 605 233
 rect 739 230 797 242
 rect 835 230 893 233
 rect 1027 230 1085 242
 rect 1123 230 1181 242
 rect 1315 230 1373 242
 rect 1411 230 1469 242
-rect 448 233 454 285
-rect 506 233 512 285
+rect 256 233 262 285
+rect 314 233 320 285
+rect 544 233 550 285
+rect 602 233 608 285
 rect 832 233 838 285
 rect 890 233 896 285
 rect 67 242 79 276
 rect 113 242 125 288
 rect 163 242 175 276
 rect 209 242 221 288
-rect 259 242 271 276
 rect 355 242 367 276
 rect 401 242 413 288
-rect 547 242 559 276
-rect 593 242 605 288
+rect 451 242 463 276
+rect 497 242 509 288
 rect 739 242 751 276
 rect 785 242 797 288
 rect 1027 242 1039 276
@@ -727,14 +742,13 @@ rect 1315 242 1327 276
 rect 1361 242 1373 288
 rect 1411 242 1423 276
 rect 1457 242 1469 288
-rect 1234 245 1315 273
 rect 931 267 989 279
-rect 1234 273 1262 347
+rect 1219 267 1265 279
+rect 1265 267 1277 313
 rect 67 276 113 288
 rect 163 276 209 288
-rect 259 276 317 288
 rect 355 276 401 288
-rect 547 276 593 288
+rect 451 276 497 288
 rect 739 276 785 288
 rect 1027 276 1073 288
 rect 1123 276 1169 288
@@ -742,94 +756,99 @@ rect 1315 276 1361 288
 rect 1411 276 1457 288
 rect 931 279 943 313
 rect 977 279 989 347
-rect 451 285 509 288
+rect 1219 279 1231 313
+rect 259 285 317 288
+rect 547 285 605 288
 rect 835 285 893 288
-rect 82 288 110 319
-rect 274 288 302 319
-rect 562 288 590 347
+rect 82 288 110 467
+rect 466 288 494 421
 rect 754 288 782 495
 rect 1426 288 1454 347
 rect 931 313 977 325
-rect 34 319 62 467
-rect 62 319 110 347
-rect 274 319 562 347
+rect 1219 313 1277 325
 rect 989 319 1022 347
-rect 1186 319 1234 347
+rect 1090 319 1219 325
 rect 1378 319 1426 347
 rect 946 325 977 347
-rect 1075 341 1133 344
+rect 1090 325 1262 341
+rect 1075 341 1136 344
+rect 1136 341 1262 347
+rect 160 344 166 396
+rect 218 344 224 393
 rect 1072 344 1078 396
-rect 1130 344 1136 393
+rect 1130 344 1136 396
 rect 994 347 1022 467
-rect 1186 347 1214 421
-rect 1378 347 1406 467
+rect 1378 347 1406 495
+rect 450 350 466 390
 rect 642 350 686 378
-rect 307 378 365 381
-rect 403 378 461 381
+rect 307 378 365 390
+rect 403 378 450 390
 rect 595 378 686 390
 rect 883 378 941 381
 rect 1267 378 1325 381
 rect 1459 378 1517 381
-rect 304 381 310 433
-rect 362 381 368 433
-rect 403 381 454 390
-rect 506 381 512 467
 rect 880 381 886 433
 rect 938 381 944 433
+rect 1168 381 1174 433
+rect 1226 381 1232 433
 rect 1264 381 1270 433
 rect 1322 381 1328 433
 rect 1456 381 1462 433
 rect 1514 381 1520 433
+rect 307 390 319 424
+rect 353 390 365 436
 rect 403 390 415 424
-rect 449 390 454 433
+rect 449 390 466 421
 rect 595 390 607 424
 rect 641 390 653 436
 rect 653 390 686 421
-rect 1130 393 1186 421
-rect 1075 396 1130 399
-rect 1090 399 1130 421
-rect 403 424 449 433
+rect 218 393 307 421
+rect 178 396 218 421
+rect 1075 396 1133 399
+rect 449 421 461 467
+rect 307 424 353 436
+rect 403 424 449 464
 rect 595 424 641 436
-rect 307 433 365 436
-rect 403 433 449 464
-rect 449 433 506 467
 rect 883 433 941 436
+rect 1186 433 1214 495
 rect 1267 433 1325 436
 rect 1459 433 1517 436
-rect 512 447 538 467
-rect 1168 455 1174 507
-rect 1226 455 1232 507
+rect 898 436 926 541
+rect 1075 452 1121 464
+rect 1121 452 1133 467
 rect 403 464 415 498
-rect 34 467 403 495
+rect 1075 464 1087 498
+rect 82 467 403 495
 rect 449 467 461 510
 rect 461 467 754 495
-rect 850 467 1168 495
-rect 1330 467 1358 541
-rect 1358 467 1406 495
-rect 850 495 878 569
+rect 994 467 1075 495
+rect 1121 467 1133 510
+rect 1133 467 1186 495
+rect 1282 467 1378 495
+rect 1282 495 1310 569
 rect 403 498 449 510
+rect 1075 498 1121 510
 rect 19 526 65 538
 rect 65 526 77 541
 rect 211 526 269 538
 rect 595 526 641 538
 rect 641 526 653 541
-rect 1075 526 1121 538
-rect 1121 526 1133 541
+rect 787 526 845 538
 rect 19 538 31 572
 rect 211 538 223 572
 rect 257 538 269 584
 rect 595 538 607 572
-rect 1075 538 1087 572
+rect 787 538 799 572
+rect 833 538 845 584
 rect 65 541 211 569
-rect 641 541 653 584
-rect 653 541 850 569
-rect 1121 541 1133 584
-rect 1133 541 1358 569
+rect 641 541 787 569
+rect 898 541 1282 569
 rect 65 569 77 584
+rect 641 569 653 584
 rect 19 572 65 584
 rect 211 572 257 584
 rect 595 572 641 584
-rect 1075 572 1121 584
+rect 787 572 833 584
 rect 0 618 1536 649
 rect 0 649 31 683
 rect 65 649 127 683
@@ -857,16 +876,16 @@ rect 790 85 842 137
 rect 1078 85 1130 137
 rect 1174 85 1226 137
 rect 1270 85 1322 137
-rect 1414 122 1466 174
-rect 454 233 506 285
+rect 1462 122 1514 174
+rect 262 233 314 285
+rect 550 233 602 285
 rect 838 233 890 285
+rect 166 344 218 396
 rect 1078 344 1130 396
-rect 310 381 362 433
-rect 454 381 506 433
 rect 886 381 938 433
+rect 1174 381 1226 433
 rect 1270 381 1322 433
 rect 1462 381 1514 433
-rect 1174 455 1226 507
 << metal2 >>
 rect 310 79 362 85
 rect 502 79 554 85
@@ -875,9 +894,11 @@ rect 790 79 842 85
 rect 1078 79 1130 85
 rect 1174 79 1226 85
 rect 1270 79 1322 85
+rect 178 97 310 125
 rect 554 97 694 125
 rect 842 97 926 125
-rect 1414 116 1466 122
+rect 1462 116 1514 122
+rect 178 125 206 338
 rect 898 125 926 199
 rect 310 137 362 143
 rect 502 137 554 143
@@ -886,39 +907,39 @@ rect 790 137 842 143
 rect 1078 137 1130 143
 rect 1174 137 1226 143
 rect 1270 137 1322 143
-rect 322 143 350 375
-rect 706 143 734 245
+rect 706 143 734 199
 rect 1090 143 1118 338
-rect 1186 143 1214 449
+rect 1186 143 1214 375
 rect 1282 143 1310 375
+rect 734 171 802 199
+rect 802 171 830 273
 rect 926 171 974 199
-rect 1414 174 1466 180
-rect 1426 180 1454 348
+rect 1462 174 1514 180
+rect 1474 180 1502 375
 rect 946 199 974 319
-rect 454 227 506 233
+rect 830 200 838 273
+rect 838 200 848 227
+rect 262 227 314 233
+rect 550 227 602 233
 rect 838 227 890 233
-rect 706 245 838 273
-rect 454 285 506 291
+rect 314 245 550 273
+rect 262 285 314 291
+rect 550 285 602 291
 rect 838 285 890 291
-rect 466 291 494 375
 rect 898 319 926 375
 rect 926 319 974 347
+rect 166 338 218 344
 rect 1078 338 1130 344
-rect 1426 348 1472 375
-rect 310 375 362 381
-rect 454 375 506 381
 rect 886 375 938 381
+rect 1174 375 1226 381
 rect 1270 375 1322 381
-rect 1426 375 1514 381
-rect 1426 381 1462 421
+rect 1462 375 1514 381
+rect 166 396 218 402
 rect 1078 396 1130 402
-rect 310 433 362 439
-rect 454 433 506 439
 rect 886 433 938 439
+rect 1174 433 1226 439
 rect 1270 433 1322 439
 rect 1462 433 1514 439
-rect 1174 449 1226 455
-rect 1174 507 1226 513
 << labels >>
 flabel locali s 79 242 113 276 0 FreeSans 200 0 0 0 A_N
 port 1 nsew signal input
@@ -926,7 +947,7 @@ flabel locali s 175 242 209 276 0 FreeSans 200 0 0 0 B_N
 port 2 nsew signal input
 flabel locali s 271 242 305 276 0 FreeSans 200 0 0 0 CI_N
 port 3 nsew signal input
-flabel locali s 319 390 353 424 0 FreeSans 200 0 0 0 CO
+flabel locali s 319 94 353 128 0 FreeSans 200 0 0 0 CO
 port 4 nsew signal output
 flabel locali s 1279 94 1313 128 0 FreeSans 200 0 0 0 S
 port 5 nsew signal output

@@ -105,10 +105,14 @@ def test_an_instance_with_a_port_left_over_fails():
 # Figures on stand-in adders
 # ------------------------------------------------------------------------------
 
-# Runs that judge no delay take a longer step than the bench's, to save time.
-# The stand-in's delays move by up to 5 ps at 20 ps, so the delay tests keep
-# the bench's step.
+# Runs that judge no delay take a 50 ps bound on the step, to save time. The
+# stand-in's edges come from behavioural sources, whose error trtol does not
+# see, and at the bench's own setting its carry read 162.8 ps for a planted
+# 150 ps. The delay tests therefore bound the step at 10 ps, at which the
+# stand-in keeps its planted delays. The bench's setting is held on the
+# extracted cells by the single-edge test below.
 STANDIN_STEP_PS = 50
+DELAY_STEP_PS = 10
 
 
 def standin(tmp_path, keys, deck=None, step_ps=STANDIN_STEP_PS, **planted):
@@ -129,7 +133,7 @@ def edge(states, k, output):
 @pytest.mark.parametrize("rise, fall", [(300, 150), (150, 300)])
 def test_worst_delay_is_the_greatest_in_either_order(tmp_path, rise, fall):
     keys = ("fam",)
-    text = standin(tmp_path, keys, step_ps=ref.MAX_STEP_PS, sum_rise=f"{rise}p", sum_fall=f"{fall}p",
+    text = standin(tmp_path, keys, step_ps=DELAY_STEP_PS, sum_rise=f"{rise}p", sum_fall=f"{fall}p",
                    carry_rise=f"{fall / 2:g}p", carry_fall=f"{rise / 2:g}p")
     figures = ref.figures(text, keys)
     states = ref.sequence()
@@ -340,6 +344,23 @@ def test_power_matches_counted_capacitance(tmp_path, key):
     bench = values["power_uw"]
     assert abs(bench - expect) <= POWER_TOLERANCE * expect, \
         f"bench {bench:.3f} uW, counted {found.dynamic * 1e6:.3f} uW and static {found.static * 1e6:.3f} uW"
+    inputs = values["drive_uw"]
+    assert abs(inputs - found.inputs * 1e6) <= POWER_TOLERANCE * found.inputs * 1e6, \
+        f"bench input power {inputs:.3f} uW, counted {found.inputs * 1e6:.3f} uW"
+
+
+# The counted estimates of the two supplies lie closer together than the
+# tolerance, so a bench that read one supply for the other would still pass
+# the check above. Listed as a miss (design review, RV5-2).
+@pytest.mark.xfail(strict=True, reason="listed miss RV5-2: the 30% power check cannot tell the two supplies apart")
+@pytest.mark.parametrize("key", ["fah", "fa1"])
+def test_power_check_tells_the_supplies_apart(tmp_path, key):
+    values = recorded(ref.ADDERS[key].cell)
+    found = ref.estimate(key, CORNER, tmp_path)
+    own = (found.dynamic + found.static) * 1e6
+    swapped = values["drive_uw"]
+    assert abs(swapped - own) > POWER_TOLERANCE * own, \
+        f"the input power {swapped:.3f} uW passes for the adder's own {own:.3f} uW"
 
 
 # ------------------------------------------------------------------------------
@@ -403,11 +424,19 @@ def test_a_results_file_without_fa_1_fails_the_datasheet(tmp_path):
         datasheet._bench("FAM_X1", CORNERS, tmp_path / "absent.csv")
 
 
+HEADS = {"tt_025C_1v80": "* run at tt, 1.8 V, 25 C", "ss_n40C_1v60": "* run at ss, 1.6 V, -40 C"}
+
+
+def runs_printing(folder, values):
+    for corner in CORNERS:
+        (folder / corner).mkdir()
+        (folder / corner / "run.sp").write_text(HEADS[corner] + "\n.end\n")
+        (folder / corner / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+
+
 def test_record_writes_what_the_runs_printed(tmp_path):
     values = {name: float(index + 1) for index, name in enumerate(ref.figure_names(tuple(ref.ADDERS)))}
-    for corner in CORNERS:
-        (tmp_path / corner).mkdir()
-        (tmp_path / corner / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    runs_printing(tmp_path, values)
     path = ref.record(tmp_path, tmp_path / "reference.csv", run="commit 1234567, test")
     run, found = ref.results(path)
     assert run == "commit 1234567, test"
@@ -416,3 +445,22 @@ def test_record_writes_what_the_runs_printed(tmp_path):
     (tmp_path / "ss_n40C_1v60" / "run.log").write_text("fah_carry_ps = 1\n")
     with pytest.raises(ref.ReferenceError, match="missing"):
         ref.record(tmp_path, tmp_path / "again.csv", run="test")
+
+
+def test_record_refuses_a_run_of_another_corner(tmp_path):
+    runs_printing(tmp_path, {"fah_carry_ps": 1.0})
+    (tmp_path / "tt_025C_1v80" / "run.sp").write_text(HEADS["ss_n40C_1v60"] + "\n")
+    with pytest.raises(ref.ReferenceError, match="where a run at tt_025C_1v80 begins"):
+        ref.record(tmp_path, tmp_path / "reference.csv", run="test")
+
+
+def test_record_refuses_a_run_older_than_the_deck(tmp_path):
+    runs_printing(tmp_path, {"fah_carry_ps": 1.0})
+    deck = tmp_path / "reference.sp"
+    deck.write_text("newer deck\n")
+    for corner in CORNERS:
+        os.utime(tmp_path / corner / "run.sp", (deck.stat().st_mtime - 60,) * 2)
+    with pytest.raises(ref.ReferenceError, match="older than"):
+        ref.check_run(tmp_path / "tt_025C_1v80", ref.corner("tt_025C_1v80"), deck)
+    with pytest.raises(ref.ReferenceError, match="no deck"):
+        ref.check_run(tmp_path / "absent", ref.corner("tt_025C_1v80"), deck)
