@@ -1044,5 +1044,5 @@ machine. The sweep is not part of CI. tests/test_sizing.py reads the
 committed results, holds the schematics' widths to the pick, and simulates
 the recorded worst carry delay of the chosen widths at tt_025C_1v80 again as
 that one transition alone at a 1 ps maximum step, which must agree within
-5%. The recorded 109.7 ps from A_N to a rising CO of FAHN_X1 in transition 12
-gave 112.4 ps alone, 2.4% apart.
+5%. The recorded 118.7 ps from A_N to a rising CO of FAHN_X1 in transition 12
+gave 121.5 ps alone, 2.3% apart.

@@ -983,7 +983,7 @@ def run_line(root=ROOT):
         result = subprocess.run(["git", *words], cwd=root, text=True, capture_output=True)
         if result.returncode:
             raise ReferenceError(f"git {' '.join(words)} failed: {result.stderr.strip()}")
-        return result.stdout.strip()
+        return result.stdout.rstrip()
 
     changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
                if not line[3:].startswith(("doc/reference.csv", "doc/datasheet/"))]
