@@ -60,9 +60,9 @@ that run.
        and faults 61 s, side by side
    * - Reference bench at 2 corners
      - 10
-     - 6: 181 s of wall time for both corners side by side, one ngspice
+     - 4.4: 133 s of wall time for both corners side by side, one ngspice
        session each, with trtol 0.3 and a 200 ps bound on the step (``make
-       reference`` at commit 7ba1d84, on 6 of this machine's 8 cores). At a
+       reference`` at commit 9d0f53b, on 2 of this machine's 8 cores). At a
        10 ps bound it took 957 s a corner (commit 9d3680b). On the cells of
        that commit every figure of the two settings was within 0.83% at
        either corner
