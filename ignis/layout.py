@@ -187,8 +187,11 @@ def crossings(columns, nodes, schematic):
     terminals = defaultdict(list)
     for column in columns:
         terminals[column.gate].append(column.x)
+    tied = _tied_rails(columns)
     for node in nodes:
-        if node.net not in ("VGND", "VPWR") and _contacted(node, nodes, schematic):
+        if _bare(node):
+            continue
+        if (node.net not in ("VGND", "VPWR") or node.net in tied) and _contacted(node, nodes, schematic):
             terminals[node.net].append(node.x)
     cuts = sorted({x for xs in terminals.values() for x in xs})
     worst = (0, None, [])
@@ -229,13 +232,25 @@ def _band(t, side, width):
     return low, high
 
 
+def _bare(node):
+    """Whether a node has no device on either side, as beside an empty column of the other row."""
+    return node.left is None and node.right is None
+
+
+def _tied_rails(columns):
+    """Rails that drive a gate, as in a tie cell."""
+    return {column.gate for column in columns} & {"VGND", "VPWR"}
+
+
 def _contacted(node, nodes, schematic):
     """Whether a node needs licons: it is a port, a rail, a gate or appears twice."""
+    if _bare(node):
+        return False
     if node.net in schematic.ports:
         return True
     if any(device.gate == node.net for device in schematic.devices.values()):
         return True
-    return sum(1 for other in nodes if other.net == node.net) > 1
+    return sum(1 for other in nodes if other.net == node.net and not _bare(other)) > 1
 
 
 def _contact_span(t, node, low, high, rail):
@@ -285,6 +300,8 @@ def draw_devices(drawing, columns, nodes, schematic, cell, t):
     strips = []
     for node in nodes:
         devices = [device for device in (node.left, node.right) if device]
+        if not devices:
+            continue
         spans = [_band(t, node.side, template.nm(device.w)) for device in devices]
         low, high = max(s[0] for s in spans), min(s[1] for s in spans)
         left = _gate_x(columns, node, -1) + half_gate if node.left else node.x - CUT // 2 - DIFF_ENCLOSE
@@ -682,10 +699,15 @@ def draw(name, t=None):
     drawing = Drawing(name, width, t.height)
     draw_frame(drawing, t)
     strips = draw_devices(drawing, columns, nodes, schematic, cell, t)
+    # A gate on a rail is wired to a strip of that rail, which reaches the rail itself.
+    tied = _tied_rails(columns)
     terminals = defaultdict(list)
     for node, strip in strips:
-        if node.net not in ("VGND", "VPWR"):
+        if node.net not in ("VGND", "VPWR") or node.net in tied:
             terminals[node.net].append(strip)
+    for rail in tied:
+        if not terminals[rail]:
+            raise LayoutError(f"{name}: a gate on {rail} needs a diffusion node of {rail} to be wired to")
     for column in columns:
         pad = box(column.x - LI_WIDTH // 2, t.pad_li1[0], column.x + LI_WIDTH // 2, t.pad_li1[1])
         terminals[column.gate].append(pad)
