@@ -391,9 +391,15 @@ class Bench:
             lines += self.sources(dict(zip(self.inputs, state)), ramp=1e-9, hold=1e-9)
             lines += ["op",
                       f"let leak = -{self.corner.vdd:g}*i(vpower)",
-                      f"echo \"leak.{label(state)} = $&leak\"",
-                      "destroy all"]
+                      f"echo \"leak.{label(state)} = $&leak\""]
+            if not self.inputs:
+                for output in self.outputs:
+                    lines += [f"let level = v({output.lower()})", f"echo \"level.{output} = $&level\""]
+            lines.append("destroy all")
         return lines
+
+    def level_keys(self):
+        return [] if self.inputs else [f"level.{output}" for output in self.outputs]
 
     def held_states(self):
         """[(state, state it is entered from)] of every state that leaves a node at its degraded level.
@@ -651,6 +657,11 @@ def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMIT
 
     bench = Bench(cell_name, the_corner, netlist, inputs, outputs, cell.function, integration=integration,
                   degraded=cell.degraded)
+    if not inputs:
+        result.update(constant(bench, folder, netlist))
+        result["seconds"] = round(time.monotonic() - start, 2)
+        result["ngspice_cpu_seconds"] = round(simulator_seconds() - simulated, 2)
+        return result
     session = Session(folder, bench.deck())
     try:
         # screening
@@ -762,6 +773,41 @@ def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMIT
         "ngspice_cpu_seconds": round(simulator_seconds() - simulated, 2),
     })
     return result
+
+
+def check_levels(bench, values):
+    """Each output of a cell with no inputs within SETTLED_SHARE of the rail that its function gives."""
+    vdd = bench.corner.vdd
+    for output in bench.outputs:
+        target = evaluate(bench.function[output], {}) * vdd
+        level = values[f"level.{output}"]
+        if abs(level - target) > SETTLED_SHARE * vdd:
+            raise CharacteriseError(f"{bench.cell}: {output} sits at {level:.3g} V, not {target:g} V")
+
+
+def constant(bench, folder, netlist):
+    """Leakage and output levels of a cell with no inputs, from one operating point."""
+    session = Session(folder, bench.deck())
+    try:
+        text = session.screen()
+    finally:
+        session.close()
+        session.save()
+    check_errors(text, folder)
+    values = parse(text, bench.leakage_keys() + bench.level_keys())
+    check_levels(bench, values)
+    return {
+        "netlist": shown(netlist),
+        "inputs": [], "outputs": bench.outputs, "function": bench.function,
+        "slews_ns": list(SLEWS_NS), "loads_pf": list(LOADS_PF),
+        "thresholds_pct": {"delay": DELAY_PCT, "slew_low": SLEW_LOW_PCT, "slew_high": SLEW_HIGH_PCT},
+        "capacitance_pf": {},
+        "leakage_nw": [{"state": {}, "value": values["leak."] * 1e9}],
+        "levels_v": {output: values[f"level.{output}"] for output in bench.outputs},
+        "held_current_na": [],
+        "arcs": [],
+        "transients": 0,
+    }
 
 
 def schematic_netlist(schematic):

@@ -399,6 +399,14 @@ def _timing(cell, libraries):
     return lines + table(heads, timing)
 
 
+def _constant(cell, libraries):
+    """Timing text of a cell with no inputs, which must have no arcs."""
+    for corner, library in libraries.items():
+        if arcs(library, cell):
+            raise DatasheetError(f"{library.path}: {cell} has no inputs but has timing arcs")
+    return [f"{cell} has no inputs, so its outputs are constants and Liberty gives it no timing arcs."]
+
+
 def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path=LIMITS, degraded=None, held=None,
           bench=None):
     """Datasheet text of a cell with inputs and outputs; libraries is {corner: Library}.
@@ -458,7 +466,11 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
     else:
         lines.append(f"No device uses {LVT}.")
 
-    lines += section(5, "Timing") + _timing(cell, libraries)
+    inputs = [port for port in schematic.ports if schematic.directions.get(port) == "input"]
+    if inputs:
+        lines += section(5, "Timing") + _timing(cell, libraries)
+    else:
+        lines += section(5, "Timing") + _constant(cell, libraries)
 
     # leakage
     lines += section(6, "Leakage")

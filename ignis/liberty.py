@@ -139,7 +139,8 @@ def logic_cell(lines, result, area):
     lines += [f"  cell ({result['cell']}) {{", f"    area : {number(area)};"]
     pg_pins(lines)
     lines.append(f"    cell_leakage_power : {number(sum(e['value'] for e in leakage) / len(leakage))};")
-    for entry in leakage:
+    # A cell with no inputs has one state, given by cell_leakage_power alone.
+    for entry in (e for e in leakage if e["state"]):
         when = "&".join(pin if level else f"!{pin}" for pin, level in entry["state"].items())
         lines += ["    leakage_power () {", f"      when  : \"{when}\";",
                   f"      value : {number(entry['value'])};", "    }"]
