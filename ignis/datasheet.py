@@ -402,7 +402,7 @@ def _timing(cell, libraries):
 def _constant(cell, libraries):
     """Timing text of a cell with no inputs, which must have no arcs."""
     for corner, library in libraries.items():
-        if arcs(library, cell):
+        if any(pin.all("timing") for pin in library.cell(cell).all("pin")):
             raise DatasheetError(f"{library.path}: {cell} has no inputs but has timing arcs")
     return [f"{cell} has no inputs, so its outputs are constants and Liberty gives it no timing arcs."]
 
@@ -434,7 +434,9 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
             raise DatasheetError(f"{first.path}: {cell} pin {pin} has no function")
         functions.append((pin, libread.write(libread.expression(text), invert="!")))
     lines += section(1, "Function")
-    lines += ["The outputs are the following functions of the inputs.", ""]
+    has_inputs = any(schematic.directions.get(port) == "input" for port in schematic.ports)
+    lines += ["The outputs are the following functions of the inputs." if has_inputs else
+              "The outputs are the constants below.", ""]
     lines += table(["output", "function"], functions)
 
     # pins

@@ -91,9 +91,11 @@ SENSES = ("positive_unate", "negative_unate", "non_unate")
 
 def arcs(library, cell):
     """Every combinational arc of the cell, read at the specify point."""
-    aim, found = target(library), []
+    # The specify point is read only for a cell with arcs, so a tie cell needs no INV_X1 in its library.
+    aim, found = None, []
     for pin in library.cell(cell).all("pin"):
         for timing in pin.all("timing"):
+            aim = aim or target(library)
             where = f"{library.path}:{timing.line}: {cell} pin {pin.name}"
             kind = timing.get("timing_type", "combinational")
             if kind != "combinational":

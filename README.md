@@ -2,7 +2,7 @@
 
 ignis-carry is a standard-cell library for SKY130 (sky130A, 1.8 V devices) whose central cells are fast full adders: a 28-transistor mirror adder (FAM_X1) and a pair of hybrid pass-gate adders (FAH_X1 and FAHN_X1) that alternate along a ripple chain with no inverter on the carry path. Inverters, a buffer, tie, tap and fill cells, and two static flip-flops complete the library, and an 8-bit registered accumulator macro (ACC8) is tiled from it. Its figure of merit is speed after extraction, with area and energy reported beside the kit's own cells.
 
-Every cell is drawn by a Python generator that writes Magic layout from the cell's CDL schematic and placement. The layout is checked by `signoff`, characterised by the project's own ngspice runs on the extracted netlist, and written out as LEF, Liberty (tt_025C_1v80 and ss_n40C_1v60), Verilog and a datasheet. The cells drawn so far are TAP, FILL1, FILL2, INV_X1, FAM_X1, FAH_X1 and FAHN_X1, and every other part of the library stands on signoff/pending until it is built.
+Every cell is drawn by a Python generator that writes Magic layout from the cell's CDL schematic and placement. The layout is checked by `signoff`, characterised by the project's own ngspice runs on the extracted netlist, and written out as LEF, Liberty (tt_025C_1v80 and ss_n40C_1v60), Verilog and a datasheet. The cells drawn so far are TAP, FILL1, FILL2, INV_X1, INV_X4, BUF_X4, TIE_X1, FAM_X1, FAH_X1 and FAHN_X1, and every other part of the library stands on signoff/pending until it is built.
 
 ## Build and test
 
@@ -92,7 +92,7 @@ export PRE_CTS_TCL             = $(IGNIS_ROOT)/block/hooks/cts.tcl
 
 ### A design of one's own
 
-The library has no buffer, tie cell or flip-flop yet, so a design must be a structural netlist of INV_X1, FAM_X1, FAH_X1 and FAHN_X1, with every constant driven from a port. A ripple chain of the hybrid adders alternates FAH_X1 and FAHN_X1: FAH_X1 gives the inverted carry CON, which feeds the CI_N of the FAHN_X1 after it, and that bit takes its operands inverted (A_N, B_N), as block/rowtest shows. It is given as SYNTH_NETLIST_FILES, which skips synthesis, never as VERILOG_FILES. The netlist leaves out VPWR and VGND, as adder4.v does, because the platform's pdn.tcl connects the VPWR and VGND pins of every cell to the nets of those names. TAP is placed by the flow as tap and end cap with `tapcell -distance 13.44`, and FILL1 and FILL2 fill the rows. A copy of block/example becomes one's own design once the netlist, DESIGN_NAME, the `current_design` line of the SDC and the floorplan are changed. The module name must equal DESIGN_NAME, which also names the results folder.
+The library has no flip-flop yet, and the platform does not yet name its buffer and tie cell to the flow, so a design must be a structural netlist of INV_X1, INV_X4, BUF_X4, TIE_X1, FAM_X1, FAH_X1 and FAHN_X1, with every constant driven from a port or from an instance of TIE_X1 (HI and LO). A ripple chain of the hybrid adders alternates FAH_X1 and FAHN_X1: FAH_X1 gives the inverted carry CON, which feeds the CI_N of the FAHN_X1 after it, and that bit takes its operands inverted (A_N, B_N), as block/rowtest shows. It is given as SYNTH_NETLIST_FILES, which skips synthesis, never as VERILOG_FILES. The netlist leaves out VPWR and VGND, as adder4.v does, because the platform's pdn.tcl connects the VPWR and VGND pins of every cell to the nets of those names. TAP is placed by the flow as tap and end cap with `tapcell -distance 13.44`, and FILL1 and FILL2 fill the rows. A copy of block/example becomes one's own design once the netlist, DESIGN_NAME, the `current_design` line of the SDC and the floorplan are changed. The module name must equal DESIGN_NAME, which also names the results folder.
 
 The flow's buffering and clock tree steps are left out by the settings below, which the example and block/rowtest share. The two hook scripts stand in block/hooks.
 
