@@ -48,6 +48,7 @@ VERILOG   := $(CELLS:%=$(VIEWS)/verilog/%.v)
 DATASHEET := $(CELLS:%=$(VIEWS)/doc/datasheet/%.rst)
 BENCHES   := $(VIEWS)/benches/reference.sp
 DOCUMENT  := doc/references/full-adder-layout-style-and-parasitics.txt
+SIZING    := doc/sizing/BUF_X4.tsv
 
 .PHONY: all views gds extract char lib verilog datasheet benches platform block test update reference clean
 
@@ -110,8 +111,8 @@ $(foreach corner,$(CORNERS),$(eval $(call liberty,$(corner))))
 $(VERILOG) &: $(LIB) ignis/verilog.py $(WRITERS)
 	$(PYTHON) -m ignis.verilog --lib $(VIEWS)/lib/ignis__tt_025C_1v80.lib --out $(VIEWS)/verilog
 
-$(DATASHEET) &: $(LIB) $(CHAR) $(SCHEMATICS) doc/reference.csv $(DOCUMENT) ignis/datasheet.py ignis/reference.py \
-                $(WRITERS)
+$(DATASHEET) &: $(LIB) $(CHAR) $(SCHEMATICS) doc/reference.csv $(SIZING) $(DOCUMENT) ignis/datasheet.py \
+                ignis/reference.py ignis/buffer_sizing.py $(WRITERS)
 	$(PYTHON) -m ignis.datasheet $(foreach corner,$(CORNERS),--lib $(corner)=$(VIEWS)/lib/ignis__$(corner).lib) \
 	    --char $(BUILD)/char --reference doc/reference.csv --out $(VIEWS)/doc/datasheet
 

@@ -4,9 +4,9 @@
 .SUBCKT BUF_X4 A X VPWR VGND
 *.PININFO A:I X:O VPWR:B VGND:B
 
-* first stage
-MN1 AN A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-MP1 AN A VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+* first stage, widths from the sweep of doc/sizing.rst
+MN1 AN A VGND VGND sky130_fd_pr__nfet_01v8 w=0.81 l=0.15
+MP1 AN A VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
 
 * output stage, four fingers
 MN2 X AN VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -1035,3 +1035,193 @@ the recorded worst carry delay of the chosen widths at tt_025C_1v80 again as
 that one transition alone at a 1 ps maximum step, which must agree within
 5%. The recorded 109.7 ps from A_N to a rising CO of FAHN_X1 in transition 12
 gave 112.4 ps alone, 2.4% apart.
+
+12 BUF_X4 first stage
+=====================
+
+BUF_X4 is an inverter (MN1, MP1) that drives an output stage of four INV_X1
+fingers (MN2 to MN5 at 0.65 um, MP2 to MP5 at 1.00 um), as INV_X4 is drawn.
+Each first-stage device is one finger, so the cell is 6 sites wide at any
+width in the diffusion bands, and the first stage trades its own input load
+against the speed at which it drives the output stage.
+
+The first stage was swept over MN1 of 0.42, 0.55, 0.65 and 0.81 um (0.81 um
+is the top of the n-diffusion band) and MP1 of 0.70, 1.00, 1.20 and 1.415 um,
+16 points, on the schematics with the kit's models. Each point is driven from
+an ideal ramp of 0.05 ns through one INV_X1, X is loaded by the A inputs of
+four INV_X4, and the delay is taken at 50% from the INV_X1 input to X, so a
+wide first stage pays for the load it puts on its driver. All 16 points are
+simulated in one transient of 3.2 ns per corner, one ngspice thread, Gear
+integration with a 2 ps maximum step. The bench has no random element.
+
+A point is judged by its worse edge. At each corner that delay is divided by
+the least worse-edge delay of any point, and the score of the point is the
+greater of its two ratios, so a width that helps one corner is not taken at
+the cost of the other. The point of least score is chosen, and a tie within
+0.1% goes to the smaller first stage. The sweep gave the delays below (ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 14 14 14 14 14
+
+   * - Point
+     - MN1 W (um)
+     - MP1 W (um)
+     - Rise tt_025C_1v80
+     - Fall tt_025C_1v80
+     - Rise ss_n40C_1v60
+     - Fall ss_n40C_1v60
+     - Score
+   * - 0
+     - 0.42
+     - 0.70
+     - 166.7
+     - 167.0
+     - 238.7
+     - 253.8
+     - 1.261
+   * - 1
+     - 0.42
+     - 1.00
+     - 171.9
+     - 142.3
+     - 246.3
+     - 201.6
+     - 1.224
+   * - 2
+     - 0.42
+     - 1.20
+     - 175.1
+     - 131.6
+     - 251.1
+     - 183.2
+     - 1.248
+   * - 3
+     - 0.42
+     - 1.415
+     - 178.5
+     - 123.7
+     - 256.2
+     - 169.8
+     - 1.273
+   * - 4
+     - 0.55
+     - 0.70
+     - 152.9
+     - 169.7
+     - 212.4
+     - 257.7
+     - 1.281
+   * - 5
+     - 0.55
+     - 1.00
+     - 157.7
+     - 144.6
+     - 219.3
+     - 204.7
+     - 1.101
+   * - 6
+     - 0.55
+     - 1.20
+     - 160.7
+     - 133.6
+     - 223.7
+     - 185.9
+     - 1.122
+   * - 7
+     - 0.55
+     - 1.415
+     - 163.8
+     - 125.6
+     - 228.3
+     - 172.3
+     - 1.144
+   * - 8
+     - 0.65
+     - 0.70
+     - 144.2
+     - 171.6
+     - 201.1
+     - 260.6
+     - 1.295
+   * - 9
+     - 0.65
+     - 1.00
+     - 148.7
+     - 146.2
+     - 207.7
+     - 206.9
+     - 1.038
+   * - 10
+     - 0.65
+     - 1.20
+     - 151.5
+     - 135.0
+     - 211.9
+     - 188.0
+     - 1.058
+   * - 11
+     - 0.65
+     - 1.415
+     - 154.5
+     - 126.9
+     - 216.2
+     - 174.2
+     - 1.079
+   * - 12
+     - 0.81
+     - 0.70
+     - 136.3
+     - 174.5
+     - 191.1
+     - 264.9
+     - 1.317
+   * - 13
+     - 0.81
+     - 1.00
+     - 140.6
+     - 148.6
+     - 197.3
+     - 210.4
+     - 1.046
+   * - 14 (chosen)
+     - 0.81
+     - 1.20
+     - 143.2
+     - 137.2
+     - 201.2
+     - 191.1
+     - 1.000
+   * - 15
+     - 0.81
+     - 1.415
+     - 146.0
+     - 129.0
+     - 205.4
+     - 177.1
+     - 1.021
+
+Point 14 (MN1 0.81 um, MP1 1.20 um) has the least worse-edge delay at both
+corners, 143.2 ps at tt_025C_1v80 and 201.2 ps at ss_n40C_1v60, against
+148.7 ps and 207.7 ps at INV_X1's sizes (point 9). Rise and fall are within
+6.0 ps of each other at tt_025C_1v80 and 10.1 ps at ss_n40C_1v60. MN1 stands at
+the top of its band, so a wider NMOS would need a second finger and a seventh
+site. Across the band's last step (0.65 um to 0.81 um) the worse edge fell by
+3.7% at tt_025C_1v80 and 3.1% at ss_n40C_1v60 (point 9 to point 14), which
+leaves little for that site to buy.
+
+13 BUF_X4 run
+=============
+
+The sweep ran at commit b6fd434 on the 8-core machine, held to cores 4 and 5,
+while other work shared the machine. Both corners took 97 s together. The
+result is committed in doc/sizing/BUF_X4.tsv, headed by the commit of the
+run, and the datasheet of BUF_X4 gives it again.
+
+.. code-block:: sh
+
+   taskset -c 4,5 python3 -m ignis.buffer_sizing run
+
+The sweep is not part of CI. tests/test_buffer_sizing.py holds the pick, the
+reading of the run's output and of the results file, and the schematic of
+BUF_X4 to the chosen widths.

@@ -24,6 +24,8 @@ LIMITS = ROOT / "signoff" / "ignis.limits.toml"
 CHAR = ROOT / "build" / "char"
 REFERENCE = ROOT / "doc" / "reference.csv"
 BENCHED = ("FAM_X1", "FAH_X1", "FAHN_X1")
+SIZING = ROOT / "doc" / "sizing" / "BUF_X4.tsv"
+SIZED = ("BUF_X4",)
 REFERENCE_DOCUMENT = "Impact of Layout Style and Parasitic Capacitances in Full Adder"
 RULE = "-" * 78
 
@@ -353,6 +355,44 @@ def _bench(cell, corners, path):
     return lines
 
 
+def _sizing(cell, schematic, path):
+    """Text and table of the first-stage sweep, whose chosen point the schematic must hold."""
+    from . import buffer_sizing
+    try:
+        run, chosen, sweep, found = buffer_sizing.read_results(path)
+    except buffer_sizing.SweepError as error:
+        raise DatasheetError(f"{cell}: {error}") from None
+    point = next(point for point in sweep if point.index == chosen)
+    drawn = tuple(schematic.devices[name].w if name in schematic.devices else None for name in buffer_sizing.STAGE)
+    if drawn != (point.n_w, point.p_w):
+        raise DatasheetError(f"{cell}: the schematic's first stage is {drawn}, the sweep chose "
+                             f"{(point.n_w, point.p_w)} in {shown(path)}")
+    corners = list(found)
+    score = buffer_sizing.scores(found)
+    first, second = buffer_sizing.STAGE
+    lines = [f"The first stage ({first}, {second}) was chosen by a sweep of its widths on the schematic with the "
+             f"kit's models, one ngspice run a corner. At each point an ideal ramp of {buffer_sizing.SLEW_NS:g} ns "
+             f"drives {cell} through one {buffer_sizing.DRIVER}, and X is loaded by {buffer_sizing.LOADS} "
+             f"{buffer_sizing.LOAD} inputs. The delay is taken from the {buffer_sizing.DRIVER} input to X at 50%, so "
+             "the load that the first stage puts on its driver counts against it.",
+             "",
+             "Each point is judged by its worse edge. At each corner that delay is divided by the least of any point, "
+             "and the score is the greater of the two ratios, so neither corner is given up for the other. The point "
+             "of least score is chosen, marked below. Widths are in um and delays in ps.",
+             ""]
+    heads = ["point", f"{first} W", f"{second} W"]
+    heads += [f"{edge} {corner}" for corner in corners for edge in ("rise", "fall")] + ["score"]
+    rows = []
+    for entry in sweep:
+        row = [f"{entry.index}{' (chosen)' if entry.index == chosen else ''}", f"{entry.n_w:g}", f"{entry.p_w:g}"]
+        for corner in corners:
+            row += [f"{value:.1f}" for value in found[corner][entry.index]]
+        rows.append(row + [f"{score[entry.index]:.3f}"])
+    lines += table(heads, rows)
+    lines += ["", f"The sweep was written to {shown(path)} by python3 -m ignis.buffer_sizing run ({run})."]
+    return lines
+
+
 def _condition(when):
     return libread.write(libread.expression(when), invert="!") if when else "any"
 
@@ -408,11 +448,12 @@ def _constant(cell, libraries):
 
 
 def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path=LIMITS, degraded=None, held=None,
-          bench=None):
+          bench=None, sizing=None):
     """Datasheet text of a cell with inputs and outputs; libraries is {corner: Library}.
 
     degraded is {node: function of the inputs under which the node is degraded}.
     bench is the path of the reference bench figures, for the adders.
+    sizing is the path of the first-stage sweep, for BUF_X4.
     """
     rows = rows or template.load()
     degraded = degraded or {}
@@ -422,6 +463,7 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
     sources = [shown(library.path) for library in libraries.values()]
     sources += [shown(schematic_path or cdl.path_of(cell)), shown(lef_path)]
     sources += [shown(bench)] if bench else []
+    sources += [shown(sizing)] if sizing else []
     lines = _banner(cell, sources) + _title(cell, schematic_path)
 
     # function
@@ -499,6 +541,11 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
         lines += section(number, "Reference bench") + _bench(cell, corners, bench)
         number += 1
 
+    # first-stage sweep
+    if sizing:
+        lines += section(number, "First-stage sizing") + _sizing(cell, schematic, sizing)
+        number += 1
+
     # characterisation
     lines += section(number, "Characterisation")
     lines += ["The figures above are read from the Liberty files below. Each was written by the generator that its header names.", ""]
@@ -515,7 +562,7 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
 # ------------------------------------------------------------------------------
 
 def write(cells, library_files, folder, lef_folder=ROOT / "lef", limits_path=LIMITS, char_folder=None,
-          reference_path=REFERENCE):
+          reference_path=REFERENCE, sizing_path=SIZING):
     """Write folder/CELL.rst for each cell; library_files is {corner: path}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -527,8 +574,9 @@ def write(cells, library_files, folder, lef_folder=ROOT / "lef", limits_path=LIM
             libraries = libraries or {corner: libread.Library(path) for corner, path in library_files.items()}
             held = held_currents(cell, libraries, char_folder) if description.degraded and char_folder else None
             bench = reference_path if reference_path and cell in BENCHED else None
+            sizing = sizing_path if sizing_path and cell in SIZED else None
             text = logic(cell, libraries, lef_path, limits_path=limits_path, degraded=description.degraded, held=held,
-                         bench=bench)
+                         bench=bench, sizing=sizing)
         else:
             text = passive(cell, description.kind, lef_path)
         path = folder / f"{cell}.rst"
@@ -546,6 +594,7 @@ def main(argv=None):
     parser.add_argument("--out", default=ROOT / "doc" / "datasheet", help="folder for CELL.rst")
     parser.add_argument("--char", default=CHAR, help="folder of CELL/CORNER.json from the characteriser")
     parser.add_argument("--reference", default=REFERENCE, help="reference bench figures of the adders")
+    parser.add_argument("--sizing", default=SIZING, help="first-stage sweep of BUF_X4")
     options = parser.parse_args(argv)
     files = {corner: library_path(corner) for corner in CORNERS}
     for given in options.lib:
@@ -555,7 +604,7 @@ def main(argv=None):
         files[corner] = Path(path)
     try:
         for path in write(options.cells, files, options.out, options.lef, char_folder=options.char,
-                          reference_path=options.reference):
+                          reference_path=options.reference, sizing_path=options.sizing):
             print(f"wrote {shown(path)}")
     except (DatasheetError, ModelError, LibertyError, cdl.SchematicError, CellError, template.TemplateError) as error:
         print(f"ignis.datasheet: {error}", file=sys.stderr)

@@ -5,22 +5,23 @@ timestamp 0
 << nwell >>
 rect -38 284 614 704
 << nmos >>
-rect 81 83 111 213
+rect 81 51 111 213
 rect 177 83 207 213
 rect 273 83 303 213
 rect 369 83 399 213
 rect 465 83 495 213
 << pmos >>
-rect 81 332 111 532
+rect 81 332 111 572
 rect 177 332 207 532
 rect 273 332 303 532
 rect 369 332 399 532
 rect 465 332 495 532
 << ndiff >>
-rect 27 83 69 123
-rect 69 83 81 157
-rect 111 83 161 123
-rect 161 83 177 157
+rect 27 51 81 75
+rect 111 51 162 83
+rect 27 75 35 109
+rect 69 75 81 213
+rect 111 83 177 123
 rect 207 83 257 123
 rect 257 83 273 157
 rect 303 83 353 123
@@ -29,27 +30,27 @@ rect 399 83 449 123
 rect 449 83 465 157
 rect 495 83 541 123
 rect 541 83 549 157
-rect 27 123 35 157
+rect 27 109 69 143
 rect 111 123 127 157
+rect 161 123 177 213
 rect 207 123 223 157
 rect 303 123 319 157
 rect 399 123 415 157
 rect 495 123 507 157
-rect 27 157 81 213
-rect 111 157 177 213
+rect 27 143 35 177
+rect 111 157 161 213
 rect 207 157 273 213
 rect 303 157 369 213
 rect 399 157 465 213
 rect 495 157 549 213
+rect 27 177 69 213
 << pdiff >>
-rect 27 332 81 350
+rect 27 332 81 370
 rect 111 332 177 350
 rect 207 332 273 350
 rect 303 332 369 350
 rect 399 332 465 350
 rect 495 332 549 350
-rect 27 350 35 384
-rect 69 350 81 520
 rect 111 350 127 384
 rect 161 350 177 520
 rect 207 350 223 384
@@ -60,64 +61,68 @@ rect 399 350 415 384
 rect 449 350 465 520
 rect 495 350 507 384
 rect 541 350 549 520
-rect 27 384 69 418
+rect 27 370 35 404
+rect 69 370 81 540
 rect 111 384 161 418
 rect 207 384 257 418
 rect 303 384 353 418
 rect 399 384 449 418
 rect 495 384 541 418
-rect 27 418 35 452
+rect 27 404 69 438
 rect 111 418 127 452
 rect 207 418 223 452
 rect 303 418 319 452
 rect 399 418 415 452
 rect 495 418 507 452
-rect 27 452 69 486
+rect 27 438 35 472
 rect 111 452 161 486
 rect 207 452 257 486
 rect 303 452 353 486
 rect 399 452 449 486
 rect 495 452 541 486
-rect 27 486 35 520
+rect 27 472 69 506
 rect 111 486 127 520
 rect 207 486 223 520
 rect 303 486 319 520
 rect 399 486 415 520
 rect 495 486 507 520
-rect 27 520 81 532
+rect 27 506 35 540
 rect 111 520 177 532
 rect 207 520 273 532
 rect 303 520 369 532
 rect 399 520 465 532
 rect 495 520 549 532
+rect 111 532 162 572
+rect 27 540 81 572
 << ndiffc >>
-rect 35 123 69 157
+rect 35 75 69 109
 rect 127 123 161 157
 rect 223 123 257 157
 rect 319 123 353 157
 rect 415 123 449 157
 rect 507 123 541 157
+rect 35 143 69 177
 << pdiffc >>
-rect 35 350 69 384
 rect 127 350 161 384
 rect 223 350 257 384
 rect 319 350 353 384
 rect 415 350 449 384
 rect 507 350 541 384
-rect 35 418 69 452
+rect 35 370 69 404
 rect 127 418 161 452
 rect 223 418 257 452
 rect 319 418 353 452
 rect 415 418 449 452
 rect 507 418 541 452
-rect 35 486 69 520
+rect 35 438 69 472
 rect 127 486 161 520
 rect 223 486 257 520
 rect 319 486 353 520
 rect 415 486 449 520
 rect 507 486 541 520
+rect 35 506 69 540
 << poly >>
-rect 81 57 111 83
+rect 81 25 111 51
 rect 177 57 207 83
 rect 273 57 303 83
 rect 369 57 399 83
@@ -152,11 +157,11 @@ rect 177 301 207 332
 rect 273 301 303 332
 rect 369 301 399 332
 rect 465 301 495 332
-rect 81 532 111 558
 rect 177 532 207 558
 rect 273 532 303 558
 rect 369 532 399 558
 rect 465 532 495 558
+rect 81 572 111 598
 << polycont >>
 rect 79 251 113 285
 rect 175 251 209 285
@@ -174,15 +179,18 @@ rect 545 -17 576 17
 rect 127 17 161 123
 rect 319 17 353 123
 rect 507 17 545 123
-rect 65 107 69 123
+rect 31 59 35 94
+rect 35 59 69 75
+rect 65 109 69 143
 rect 541 123 545 173
-rect 31 128 35 173
-rect 35 157 69 173
+rect 31 128 65 143
+rect 31 143 35 193
 rect 127 157 161 173
 rect 223 157 257 173
 rect 319 157 353 173
 rect 415 157 449 173
 rect 507 157 541 173
+rect 35 177 69 193
 rect 79 235 113 251
 rect 175 235 209 242
 rect 271 235 305 242
@@ -193,34 +201,34 @@ rect 175 285 209 301
 rect 271 285 305 301
 rect 367 285 401 301
 rect 463 285 497 301
-rect 31 334 35 384
-rect 35 334 69 350
 rect 127 334 161 350
 rect 223 334 257 350
 rect 319 334 353 350
 rect 415 334 449 350
 rect 507 334 545 350
 rect 541 350 545 649
-rect 31 384 65 390
-rect 65 384 69 418
+rect 31 354 35 390
+rect 35 354 69 370
 rect 127 384 161 418
 rect 223 384 257 390
 rect 319 384 353 418
 rect 415 384 449 418
 rect 507 384 541 418
-rect 31 424 35 536
-rect 35 452 69 486
+rect 65 404 69 438
+rect 31 424 35 540
+rect 35 424 65 438
 rect 127 452 161 486
 rect 223 452 257 486
 rect 319 452 353 486
 rect 415 452 449 486
 rect 507 452 541 486
-rect 35 520 69 536
+rect 35 472 69 506
 rect 127 520 161 649
 rect 319 520 353 649
 rect 507 520 541 649
 rect 223 535 257 536
 rect 415 535 449 536
+rect 31 540 69 556
 rect 0 649 31 683
 rect 65 649 127 683
 rect 161 649 223 683

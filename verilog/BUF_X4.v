@@ -16,7 +16,7 @@ module BUF_X4 (A, X, VPWR, VGND);
     assign X = A;
 
     specify
-        (A +=> X) = (0.083243, 0.111309);
+        (A +=> X) = (0.073631, 0.100812);
     endspecify
 endmodule
 
