@@ -89,6 +89,44 @@ run, so characterisation waits for the slowest drawing. The unit tests took
 (tests/test_tables.py) about 30 s and the swing and XNOR cross-checks
 (tests/test_benches.py) about 25 s.
 
+INV_X4, BUF_X4 and TIE_X1 joined the library after that run. They were
+characterised in ``make -j2 update`` on the views of commit 5424fb7, held to
+cores 4 and 5 of this machine by ``taskset`` while other work ran on its other
+cores. The characteriser printed the times below, wall time first and the
+CPU time of its ngspice session in parentheses. TIE_X1 has no input, so its
+session is one operating point for leakage and output levels. INV_X1 of the
+same run is given for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 35 35
+
+   * - Cell
+     - Transients
+     - tt_025C_1v80
+     - ss_n40C_1v60
+   * - INV_X1
+     - 36
+     - 9.9 s (9.6 s)
+     - 11.7 s (11.6 s)
+   * - INV_X4
+     - 36
+     - 10.5 s (10.2 s)
+     - 9.1 s (9.0 s)
+   * - BUF_X4
+     - 36
+     - 15.3 s (9.1 s)
+     - 8.3 s (8.2 s)
+   * - TIE_X1
+     - 0
+     - 10.4 s (8.6 s)
+     - 6.6 s (6.6 s)
+
+The three cells add 52 s of ngspice CPU time at 2 corners, about 0.9
+core-minutes, so the "other cells" step stands at about 1.2 core-minutes with
+INV_X1. In the same run ``make update`` took 488 s of wall time on the 2
+cores, the routed block 116 s of it.
+
 Earlier runs on 2 cores took 506 s at commit 83330e8, 1053 s at 20e9390 once
 the routed block joined the build, 680 s at 66bb332 with the redrawn FAM_X1
 and the old characteriser (FAM_X1 373 s and 445 s, block 97 s), and 440 s at

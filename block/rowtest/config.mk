@@ -23,12 +23,15 @@ export CORE_AREA = 1.44 3.33 39.84 39.96
 
 export OR_SEED = 1
 
-# The library has no buffer yet, so every step that buffers is left out.
+# The platform names no buffer to the flow yet, so every step that buffers is
+# left out, and the netlist's own BUF_X4 is kept through the floorplan step.
 export REMOVE_ABC_BUFFERS     = 1
 export DONT_BUFFER_PORTS      = 1
 export GPL_TIMING_DRIVEN      = 0
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
+export PRE_FLOORPLAN_TCL      = $(IGNIS_ROOT)/block/hooks/keep.tcl
+export POST_FLOORPLAN_TCL     = $(IGNIS_ROOT)/block/hooks/keep.tcl
 export PRE_RESIZE_TCL         = $(IGNIS_ROOT)/block/hooks/resize.tcl
 export PRE_CTS_TCL            = $(IGNIS_ROOT)/block/hooks/cts.tcl
 

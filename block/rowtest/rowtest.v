@@ -2,10 +2,11 @@
 // rowtest.v    Routed test block of every ignis row cell
 // ------------------------------------------------------------------------------
 // An 8-bit ripple adder of FAM_X1 and a 4-bit ripple adder of FAH_X1 and
-// FAHN_X1 in turn, with INV_X1 on their inputs and outputs. TAP, FILL1 and
+// FAHN_X1 in turn, with INV_X1 on their inputs and outputs, INV_X4 on co and
+// BUF_X4 on hco. TIE_X1 gives the hybrid chain its carry in. TAP, FILL1 and
 // FILL2 are placed by the flow, so only logic cells appear here.
 
-module rowtest (a, b, ci, s, co, ha, hb, hci, hs, hco);
+module rowtest (a, b, ci, s, co, ha, hb, hs, hco);
     input  [7:0] a;
     input  [7:0] b;
     input        ci;
@@ -13,7 +14,6 @@ module rowtest (a, b, ci, s, co, ha, hb, hci, hs, hco);
     output       co;
     input  [3:0] ha;
     input  [3:0] hb;
-    input        hci;
     output [3:0] hs;
     output       hco;
 
@@ -23,6 +23,7 @@ module rowtest (a, b, ci, s, co, ha, hb, hci, hs, hco);
     wire [8:0] carry;
     wire [3:1] hcarry;
     wire       ha1_n, hb1_n, ha3_n, hb3_n;
+    wire       hci, hco_n;
 
     // Mirror adder chain
     INV_X1 a0_inv  (.A(a[0]), .Y(a_n[0]));
@@ -58,10 +59,11 @@ module rowtest (a, b, ci, s, co, ha, hb, hci, hs, hco);
     INV_X1 s5_inv  (.A(s_n[5]), .Y(s[5]));
     INV_X1 s6_inv  (.A(s_n[6]), .Y(s[6]));
     INV_X1 s7_inv  (.A(s_n[7]), .Y(s[7]));
-    INV_X1 co_inv   (.A(carry[8]), .Y(co));
+    INV_X4 co_inv   (.A(carry[8]), .Y(co));
 
     // Hybrid adder chain: odd bits take inverted operands and the inverted
     // carry that the even bit before them gives, so no inverter is on the carry path.
+    TIE_X1 hci_tie  (.HI(), .LO(hci));
     FAH_X1 hbit0    (.A(ha[0]), .B(hb[0]), .CI(hci), .CON(hcarry[1]), .S(hs[0]));
     INV_X1 ha1_inv (.A(ha[1]), .Y(ha1_n));
     INV_X1 hb1_inv (.A(hb[1]), .Y(hb1_n));
@@ -69,5 +71,6 @@ module rowtest (a, b, ci, s, co, ha, hb, hci, hs, hco);
     FAH_X1 hbit2    (.A(ha[2]), .B(hb[2]), .CI(hcarry[2]), .CON(hcarry[3]), .S(hs[2]));
     INV_X1 ha3_inv (.A(ha[3]), .Y(ha3_n));
     INV_X1 hb3_inv (.A(hb[3]), .Y(hb3_n));
-    FAHN_X1 hbit3   (.A_N(ha3_n), .B_N(hb3_n), .CI_N(hcarry[3]), .CO(hco), .S(hs[3]));
+    FAHN_X1 hbit3   (.A_N(ha3_n), .B_N(hb3_n), .CI_N(hcarry[3]), .CO(hco_n), .S(hs[3]));
+    BUF_X4 hco_buf  (.A(hco_n), .X(hco));
 endmodule
