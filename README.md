@@ -106,6 +106,8 @@ The flow's buffering and clock tree steps are left out by the settings below, wh
 | PRE_RESIZE_TCL | block/hooks/resize.tcl | writes the global placement as the resize step's result, since repair_design stops on the missing buffer |
 | PRE_CTS_TCL | block/hooks/cts.tcl | writes the placement as the clock tree step's result, since clock_tree_synthesis stops on the missing buffer |
 
+block/rowtest places BUF_X4 itself, which REMOVE_ABC_BUFFERS would take out in the floorplan step. It therefore also gives block/hooks/keep.tcl as PRE_FLOORPLAN_TCL and POST_FLOORPLAN_TCL, which holds every BUF_X4 as dont_touch through that step and lets it go after it, because the power grid's global_connect skips a dont_touch instance and would leave its VPWR and VGND unconnected.
+
 ### Floorplan
 
 The power grid lays met4 straps 26.88 um apart and met5 straps 26.64 um apart over the core, and its step, 2_4_floorplan_pdn, stops with `[ERROR PDN-0185] Insufficient width` when the core cannot hold the first VPWR and VGND pair past the strap offset. The least core is 28.80 um wide (60 sites) and 29.97 um high (9 rows). With the example's netlist, a core of 28.80 by 29.97 um passed, 28.32 um wide (59 sites) failed on met4 and 26.64 um high (8 rows) failed on met5 (library at commit 21247b1). tests/test_example.py repeats these three runs.
