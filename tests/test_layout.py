@@ -106,3 +106,61 @@ def test_crossings_count_a_net_once_whatever_its_terminal_order(t):
     columns, nodes, _ = placed("FAM_X1", t)
     schematic = cdl.read("FAM_X1")
     assert layout.crossings(columns, nodes, schematic) == layout.crossings(columns[::-1], nodes[::-1], schematic)
+
+
+# ------------------------------------------------------------------------------
+# Gates on a rail and empty half-columns
+# ------------------------------------------------------------------------------
+
+def connected(drawing, net, first, second):
+    """Whether two li1 shapes of a net are joined through its li1, mcons and met1."""
+    import klayout.db as db
+    pieces = [("locali", polygon) for polygon in drawing.net_region("locali", net).each()]
+    pieces += [("metal1", polygon) for polygon in drawing.net_region("metal1", net).each()]
+    cuts = [shape for shape, owner in drawing.wiring.get("viali", []) if owner == net]
+    reached, frontier = set(), [index for index, (layer, polygon) in enumerate(pieces)
+                                if layer == "locali" and polygon.bbox().overlaps(first)]
+    while frontier:
+        index = frontier.pop()
+        if index in reached:
+            continue
+        reached.add(index)
+        for cut in cuts:
+            if pieces[index][1].bbox().overlaps(cut) and db.Region(pieces[index][1]).interacting(db.Region(cut)):
+                frontier += [other for other, (_, polygon) in enumerate(pieces)
+                             if other not in reached and db.Region(polygon).interacting(db.Region(cut))]
+    return any(pieces[index][0] == "locali" and pieces[index][1].bbox().overlaps(second) for index in reached)
+
+
+def test_tie_cell_has_one_device_a_column(t):
+    columns, nodes, width = placed("TIE_X1", t)
+    assert width == 3 * t.site_width
+    assert [(column.gate, bool(column.ndevice), bool(column.pdevice)) for column in columns] == \
+        [("VPWR", True, False), ("VGND", False, True)]
+    assert sorted((node.side, node.net) for node in nodes if node.left is None and node.right is None) == \
+        [("n", "_"), ("p", "_")]
+
+
+def test_gates_on_rails_are_wired_to_their_rails(t):
+    drawing = layout.draw("TIE_X1", t)
+    assert "_" not in {net for pieces in drawing.wiring.values() for _, net in pieces}
+    for net, edge in (("VPWR", t.height), ("VGND", 0)):
+        column = next(column for column in layout.place(cells.load("TIE_X1"), cdl.read("TIE_X1"), t)[0]
+                      if column.gate == net)
+        pad = layout.box(column.x - 10, t.pad_li1[0], column.x + 10, t.pad_li1[1])
+        rail = layout.box(0, edge - 10, drawing.width, edge + 10)
+        assert connected(drawing, net, pad, rail), net
+        other = layout.box(0, t.height - edge - 10, drawing.width, t.height - edge + 10)
+        assert not connected(drawing, net, pad, other), net
+
+
+def test_gate_on_a_rail_without_a_node_of_it_fails(t, tmp_path, monkeypatch):
+    path = tmp_path / "TIEL.cdl"
+    path.write_text(".SUBCKT TIEL LO VPWR VGND\n*.PININFO LO:O VPWR:B VGND:B\n"
+                    "MN LO VPWR VGND VGND sky130_fd_pr__nfet_01v8 w=0.75 l=0.15\n.ENDS TIEL\n")
+    cell = cells.Cell("TIEL", "logic", function={"LO": "0"}, nrow="LO MN VGND".split(), prow="_ - _".split())
+    monkeypatch.setattr(layout.cells, "load", lambda name: cell)
+    read = cdl.read
+    monkeypatch.setattr(layout.cdl, "read", lambda name, where=None: read(name, path))
+    with pytest.raises(layout.LayoutError, match="a gate on VPWR needs a diffusion node of VPWR"):
+        layout.draw("TIEL", t)
