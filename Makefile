@@ -40,16 +40,16 @@ LEF       := $(CELLS:%=$(VIEWS)/lef/%.lef) $(VIEWS)/lef/ignis_core.lef
 TRACKS    := $(VIEWS)/tech/ignis.tracks
 GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
-KIT_ADDER := sky130_fd_sc_hd__fa_1
-KIT_EXTRACTED := $(BUILD)/extracted/$(KIT_ADDER).spice
+KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_4
+KIT_EXTRACTED := $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
 CHAR      := $(foreach cell,$(CELLS),$(CORNERS:%=$(BUILD)/char/$(cell)/%.json))
 LIB       := $(CORNERS:%=$(VIEWS)/lib/ignis__%.lib)
 VERILOG   := $(CELLS:%=$(VIEWS)/verilog/%.v)
 DATASHEET := $(CELLS:%=$(VIEWS)/doc/datasheet/%.rst)
-BENCHES   := $(VIEWS)/benches/reference.sp
+BENCHES   := $(VIEWS)/benches/reference.sp $(VIEWS)/benches/drive.sp
 DOCUMENT  := doc/references/full-adder-layout-style-and-parasitics.txt
 
-.PHONY: all views gds extract char lib verilog datasheet benches platform block test update reference clean
+.PHONY: all views gds extract char lib verilog datasheet benches platform block test update reference drive clean
 
 all: views gds lib verilog datasheet benches block
 
@@ -81,9 +81,9 @@ $(BUILD)/gds/%.gds: mag/%.mag ignis/magic.py
 $(EXTRACTED) &: $(CELLS:%=mag/%.mag) $(SCHEMATICS) $(CONFIG)
 	$(call timed,extract,$(SIGNOFF) extract $(CONFIG))
 
-# The reference bench and its tests simulate the kit's adder from the same extraction.
-$(KIT_EXTRACTED): $(CONFIG)
-	$(call timed,extract $(KIT_ADDER),$(SIGNOFF) extract $(CONFIG) $(KIT_ADDER))
+# The reference and drive benches and their tests simulate the kit's cells from the same extraction.
+$(KIT_EXTRACTED) &: $(CONFIG)
+	$(call timed,extract kit cells,$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS))
 
 # ------------------------------------------------------------------------------
 # Characterisation, one ngspice session for each cell and corner
@@ -110,10 +110,10 @@ $(foreach corner,$(CORNERS),$(eval $(call liberty,$(corner))))
 $(VERILOG) &: $(LIB) ignis/verilog.py $(WRITERS)
 	$(PYTHON) -m ignis.verilog --lib $(VIEWS)/lib/ignis__tt_025C_1v80.lib --out $(VIEWS)/verilog
 
-$(DATASHEET) &: $(LIB) $(CHAR) $(SCHEMATICS) doc/reference.csv $(DOCUMENT) ignis/datasheet.py ignis/reference.py \
-                $(WRITERS)
+$(DATASHEET) &: $(LIB) $(CHAR) $(SCHEMATICS) doc/reference.csv doc/drive.csv $(DOCUMENT) ignis/datasheet.py \
+                ignis/reference.py ignis/drive.py $(WRITERS)
 	$(PYTHON) -m ignis.datasheet $(foreach corner,$(CORNERS),--lib $(corner)=$(VIEWS)/lib/ignis__$(corner).lib) \
-	    --char $(BUILD)/char --reference doc/reference.csv --out $(VIEWS)/doc/datasheet
+	    --char $(BUILD)/char --reference doc/reference.csv --drive doc/drive.csv --out $(VIEWS)/doc/datasheet
 
 # ------------------------------------------------------------------------------
 # Bench decks
@@ -121,6 +121,9 @@ $(DATASHEET) &: $(LIB) $(CHAR) $(SCHEMATICS) doc/reference.csv $(DOCUMENT) ignis
 
 $(VIEWS)/benches/reference.sp: $(SCHEMATICS) $(DESCRIBED) ignis/reference.py ignis/characterise.py
 	$(PYTHON) -m ignis.reference deck --out $@
+
+$(VIEWS)/benches/drive.sp: $(SCHEMATICS) $(DESCRIBED) ignis/drive.py ignis/reference.py
+	$(PYTHON) -m ignis.drive deck --out $@
 
 # ------------------------------------------------------------------------------
 # Platform and routed block
@@ -185,6 +188,13 @@ reference: $(KIT_EXTRACTED)
 	$(call timed,reference bench,$(SIGNOFF) sim $(CONFIG) reference > $(BUILD)/reference.log \
 	    || { test $$? -eq 1 && grep -q '^row .* missed: ' $(BUILD)/reference.log; })
 	$(PYTHON) -m ignis.reference record --runs $(RUNS)
+	$(MAKE) datasheet
+	cp $(DATASHEET) doc/datasheet/
+
+# The drive bench gates no row, so any failure of its run stops the recipe.
+drive: $(KIT_EXTRACTED)
+	$(call timed,drive bench,$(SIGNOFF) sim $(CONFIG) drive > $(BUILD)/drive.log)
+	$(PYTHON) -m ignis.drive record --runs $(BUILD)/signoff/ignis.sim.drive/spec/drive
 	$(MAKE) datasheet
 	cp $(DATASHEET) doc/datasheet/
 

@@ -23,7 +23,9 @@ AREA_REFERENCE = "sky130_fd_sc_hs__fa_1"
 LIMITS = ROOT / "signoff" / "ignis.limits.toml"
 CHAR = ROOT / "build" / "char"
 REFERENCE = ROOT / "doc" / "reference.csv"
+DRIVE = ROOT / "doc" / "drive.csv"
 BENCHED = ("FAM_X1", "FAH_X1", "FAHN_X1")
+DRIVEN = ("INV_X1", "INV_X4", "BUF_X4")
 REFERENCE_DOCUMENT = "Impact of Layout Style and Parasitic Capacitances in Full Adder"
 RULE = "-" * 78
 
@@ -289,6 +291,30 @@ def _static(cell, libraries, inputs, nodes, held=None):
     return lines + table(heads, rows)
 
 
+def _beside(cell, kit, short, corners, found, figures):
+    """Heads and rows of a cell's figures beside a kit cell's at every corner, with their ratio.
+
+    figures holds (label, column, digits, ratio column or None); a ratio the
+    results file lacks is the quotient of the two figures.
+    """
+    for corner in corners:
+        for name in (cell, kit):
+            if (corner, name) not in found:
+                raise DatasheetError(f"{cell}: no figures of {name} at {corner}")
+    rows = []
+    for label, column, digits, ratio_column in figures:
+        row = [label]
+        for corner in corners:
+            own, other = found[(corner, cell)], found[(corner, kit)]
+            ratio = own[ratio_column] if ratio_column else own[column] / other[column]
+            row += [f"{own[column]:.{digits}f}", f"{other[column]:.{digits}f}", f"{ratio:.3f}"]
+        rows.append(row)
+    heads = ["figure"]
+    for corner in corners:
+        heads += [f"{cell} {corner}", f"{short} {corner}", f"ratio {corner}"]
+    return heads, rows
+
+
 def _bench(cell, corners, path):
     """Text and table of the reference bench figures of an adder beside fa_1."""
     from . import reference
@@ -302,24 +328,13 @@ def _bench(cell, corners, path):
         published = reference.document_figures()
     except reference.ReferenceError as error:
         raise DatasheetError(f"{cell}: {error}") from None
-    for corner in corners:
-        for name in (cell, kit):
-            if (corner, name) not in found:
-                raise DatasheetError(f"{cell}: {shown(path)} has no figures of {name} at {corner}")
-    rows = []
-    for label, column, digits in (("worst sum delay (ps)", "sum_ps", 1), ("worst carry delay (ps)", "carry_ps", 1),
-                                  ("power (uW)", "power_uw", 3), ("input power (uW)", "drive_uw", 3),
-                                  ("PDP (aJ)", "pdp_aj", 0)):
-        row = [label]
-        for corner in corners:
-            own, other = found[(corner, cell)], found[(corner, kit)]
-            ratio = own.get(column.split("_")[0] + "_ratio") if column != "drive_uw" else None
-            ratio = own[column] / other[column] if ratio is None else ratio
-            row += [f"{own[column]:.{digits}f}", f"{other[column]:.{digits}f}", f"{ratio:.3f}"]
-        rows.append(row)
-    heads = ["figure"]
-    for corner in corners:
-        heads += [f"{cell} {corner}", f"fa_1 {corner}", f"ratio {corner}"]
+    figures = (("worst sum delay (ps)", "sum_ps", 1, "sum_ratio"), ("worst carry delay (ps)", "carry_ps", 1, "carry_ratio"),
+               ("power (uW)", "power_uw", 3, "power_ratio"), ("input power (uW)", "drive_uw", 3, None),
+               ("PDP (aJ)", "pdp_aj", 0, "pdp_ratio"))
+    try:
+        heads, rows = _beside(cell, kit, "fa_1", corners, found, figures)
+    except DatasheetError as error:
+        raise DatasheetError(f"{error} in {shown(path)}") from None
     lines = [f"{cell} is measured beside {kit} (fa_1 below) in the same run of the reference bench "
              "(benches/reference.sp), which rebuilds the test bench of the first reference document "
              f"({REFERENCE_DOCUMENT}, section II and Fig. 3) on the extracted cells. Each input is driven "
@@ -350,6 +365,46 @@ def _bench(cell, corners, path):
         context.append([design, f"{values['sum_ps']:g}", f"{values['carry_ps']:g}", f"{values['power_uw']:g}",
                         f"{values['pdp_aj']:g}"])
     lines += table(["adder", "sum delay (ps)", "carry delay (ps)", "power (uW)", "PDP (aJ)"], context)
+    return lines
+
+
+def _drive(cell, corners, path):
+    """Text and table of the drive bench figures of a cell beside the kit cell of the same kind."""
+    from . import drive
+    try:
+        run, found = drive.results(path)
+    except drive.ReferenceError as error:
+        raise DatasheetError(f"{cell}: {error}") from None
+    driven = drive.BY_CELL[cell]
+    kit = drive.CELLS[driven.kit].cell
+    short = kit.removeprefix("sky130_fd_sc_hd__")
+    figures = (("delay (ps)", "delay_ps", 1, None), ("rise delay (ps)", "rise_ps", 1, None),
+               ("fall delay (ps)", "fall_ps", 1, None), ("input capacitance (fF)", "cin_ff", 2, None),
+               ("energy per transition (fJ)", "energy_fj", 2, None), ("area (um2)", "area_um2", 2, None))
+    try:
+        heads, rows = _beside(cell, kit, short, corners, found, figures)
+    except DatasheetError as error:
+        raise DatasheetError(f"{error} in {shown(path)}") from None
+    lines = [f"{cell} is measured beside {kit} ({short} below) in the same run of the drive bench "
+             f"(benches/drive.sp) on the extracted cells. An ideal source with a {drive.RAMP_PS:g} ps ramp drives "
+             f"each cell through two INV_X1 in series, and each cell drives the inputs of {drive.LOADS} cells of its "
+             f"own kind, so {short} drives {drive.LOADS} {short}. The input rises and falls once, "
+             f"{drive.HALF_NS:g} ns apart, and the transient runs with a maximum time step of "
+             f"{drive.MAX_STEP_PS:g} ps.",
+             "",
+             f"Delays are 50% to 50% from {cell}'s input A to its output "
+             f"{driven.output}, named by the output's edge, and the delay is the worse of the two. The input "
+             "capacitance is the charge that flows into A over each swing, divided by VDD and averaged over the "
+             "rising and falling edge, so it holds the charge that the gate-drain overlap draws as the output "
+             "swings. The energy per transition is half the energy that the cell's own supply gives over the "
+             f"rise and the fall, leakage over the {2 * drive.HALF_NS:g} ns included. The area is that of the "
+             "LEF abstract. The table below gives the figures and each ratio to the kit cell at both corners. signoff extracts the "
+             "kit cells with their capacitance only, while the ignis cells are extracted with resistance and "
+             "capacitance.",
+             ""]
+    lines += table(heads, rows)
+    lines += ["", f"The figures were recorded in {shown(path)} by python3 -m ignis.drive record from signoff's "
+                  f"run of the bench ({run})."]
     return lines
 
 
@@ -400,11 +455,12 @@ def _timing(cell, libraries):
 
 
 def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path=LIMITS, degraded=None, held=None,
-          bench=None):
+          bench=None, drive=None):
     """Datasheet text of a cell with inputs and outputs; libraries is {corner: Library}.
 
     degraded is {node: function of the inputs under which the node is degraded}.
-    bench is the path of the reference bench figures, for the adders.
+    bench is the path of the reference bench figures, for the adders, and
+    drive that of the drive bench figures, for the inverters and buffer.
     """
     rows = rows or template.load()
     degraded = degraded or {}
@@ -413,7 +469,7 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
     width, height = size(cell, lef_path)
     sources = [shown(library.path) for library in libraries.values()]
     sources += [shown(schematic_path or cdl.path_of(cell)), shown(lef_path)]
-    sources += [shown(bench)] if bench else []
+    sources += [shown(path) for path in (bench, drive) if path]
     lines = _banner(cell, sources) + _title(cell, schematic_path)
 
     # function
@@ -485,6 +541,11 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
         lines += section(number, "Reference bench") + _bench(cell, corners, bench)
         number += 1
 
+    # drive bench
+    if drive:
+        lines += section(number, "Drive bench") + _drive(cell, corners, drive)
+        number += 1
+
     # characterisation
     lines += section(number, "Characterisation")
     lines += ["The figures above are read from the Liberty files below. Each was written by the generator that its header names.", ""]
@@ -501,7 +562,7 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
 # ------------------------------------------------------------------------------
 
 def write(cells, library_files, folder, lef_folder=ROOT / "lef", limits_path=LIMITS, char_folder=None,
-          reference_path=REFERENCE):
+          reference_path=REFERENCE, drive_path=DRIVE):
     """Write folder/CELL.rst for each cell; library_files is {corner: path}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -513,8 +574,9 @@ def write(cells, library_files, folder, lef_folder=ROOT / "lef", limits_path=LIM
             libraries = libraries or {corner: libread.Library(path) for corner, path in library_files.items()}
             held = held_currents(cell, libraries, char_folder) if description.degraded and char_folder else None
             bench = reference_path if reference_path and cell in BENCHED else None
+            drive = drive_path if drive_path and cell in DRIVEN else None
             text = logic(cell, libraries, lef_path, limits_path=limits_path, degraded=description.degraded, held=held,
-                         bench=bench)
+                         bench=bench, drive=drive)
         else:
             text = passive(cell, description.kind, lef_path)
         path = folder / f"{cell}.rst"
@@ -532,6 +594,7 @@ def main(argv=None):
     parser.add_argument("--out", default=ROOT / "doc" / "datasheet", help="folder for CELL.rst")
     parser.add_argument("--char", default=CHAR, help="folder of CELL/CORNER.json from the characteriser")
     parser.add_argument("--reference", default=REFERENCE, help="reference bench figures of the adders")
+    parser.add_argument("--drive", default=DRIVE, help="drive bench figures of the inverters and buffer")
     options = parser.parse_args(argv)
     files = {corner: library_path(corner) for corner in CORNERS}
     for given in options.lib:
@@ -541,7 +604,7 @@ def main(argv=None):
         files[corner] = Path(path)
     try:
         for path in write(options.cells, files, options.out, options.lef, char_folder=options.char,
-                          reference_path=options.reference):
+                          reference_path=options.reference, drive_path=options.drive):
             print(f"wrote {shown(path)}")
     except (DatasheetError, ModelError, LibertyError, cdl.SchematicError, CellError, template.TemplateError) as error:
         print(f"ignis.datasheet: {error}", file=sys.stderr)

@@ -44,6 +44,22 @@ class Table:
     loads: list
     values: list                    # values[slew][load]
 
+    def at(self, slew, load):
+        """Bilinear interpolation between the table points; a point outside the indexes fails."""
+        def bracket(axis, value, name):
+            if not axis[0] <= value <= axis[-1]:
+                raise LibertyError(f"{name} {value:g} lies outside the table's index {axis[0]:g} to {axis[-1]:g}")
+            if len(axis) == 1:
+                return 0, 0, 0.0
+            low = max(index for index in range(len(axis) - 1) if axis[index] <= value)
+            return low, low + 1, (value - axis[low]) / (axis[low + 1] - axis[low])
+
+        row, next_row, down = bracket(self.slews, slew, "input slew")
+        column, next_column, across = bracket(self.loads, load, "load")
+        near = self.values[row][column] * (1 - across) + self.values[row][next_column] * across
+        far = self.values[next_row][column] * (1 - across) + self.values[next_row][next_column] * across
+        return near * (1 - down) + far * down
+
 
 # ------------------------------------------------------------------------------
 # Tokens and groups

@@ -88,12 +88,13 @@ def test_a_cell_that_does_not_add_fails():
         ref.check_functions([broken])
 
 
-def test_kit_adder_ports_follow_the_kit_netlist():
+@pytest.mark.parametrize("cell", sorted(ref.KIT_PORTS))
+def test_kit_ports_follow_the_kit_netlist(cell):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     netlist = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     line = next(line for line in netlist.read_text().splitlines()
-                if line.startswith(f".subckt {ref.KIT_ADDER} "))
-    assert line.split()[2:] == ref.KIT_PORTS
+                if line.startswith(f".subckt {cell} "))
+    assert line.split()[2:] == ref.KIT_PORTS[cell]
 
 
 def test_an_instance_with_a_port_left_over_fails():

@@ -1,0 +1,188 @@
+# ------------------------------------------------------------------------------
+# test_drive.py    Drive bench, its figures and the check against Liberty
+# ------------------------------------------------------------------------------
+
+import re
+
+import pytest
+
+from ignis import ROOT, datasheet, libread
+from ignis import drive
+from ignis import reference as ref
+from ignis.cells import NAMES, load
+from ignis.characterise import evaluate
+
+STANDIN = ROOT / "tests" / "cases" / "drive_standin.spice"
+RESULTS = ROOT / "tests" / "cases" / "drive_results.csv"
+CORNERS = ["tt_025C_1v80", "ss_n40C_1v60"]
+CORNER = CORNERS[0]
+
+LIBERTY_TOLERANCE = 0.10
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def test_committed_deck_is_the_generators():
+    assert drive.DECK.read_text() == drive.deck(), "benches/drive.sp differs: python3 -m ignis.drive deck"
+
+
+def test_every_kit_cell_and_every_drawn_cell_of_the_library_is_benched():
+    keys = drive.benched()
+    assert {"hd_inv1", "hd_inv4", "hd_buf4"} <= set(keys)
+    for key in drive.DRAWN:
+        assert (key in keys) == (drive.CELLS[key].cell in NAMES)
+
+
+@pytest.mark.parametrize("key", [key for key in drive.DRAWN if drive.CELLS[key].cell in NAMES])
+def test_output_and_sense_follow_the_cell_description(key):
+    driven = drive.CELLS[key]
+    function = load(driven.cell).function
+    assert list(function) == [driven.output]
+    assert evaluate(function[driven.output], {"A": 1}) == (0 if driven.inverting else 1)
+
+
+# ------------------------------------------------------------------------------
+# Figures on stand-in cells
+# ------------------------------------------------------------------------------
+
+def standin(tmp_path, keys, **planted):
+    lines = ref.header(CORNER, standin=STANDIN)
+    if planted:
+        lines.append(".param " + " ".join(f"{name}={value}" for name, value in planted.items()))
+    return drive.figures(ref.run(ref.assemble(drive.deck(keys), lines), tmp_path), keys)
+
+
+@pytest.mark.parametrize("key", ["hd_inv4", "hd_buf4"])
+@pytest.mark.parametrize("rise, fall", [(80, 40), (40, 80)])
+def test_delay_is_the_worse_edge_in_either_order(tmp_path, key, rise, fall):
+    found = standin(tmp_path, (key,), rise=f"{rise}p", fall=f"{fall}p")
+    assert found[f"{key}_rise_ps"] == pytest.approx(rise, abs=1)
+    assert found[f"{key}_fall_ps"] == pytest.approx(fall, abs=1)
+    assert found[f"{key}_delay_ps"] == found[f"{key}_{'rise' if rise > fall else 'fall'}_ps"]
+
+
+def test_input_capacitance_is_the_charge_over_the_swing(tmp_path):
+    found = standin(tmp_path, ("hd_inv4",), cin="5f")
+    assert found["hd_inv4_cin_ff"] == pytest.approx(5, rel=0.01)
+
+
+def test_energy_is_drawn_from_the_cells_own_supply_alone(tmp_path):
+    # the four loads leak as much again from the common supply, which must not count
+    found = standin(tmp_path, ("hd_buf4",), leak="1u")
+    vdd = ref.corner(CORNER).vdd
+    expect = 1e-6 * vdd * 2 * drive.HALF_NS * 1e-9 / 2 * 1e15
+    assert found["hd_buf4_energy_fj"] == pytest.approx(expect, rel=0.01)
+
+
+def test_a_stuck_output_fails_the_bench(tmp_path):
+    with pytest.raises(ref.ReferenceError, match="out of interval|found no edge|short of their rail"):
+        standin(tmp_path, ("hd_buf4",), stuck=1)
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled figures
+# ------------------------------------------------------------------------------
+
+def good_text(keys=("inv1",)):
+    return "".join(f"{name} = 1\n" for name in drive.figure_names(keys))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("inv1_delay_ps = 1\n", ""), "missing: inv1_delay_ps"),
+    (lambda text: text.replace("inv1_cin_ff = 1", "inv1_cin_ff = "), "garbled"),
+    (lambda text: text.replace("inv1_energy_fj = 1", "inv1_energy_fj = 2y"), "garbled"),
+    (lambda text: text.replace("inv1_rise_ps = 1", "inv1_rise_ps = nan"), "not a number"),
+    (lambda text: text + "inv1_fall_ps = 2\n", "printed twice"),
+])
+def test_a_missing_or_garbled_figure_fails(change, message):
+    assert drive.figures(good_text(), ("inv1",))
+    with pytest.raises(drive.DriveError, match=message):
+        drive.figures(change(good_text()), ("inv1",))
+
+
+# ------------------------------------------------------------------------------
+# Liberty interpolation and INV_X1 against its own Liberty
+# ------------------------------------------------------------------------------
+
+def test_table_interpolates_between_its_points():
+    table = libread.Table([1.0, 3.0], [10.0, 20.0], [[1.0, 2.0], [3.0, 6.0]])
+    assert table.at(1.0, 20.0) == pytest.approx(2.0)
+    assert table.at(2.0, 15.0) == pytest.approx((1.0 + 2.0 + 3.0 + 6.0) / 4)
+    assert table.at(3.0, 12.5) == pytest.approx(3.75)
+    with pytest.raises(libread.LibertyError, match="outside"):
+        table.at(0.9, 15.0)
+    with pytest.raises(libread.LibertyError, match="outside"):
+        table.at(2.0, 20.5)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_inv_x1_delay_matches_liberty_at_the_same_slew_and_load(tmp_path, corner):
+    keys = ("inv1",)
+    found = drive.figures(ref.run(ref.assemble(drive.deck(keys), ref.header(corner, cells=["INV_X1"])), tmp_path),
+                          keys)
+    library = libread.Library(ROOT / "lib" / f"ignis__{corner}.lib")
+    load = drive.LOADS * library.capacitance("INV_X1", "A")
+    # an inverter's output rises on its input's fall
+    expect = {"rise": drive.liberty_delay(library, "INV_X1", "rise", found["inv1_slew_fall_ps"] * 1e-12, load),
+              "fall": drive.liberty_delay(library, "INV_X1", "fall", found["inv1_slew_rise_ps"] * 1e-12, load)}
+    expect["delay"] = max(expect.values())
+    for edge, seconds in expect.items():
+        bench = found[f"inv1_{edge}_ps"]
+        assert abs(bench - seconds * 1e12) <= LIBERTY_TOLERANCE * seconds * 1e12, \
+            f"{edge}: bench {bench:.1f} ps, Liberty {seconds * 1e12:.1f} ps"
+
+
+# ------------------------------------------------------------------------------
+# Results file and datasheet table
+# ------------------------------------------------------------------------------
+
+def test_datasheet_table_sets_the_cell_beside_the_kit_cell():
+    text = "\n".join(datasheet._drive("INV_X1", CORNERS, RESULTS))
+    row = next(line for line in text.splitlines() if line.startswith("delay (ps)"))
+    assert re.split(r"\s{2,}", row.strip())[1:] == ["80.0", "100.0", "0.800", "120.0", "200.0", "0.600"]
+    assert "commit 0000000, made-up figures for tests" in text
+    assert "4 inv_1" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("# run: commit 0000000, made-up figures for tests\n", ""), "no run line"),
+    (lambda text: text.replace("tt_025C_1v80,INV_X1,80,", "tt_025C_1v80,INV_X1,8o,"), "garbled"),
+    (lambda text: text.replace("tt_025C_1v80,INV_X1,80,80,", "tt_025C_1v80,INV_X1,80,"), "fields"),
+    (lambda text: text.replace("tt_025C_1v80,INV_X1,80,", "tt_025C_1v80,INV_X1,nan,"), "not a number"),
+])
+def test_a_garbled_results_file_fails(tmp_path, change, message):
+    path = tmp_path / "drive.csv"
+    path.write_text(change(RESULTS.read_text()))
+    with pytest.raises(ref.ReferenceError, match=message):
+        drive.results(path)
+
+
+def test_a_results_file_without_the_kit_cell_fails_the_datasheet(tmp_path):
+    path = tmp_path / "drive.csv"
+    path.write_text("".join(line for line in RESULTS.read_text().splitlines(keepends=True)
+                            if not line.startswith("ss_n40C_1v60,sky130_fd_sc_hd__inv_1")))
+    with pytest.raises(datasheet.DatasheetError, match="no figures of sky130_fd_sc_hd__inv_1 at ss_n40C_1v60"):
+        datasheet._drive("INV_X1", CORNERS, path)
+    with pytest.raises(datasheet.DatasheetError, match="no drive bench figures"):
+        datasheet._drive("INV_X1", CORNERS, tmp_path / "absent.csv")
+
+
+def test_record_writes_what_the_runs_printed(tmp_path):
+    keys = drive.benched()
+    values = {name: float(index + 1) for index, name in enumerate(drive.figure_names(keys))}
+    for corner in CORNERS:
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    path = drive.record(tmp_path, tmp_path / "drive.csv", run="commit 1234567, test")
+    run, found = drive.results(path)
+    assert run == "commit 1234567, test"
+    assert found[("ss_n40C_1v60", "INV_X1")]["cin_ff"] == values["inv1_cin_ff"]
+    assert found[("tt_025C_1v80", "sky130_fd_sc_hd__buf_4")]["energy_fj"] == values["hd_buf4_energy_fj"]
+    width, height = datasheet.size("INV_X1", ROOT / "lef" / "INV_X1.lef")
+    assert found[("tt_025C_1v80", "INV_X1")]["area_um2"] == pytest.approx(width * height)
+    assert found[("tt_025C_1v80", "sky130_fd_sc_hd__inv_1")]["area_um2"] == pytest.approx(1.38 * 2.72)
+    (tmp_path / "ss_n40C_1v60" / "run.log").write_text("inv1_delay_ps = 1\n")
+    with pytest.raises(ref.ReferenceError, match="missing"):
+        drive.record(tmp_path, tmp_path / "again.csv", run="test")
