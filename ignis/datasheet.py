@@ -388,7 +388,7 @@ def _drive(cell, corners, path):
     lines = [f"{cell} is measured beside {kit} ({short} below) in the same run of the drive bench "
              f"(benches/drive.sp) on the extracted cells. An ideal source with a {drive.RAMP_PS:g} ps ramp drives "
              f"each cell through two INV_X1 in series, and each cell drives the inputs of {drive.LOADS} cells of its "
-             f"own kind, so {short} drives {drive.LOADS} {short}. The input rises and falls once, "
+             f"own kind, so {cell} drives {drive.LOADS} {cell} and {short} drives {drive.LOADS} {short}. The input rises and falls once, "
              f"{drive.HALF_NS:g} ns apart, and the transient runs with a maximum time step of "
              f"{drive.MAX_STEP_PS:g} ps.",
              "",

@@ -2,16 +2,15 @@
 # drive.py    Drive bench of the inverters and buffer against the kit's
 # ------------------------------------------------------------------------------
 
-import argparse
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, cdl
+from . import ROOT
 from .cells import NAMES
 from .characterise import CharacteriseError, parse
-from .reference import (SIGNOFF, ReferenceError, _ns, corner_logs, instance, read_results, run_line,
+from .reference import (SIGNOFF, ReferenceError, _ns, command, corner_logs, instance, read_results, run_line,
                         write_results)
 
 DECK = ROOT / "benches" / "drive.sp"
@@ -324,27 +323,7 @@ def results(path=RESULTS):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ignis.drive",
-                                     description="Write the drive bench, or record its figures.")
-    commands = parser.add_subparsers(dest="command", required=True)
-    write = commands.add_parser("deck", help="write the bench deck")
-    write.add_argument("--out", default=DECK, help="path of the deck")
-    keep = commands.add_parser("record", help="record the figures of signoff's last run of the bench")
-    keep.add_argument("--runs", default=RUNS, help="folder of CORNER/run.log")
-    keep.add_argument("--out", default=RESULTS, help="results file")
-    options = parser.parse_args(argv)
-    try:
-        if options.command == "deck":
-            path = Path(options.out)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(deck())
-            print(f"wrote {path}")
-        else:
-            print(f"wrote {record(options.runs, options.out)}")
-    except (ReferenceError, cdl.SchematicError) as error:
-        print(f"ignis.drive: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command(argv, "drive", deck, record, RUNS, RESULTS)
 
 
 if __name__ == "__main__":

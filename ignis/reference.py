@@ -1144,15 +1144,16 @@ def document_figures(path=DOCUMENT):
 # Command
 # ------------------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ignis.reference",
-                                     description="Write the reference bench, or record its figures.")
+def command(argv, bench, deck, record, runs, results):
+    """The deck and record commands of a bench module."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m ignis.{bench}",
+                                     description=f"Write the {bench} bench, or record its figures.")
     commands = parser.add_subparsers(dest="command", required=True)
     write = commands.add_parser("deck", help="write the bench deck")
-    write.add_argument("--out", default=DECK, help="path of the deck")
+    write.add_argument("--out", default=ROOT / "benches" / f"{bench}.sp", help="path of the deck")
     keep = commands.add_parser("record", help="record the figures of signoff's last run of the bench")
-    keep.add_argument("--runs", default=SIGNOFF / "reference", help="folder of CORNER/run.log")
-    keep.add_argument("--out", default=RESULTS, help="results file")
+    keep.add_argument("--runs", default=runs, help="folder of CORNER/run.log")
+    keep.add_argument("--out", default=results, help="results file")
     options = parser.parse_args(argv)
     try:
         if options.command == "deck":
@@ -1163,9 +1164,13 @@ def main(argv=None):
         else:
             print(f"wrote {record(options.runs, options.out)}")
     except (ReferenceError, cdl.SchematicError) as error:
-        print(f"ignis.reference: {error}", file=sys.stderr)
+        print(f"ignis.{bench}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return command(argv, "reference", deck, record, SIGNOFF / "reference", RESULTS)
 
 
 if __name__ == "__main__":

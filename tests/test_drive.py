@@ -146,17 +146,11 @@ def test_datasheet_table_sets_the_cell_beside_the_kit_cell():
     assert "4 inv_1" in text
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("# run: commit 0000000, made-up figures for tests\n", ""), "no run line"),
-    (lambda text: text.replace("tt_025C_1v80,INV_X1,80,", "tt_025C_1v80,INV_X1,8o,"), "garbled"),
-    (lambda text: text.replace("tt_025C_1v80,INV_X1,80,80,", "tt_025C_1v80,INV_X1,80,"), "fields"),
-    (lambda text: text.replace("tt_025C_1v80,INV_X1,80,", "tt_025C_1v80,INV_X1,nan,"), "not a number"),
-])
-def test_a_garbled_results_file_fails(tmp_path, change, message):
-    path = tmp_path / "drive.csv"
-    path.write_text(change(RESULTS.read_text()))
-    with pytest.raises(ref.ReferenceError, match=message):
-        drive.results(path)
+def test_results_of_another_bench_fail():
+    # the reader is the reference bench's, whose tests cover garbled rows
+    assert drive.results(RESULTS)
+    with pytest.raises(ref.ReferenceError, match="no header corner,cell,delay_ps"):
+        drive.results(ROOT / "tests" / "cases" / "reference_results.csv")
 
 
 def test_a_results_file_without_the_kit_cell_fails_the_datasheet(tmp_path):

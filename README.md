@@ -23,6 +23,8 @@ make test
 
 The reference bench (benches/reference.sp, written by `python3 -m ignis.reference deck`) measures the three adders beside the kit's sky130_fd_sc_hd__fa_1 in one run. Its figures reach the datasheets through doc/reference.csv, so after a change to an adder, and once the change is committed, `make reference` runs the bench at both corners with `signoff sim`, records its figures with `python3 -m ignis.reference record` and rewrites the datasheets. The results file and the datasheets are then committed together.
 
+The drive bench (benches/drive.sp, written by `python3 -m ignis.drive deck`) measures INV_X1, INV_X4 and BUF_X4 beside the kit's sky130_fd_sc_hd__inv_1, inv_4 and buf_4 in the same way, each driven through two INV_X1 and loaded by four cells of its own kind. signoff runs it at both corners, and no specification row reads it. `make drive` runs it with `signoff sim`, records its delay, input capacitance, energy per transition and each cell's area in doc/drive.csv with `python3 -m ignis.drive record`, and rewrites the datasheets, once the tree is committed.
+
 ## Placing and routing a design on ignis
 
 A design is placed and routed on ignis by OpenROAD-flow-scripts from a structural netlist of the library's cells. block/example holds a 4-bit ripple adder of four FAM_X1 and fourteen INV_X1 (adder4.v), its constraints (constraint.sdc), its flow settings (config.mk) and a configuration for its DRC and LVS (routed.toml). It runs as it stands, and a copy of it is the starting point for a design of one's own. block/rowtest, which `make block` routes, is built the same way.
