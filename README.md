@@ -23,7 +23,7 @@ make test
 
 The reference bench (benches/reference.sp, written by `python3 -m ignis.reference deck`) measures the three adders beside the kit's sky130_fd_sc_hd__fa_1 in one run. Its figures reach the datasheets through doc/reference.csv, so after a change to an adder, and once the change is committed, `make reference` runs the bench at both corners with `signoff sim`, records its figures with `python3 -m ignis.reference record` and rewrites the datasheets. The results file and the datasheets are then committed together.
 
-The drive bench (benches/drive.sp, written by `python3 -m ignis.drive deck`) measures INV_X1, INV_X4 and BUF_X4 beside the kit's sky130_fd_sc_hd__inv_1, inv_4 and buf_4 in the same way, each driven through two INV_X1 and loaded by four cells of its own kind. signoff runs it at both corners, and no specification row reads it. `make drive` runs it with `signoff sim`, records its delay, input capacitance, energy per transition and each cell's area in doc/drive.csv with `python3 -m ignis.drive record`, and rewrites the datasheets, once the tree is committed.
+The drive bench (benches/drive.sp, written by `python3 -m ignis.drive deck`) measures INV_X1, INV_X4 and BUF_X4 beside the kit's sky130_fd_sc_hd__inv_1, inv_4 and buf_4 in the same way, each driven through two INV_X1 and loaded by four cells of its own kind. No specification row reads it, and `signoff run` runs only the benches that a row reads, so sign-off leaves it out. `make drive` runs it at both corners with `signoff sim`, records its delay, input capacitance, energy per transition and each cell's area in doc/drive.csv with `python3 -m ignis.drive record`, and rewrites the datasheets, once the tree is committed.
 
 ## Placing and routing a design on ignis
 
