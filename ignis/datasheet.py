@@ -399,6 +399,14 @@ def _timing(cell, libraries):
     return lines + table(heads, timing)
 
 
+def _constant(cell, libraries):
+    """Timing text of a cell with no inputs, which must have no arcs."""
+    for corner, library in libraries.items():
+        if any(pin.all("timing") for pin in library.cell(cell).all("pin")):
+            raise DatasheetError(f"{library.path}: {cell} has no inputs but has timing arcs")
+    return [f"{cell} has no inputs, so its outputs are constants and Liberty gives it no timing arcs."]
+
+
 def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path=LIMITS, degraded=None, held=None,
           bench=None):
     """Datasheet text of a cell with inputs and outputs; libraries is {corner: Library}.
@@ -426,7 +434,9 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
             raise DatasheetError(f"{first.path}: {cell} pin {pin} has no function")
         functions.append((pin, libread.write(libread.expression(text), invert="!")))
     lines += section(1, "Function")
-    lines += ["The outputs are the following functions of the inputs.", ""]
+    has_inputs = any(schematic.directions.get(port) == "input" for port in schematic.ports)
+    lines += ["The outputs are the following functions of the inputs." if has_inputs else
+              "The outputs are the constants below.", ""]
     lines += table(["output", "function"], functions)
 
     # pins
@@ -458,7 +468,11 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
     else:
         lines.append(f"No device uses {LVT}.")
 
-    lines += section(5, "Timing") + _timing(cell, libraries)
+    inputs = [port for port in schematic.ports if schematic.directions.get(port) == "input"]
+    if inputs:
+        lines += section(5, "Timing") + _timing(cell, libraries)
+    else:
+        lines += section(5, "Timing") + _constant(cell, libraries)
 
     # leakage
     lines += section(6, "Leakage")
