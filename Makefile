@@ -143,10 +143,11 @@ $(PLATFORM)/config.mk: $(wildcard platform/ignis/*) $(TEMPLATE) $(wildcard lef/*
 # The block is routed afresh from its netlist every time, so no result is reused.
 # The flow's own make runs serially: under a parallel make it asks for
 # 2_1_floorplan.sdc before the floorplan step has written it.
-$(ROUTED)/6_final.gds: $(PLATFORM)/config.mk $(wildcard block/rowtest/* block/hooks/*)
+$(ROUTED)/6_final.gds: $(PLATFORM)/config.mk $(wildcard block/rowtest/*) ignis/netlist.py
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
 	$(call timed,block,cd $(BLOCK) && $(FLOW_MAKE) > flow.log 2>&1 || { tail -40 flow.log; exit 1; })
+	$(PYTHON) -m ignis.netlist $(ROUTED)/6_final.v
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

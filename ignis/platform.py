@@ -9,7 +9,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import ROOT, cells, lef, template
+from . import ROOT, cells, lef, libread, template
 
 KIT_PLATFORM = "sky130hs"
 KIT_FILES = ["lef/sky130_fd_sc_hs.tlef", "rcx_patterns.rules", "setRC.tcl"]
@@ -21,6 +21,10 @@ LAYER_FILES = ["sky130hd.lyt", "sky130hd.lyp"]
 FILES = ["config.mk", "make_tracks.tcl", "tapcell.tcl", "pdn.tcl"]
 CORNER = "tt_025C_1v80"
 FILL_CELLS = ["FILL1", "FILL2"]
+TIE_CELL = ("TIE_X1", "HI", "LO")
+BUFFER = ("BUF_X4", "A", "X")
+ABC_DRIVER = "BUF_X4"
+ABC_LOAD_FF = 2
 MERGED_LEF = "ignis_merged.lef"
 
 # Power grid above the rails
@@ -60,8 +64,13 @@ def config(t):
         f"export FILL_CELLS ?= {' '.join(FILL_CELLS)}",
         f"export TAP_CELL_NAME = {t.tap_cell}",
         "",
-        "# The library has no tie cell yet, so constants must come from ports.",
-        "export SKIP_REPAIR_TIE_FANOUT ?= 1",
+        "# Synthesis",
+        f"export TIEHI_CELL_AND_PORT    = {TIE_CELL[0]} {TIE_CELL[1]}",
+        f"export TIELO_CELL_AND_PORT    = {TIE_CELL[0]} {TIE_CELL[2]}",
+        f"export MIN_BUF_CELL_AND_PORTS = {' '.join(BUFFER)}",
+        f"export ABC_DRIVER_CELL        = {ABC_DRIVER}",
+        "# About two INV_X1 inputs",
+        f"export ABC_LOAD_IN_FF         = {ABC_LOAD_FF}",
         "",
         "# Floorplan",
         f"export PLACE_SITE = {t.site}",
@@ -210,6 +219,43 @@ def check_config(text, t, where="config.mk"):
             raise PlatformError(f"{where}: {key} is '{settings[key].strip()}', the template wants '{value}'")
 
 
+def _function(library, cell, pin):
+    found = library.pin(cell, pin)
+    if found.get("direction") != "output":
+        raise PlatformError(f"{library.path}: {cell} {pin} is not an output")
+    return libread.expression(found.get("function", "").strip('"'))
+
+
+def check_cells(text, library, where="config.mk"):
+    settings = dict(re.findall(r"^export (\w+)\s*\??=\s*(.*)$", text, re.M))
+    words = {}
+    for key, size in (("TIEHI_CELL_AND_PORT", 2), ("TIELO_CELL_AND_PORT", 2), ("MIN_BUF_CELL_AND_PORTS", 3),
+                      ("ABC_DRIVER_CELL", 1), ("TAP_CELL_NAME", 1)):
+        if key not in settings:
+            raise PlatformError(f"{where}: {key} is not set")
+        words[key] = settings[key].split()
+        if len(words[key]) != size:
+            raise PlatformError(f"{where}: {key} is '{settings[key].strip()}', not {size} words")
+    try:
+        for name in [words["TAP_CELL_NAME"][0], words["ABC_DRIVER_CELL"][0]] + settings.get("FILL_CELLS", "").split():
+            library.cell(name)
+        for key, value in (("TIEHI_CELL_AND_PORT", 1), ("TIELO_CELL_AND_PORT", 0)):
+            cell, pin = words[key]
+            if _function(library, cell, pin) != ("const", value):
+                raise PlatformError(f"{where}: {key} names {cell} {pin}, which does not drive {value}")
+        cell, data, out = words["MIN_BUF_CELL_AND_PORTS"]
+        library.pin(cell, data)
+        if _function(library, cell, out) != ("pin", data):
+            raise PlatformError(f"{where}: MIN_BUF_CELL_AND_PORTS names {cell} {out}, which is not {data} buffered")
+        driver = words["ABC_DRIVER_CELL"][0]
+        outputs = [pin for pin in library.cell(driver).all("pin") if pin.get("direction") == "output"]
+        inputs = [pin for pin in library.cell(driver).all("pin") if pin.get("direction") == "input"]
+        if len(outputs) != 1 or len(inputs) != 1 or _function(library, driver, outputs[0].name) != ("pin", inputs[0].name):
+            raise PlatformError(f"{where}: ABC_DRIVER_CELL {driver} is not a buffer")
+    except libread.LibertyError as error:
+        raise PlatformError(f"{where}: {error}") from None
+
+
 def check_site(text, t, where):
     match = re.search(rf"^SITE {re.escape(t.site)}\s*$(.*?)^END {re.escape(t.site)}", text, re.M | re.S)
     if not match:
@@ -223,8 +269,13 @@ def check_site(text, t, where):
                             f"the template's is {_um(t.site_width)} by {_um(t.height)} um")
 
 
-def check(folder, t, lef_folder):
+def check(folder, t, lef_folder, lib=None):
     check_config(_read(folder / "config.mk"), t)
+    try:
+        library = libread.Library(lib or ROOT / "lib" / f"ignis__{CORNER}.lib")
+    except libread.LibertyError as error:
+        raise PlatformError(str(error)) from None
+    check_cells(_read(folder / "config.mk"), library)
     check_tracks(_read(folder / "make_tracks.tcl"), t)
     check_tapcell(_read(folder / "tapcell.tcl"), t)
     site_lef = lef_folder / f"{t.site}.lef"
@@ -282,7 +333,7 @@ def merge_lef(paths, site):
 def assemble(out, t, root=ROOT, gds_folder=None):
     folder = root / "platform" / "ignis"
     lef_folder = root / "lef"
-    check(folder, t, lef_folder)
+    check(folder, t, lef_folder, root / "lib" / f"ignis__{CORNER}.lib")
     gds_folder = gds_folder or root / "build" / "gds"
     kit = kit_folder()
 

@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from ignis import ROOT, cells, platform, template
+from ignis import ROOT, cells, libread, platform, template
 
 FOLDER = ROOT / "platform" / "ignis"
 
@@ -131,3 +131,96 @@ def test_assemble_without_flow_fails(tmp_path, rows, monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(platform.PlatformError, match="FLOW_HOME is not set"):
         platform.assemble(tmp_path / "ignis", rows, gds_folder=tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Cells named to the flow
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def library():
+    return libread.Library(ROOT / "lib" / f"ignis__{platform.CORNER}.lib")
+
+
+def test_platform_names_tie_buffer_and_driver(rows):
+    text = (FOLDER / "config.mk").read_text()
+    assert "export TIEHI_CELL_AND_PORT    = TIE_X1 HI" in text
+    assert "export TIELO_CELL_AND_PORT    = TIE_X1 LO" in text
+    assert "export MIN_BUF_CELL_AND_PORTS = BUF_X4 A X" in text
+    assert "export ABC_DRIVER_CELL        = BUF_X4" in text
+    assert "SKIP_REPAIR_TIE_FANOUT" not in text
+
+
+def test_generated_cells_are_the_librarys(rows, library):
+    platform.check_cells(platform.config(rows), library)
+
+
+def test_kit_tie_cell_fails(rows, library):
+    text = platform.config(rows).replace("= TIE_X1 HI", "= nokit__conb_1 HI")
+    with pytest.raises(platform.PlatformError, match="no cell nokit__conb_1"):
+        platform.check_cells(text, library)
+
+
+def test_kit_buffer_fails(rows, library):
+    text = platform.config(rows).replace("= BUF_X4 A X", "= nokit__buf_4 A X")
+    with pytest.raises(platform.PlatformError, match="no cell nokit__buf_4"):
+        platform.check_cells(text, library)
+
+
+def test_kit_driver_fails(rows, library):
+    text = platform.config(rows).replace("ABC_DRIVER_CELL        = BUF_X4", "ABC_DRIVER_CELL        = nokit__buf_1")
+    with pytest.raises(platform.PlatformError, match="no cell nokit__buf_1"):
+        platform.check_cells(text, library)
+
+
+def test_kit_fill_fails(rows, library):
+    text = platform.config(rows).replace("FILL_CELLS ?= FILL1 FILL2", "FILL_CELLS ?= FILL1 nokit__fill_2")
+    with pytest.raises(platform.PlatformError, match="no cell nokit__fill_2"):
+        platform.check_cells(text, library)
+
+
+def test_tie_low_on_high_pin_fails(rows, library):
+    text = platform.config(rows).replace("= TIE_X1 LO", "= TIE_X1 HI")
+    with pytest.raises(platform.PlatformError, match="TIELO_CELL_AND_PORT names TIE_X1 HI, which does not drive 0"):
+        platform.check_cells(text, library)
+
+
+def test_tie_high_on_low_pin_fails(rows, library):
+    text = platform.config(rows).replace("= TIE_X1 HI", "= TIE_X1 LO")
+    with pytest.raises(platform.PlatformError, match="TIEHI_CELL_AND_PORT names TIE_X1 LO, which does not drive 1"):
+        platform.check_cells(text, library)
+
+
+def test_missing_tie_pin_fails(rows, library):
+    text = platform.config(rows).replace("= TIE_X1 HI", "= TIE_X1 H")
+    with pytest.raises(platform.PlatformError, match="TIE_X1 has no pin H"):
+        platform.check_cells(text, library)
+
+
+def test_inverter_as_buffer_fails(rows, library):
+    text = platform.config(rows).replace("= BUF_X4 A X", "= INV_X4 A Y")
+    with pytest.raises(platform.PlatformError, match="INV_X4 Y, which is not A buffered"):
+        platform.check_cells(text, library)
+
+
+def test_inverter_as_driver_fails(rows, library):
+    text = platform.config(rows).replace("ABC_DRIVER_CELL        = BUF_X4", "ABC_DRIVER_CELL        = INV_X1")
+    with pytest.raises(platform.PlatformError, match="INV_X1 is not a buffer"):
+        platform.check_cells(text, library)
+
+
+def test_buffer_setting_of_two_words_fails(rows, library):
+    text = platform.config(rows).replace("= BUF_X4 A X", "= BUF_X4 A")
+    with pytest.raises(platform.PlatformError, match="not 3 words"):
+        platform.check_cells(text, library)
+
+
+def test_missing_tie_setting_fails(rows, library):
+    text = "\n".join(line for line in platform.config(rows).splitlines() if "TIELO" not in line)
+    with pytest.raises(platform.PlatformError, match="TIELO_CELL_AND_PORT is not set"):
+        platform.check_cells(text, library)
+
+
+def test_missing_liberty_fails(tmp_path, rows):
+    with pytest.raises(platform.PlatformError, match="no Liberty file"):
+        platform.check(FOLDER, rows, ROOT / "lef", tmp_path / "ignis.lib")

@@ -22,7 +22,7 @@ export CORE_AREA = 4.8 6.66 38.4 39.96
 
 export OR_SEED = 1
 
-# The library has no buffer yet, so every step that buffers is left out.
+# The example keeps to INV_X1 and FAM_X1, so every step that buffers is left out.
 export REMOVE_ABC_BUFFERS      = 1
 export DONT_BUFFER_PORTS       = 1
 export GPL_TIMING_DRIVEN       = 0

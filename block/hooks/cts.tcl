@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------------------
-# cts.tcl    Clock tree step of blocks without buffers
+# cts.tcl    Clock tree step of blocks that leave buffering out
 # ------------------------------------------------------------------------------
 
-# The library has no flip-flop or buffer yet, and clock_tree_synthesis stops on
-# the missing buffer, so the placement is written unchanged.
+# The placement is written unchanged as the step's result, so no clock buffer
+# and no timing repair is placed.
 orfs_write_db $::env(RESULTS_DIR)/4_1_cts.odb
 orfs_write_sdc $::env(RESULTS_DIR)/4_cts.sdc
 exit

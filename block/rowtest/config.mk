@@ -10,25 +10,19 @@ export DESIGN_NICKNAME = rowtest
 export PLATFORM        = ignis
 export PLATFORM_DIR    = $(IGNIS_ROOT)/build/platform/ignis
 
-# The netlist is structural, so synthesis is skipped.
-export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/rowtest.v
-export SDC_FILE            = $(BLOCK_DIR)/constraint.sdc
+# Synthesis maps the inversions and constants; the adders are instantiated.
+export VERILOG_FILES = $(BLOCK_DIR)/rowtest.v
+export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
+
+# The flow takes ABC's target from the SDC's period as it stands, which is in
+# ns here, so the target is given in ps.
+export ABC_CLOCK_PERIOD_IN_PS = 3100
 
 # Floorplan
 # Core edges lie on the site grid and on met1 tracks, so pins land on track.
-# The cells fill about 34% of the core, where the block router found the
-# earlier FAM_X1's pins hardest to reach.
 export DIE_AREA  = 0 0 41.28 43.29
 export CORE_AREA = 1.44 3.33 39.84 39.96
 
 export OR_SEED = 1
 
-# The library has no buffer yet, so every step that buffers is left out.
-export REMOVE_ABC_BUFFERS     = 1
-export DONT_BUFFER_PORTS      = 1
-export GPL_TIMING_DRIVEN      = 0
-export SKIP_CTS_REPAIR_TIMING = 1
-export SKIP_INCREMENTAL_REPAIR = 1
-export PRE_RESIZE_TCL         = $(IGNIS_ROOT)/block/hooks/resize.tcl
-export PRE_CTS_TCL            = $(IGNIS_ROOT)/block/hooks/cts.tcl
-
+# The clock tree step runs and finds no clock net, since the block has no flop.

@@ -16,8 +16,13 @@ export DONT_USE_CELLS +=
 export FILL_CELLS ?= FILL1 FILL2
 export TAP_CELL_NAME = TAP
 
-# The library has no tie cell yet, so constants must come from ports.
-export SKIP_REPAIR_TIE_FANOUT ?= 1
+# Synthesis
+export TIEHI_CELL_AND_PORT    = TIE_X1 HI
+export TIELO_CELL_AND_PORT    = TIE_X1 LO
+export MIN_BUF_CELL_AND_PORTS = BUF_X4 A X
+export ABC_DRIVER_CELL        = BUF_X4
+# About two INV_X1 inputs
+export ABC_LOAD_IN_FF         = 2
 
 # Floorplan
 export PLACE_SITE = ignis_core
