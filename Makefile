@@ -147,7 +147,7 @@ $(ROUTED)/6_final.gds: $(PLATFORM)/config.mk $(wildcard block/rowtest/*) ignis/n
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
 	$(call timed,block,cd $(BLOCK) && $(FLOW_MAKE) > flow.log 2>&1 || { tail -40 flow.log; exit 1; })
-	$(PYTHON) -m ignis.netlist $(ROUTED)/6_final.v
+	$(PYTHON) -m ignis.netlist $(ROUTED)/6_final.v $(ROUTED)/6_final.def
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

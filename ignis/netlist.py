@@ -29,6 +29,19 @@ def count(path):
     return Counter(match[1] for match in INSTANCE.finditer(text) if match[1] not in KEYWORDS)
 
 
+def count_def(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"no DEF at {path}")
+    section = re.search(r"^COMPONENTS (\d+) ;(.*?)^END COMPONENTS", path.read_text(), re.M | re.S)
+    if not section:
+        raise NetlistError(f"{path}: no COMPONENTS section")
+    found = Counter(re.findall(r"^\s*-\s+\S+\s+(\S+)", section[2], re.M))
+    if sum(found.values()) != int(section[1]):
+        raise NetlistError(f"{path}: COMPONENTS gives {section[1]} and lists {sum(found.values())}")
+    return found
+
+
 def check(found, wanted, where):
     missing = [name for name in wanted if not found.get(name)]
     unknown = sorted(set(found) - set(wanted))
@@ -38,13 +51,29 @@ def check(found, wanted, where):
         raise NetlistError(f"{where}: instances of cells outside the library: {', '.join(unknown)}")
 
 
+def logic_cells():
+    return [name for name in cells.NAMES if cells.load(name).kind == "logic"]
+
+
+def check_block(netlist, placement):
+    """Logic cells from the netlist, and taps and fill from the DEF, since the netlist leaves those out."""
+    logic = count(netlist)
+    check(logic, logic_cells(), str(netlist))
+    placed = count_def(placement)
+    check(placed, cells.NAMES, str(placement))
+    for name in logic_cells():
+        if logic[name] != placed[name]:
+            raise NetlistError(f"{netlist} holds {logic[name]} {name} and {placement} {placed[name]}")
+    return placed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ignis.netlist")
     parser.add_argument("netlist", type=Path)
+    parser.add_argument("placement", type=Path)
     args = parser.parse_args(argv)
     try:
-        found = count(args.netlist)
-        check(found, cells.NAMES, str(args.netlist))
+        found = check_block(args.netlist, args.placement)
     except NetlistError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

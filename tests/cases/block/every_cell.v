@@ -1,4 +1,4 @@
-// every_cell.v    One instance of each ignis row cell, as the flow writes them
+// every_cell.v    One instance of each ignis logic cell, as the flow writes them
 module every_cell (a, b, y, z);
   input a;
   input b;
@@ -10,9 +10,6 @@ module every_cell (a, b, y, z);
   wire one;
   wire zero;
 
-  TAP TAP_0 ();
-  FILL1 FILLER_0_1 ();
-  FILL2 FILLER_0_2 ();
   TIE_X1 tie1 (.HI(one));
   TIE_X1 tie2 (.LO(zero));
   BUF_X4 input1 (.A(a),
