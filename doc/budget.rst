@@ -50,9 +50,12 @@ that run.
      - 0.3: INV_X1 9 s and 10 s, TAP, FILL1 and FILL2 no simulation
    * - Routed block through OpenROAD-flow-scripts
      - 4
-     - 148 s of wall time for block/rowtest (an 8-bit FAM_X1 ripple adder
-       and a 4-bit FAH_X1 and FAHN_X1 chain), with NUM_CORES=2 beside the
-       characterisation; it passes the routed check
+     - 111 s of wall time for block/rowtest synthesised from Verilog (an
+       8-bit FAM_X1 ripple adder and a 4-bit FAH_X1 and FAHN_X1 chain, with
+       port buffering, tie insertion and timing repair), ``make block`` at
+       commit b9139d9 with NUM_CORES=2 under ``taskset -c 2,3`` on this
+       8-core machine while other work ran on its other cores; the routed
+       check then passed in 15 s
    * - signoff run on the library, with faults
      - 15
      - 284 s of wall time with one fault: spec 221 s, of which the swing

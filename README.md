@@ -25,7 +25,7 @@ The reference bench (benches/reference.sp, written by `python3 -m ignis.referenc
 
 ## Placing and routing a design on ignis
 
-A design is placed and routed on ignis by OpenROAD-flow-scripts from a structural netlist of the library's cells. block/example holds a 4-bit ripple adder of four FAM_X1 and fourteen INV_X1 (adder4.v), its constraints (constraint.sdc), its flow settings (config.mk) and a configuration for its DRC and LVS (routed.toml). It runs as it stands, and a copy of it is the starting point for a design of one's own. block/rowtest, which `make block` routes, is built the same way.
+A design is placed and routed on ignis by OpenROAD-flow-scripts from a structural netlist of the library's cells. block/example holds a 4-bit ripple adder of four FAM_X1 and fourteen INV_X1 (adder4.v), its constraints (constraint.sdc), its flow settings (config.mk) and a configuration for its DRC and LVS (routed.toml). It runs as it stands, and a copy of it is the starting point for a design of one's own. block/rowtest, which `make block` routes, is synthesised from Verilog instead.
 
 ### Platform
 
@@ -80,7 +80,7 @@ export CORE_AREA = 4.8 6.66 38.4 39.96
 
 export OR_SEED = 1
 
-# The library has no buffer yet, so every step that buffers is left out.
+# The example keeps to INV_X1 and FAM_X1, so every step that buffers is left out.
 export REMOVE_ABC_BUFFERS      = 1
 export DONT_BUFFER_PORTS       = 1
 export GPL_TIMING_DRIVEN       = 0
@@ -92,9 +92,22 @@ export PRE_CTS_TCL             = $(IGNIS_ROOT)/block/hooks/cts.tcl
 
 ### A design of one's own
 
-The library has no flip-flop yet, and the platform does not yet name its buffer and tie cell to the flow, so a design must be a structural netlist of INV_X1, INV_X4, BUF_X4, TIE_X1, FAM_X1, FAH_X1 and FAHN_X1, with every constant driven from a port or from an instance of TIE_X1 (HI and LO). A ripple chain of the hybrid adders alternates FAH_X1 and FAHN_X1: FAH_X1 gives the inverted carry CON, which feeds the CI_N of the FAHN_X1 after it, and that bit takes its operands inverted (A_N, B_N), as block/rowtest shows. It is given as SYNTH_NETLIST_FILES, which skips synthesis, never as VERILOG_FILES. The netlist leaves out VPWR and VGND, as adder4.v does, because the platform's pdn.tcl connects the VPWR and VGND pins of every cell to the nets of those names. TAP is placed by the flow as tap and end cap with `tapcell -distance 13.44`, and FILL1 and FILL2 fill the rows. A copy of block/example becomes one's own design once the netlist, DESIGN_NAME, the `current_design` line of the SDC and the floorplan are changed. The module name must equal DESIGN_NAME, which also names the results folder.
+The library has no flip-flop yet, so a design is combinational. It can be given as Verilog for synthesis (VERILOG_FILES), as block/rowtest is, or as a structural netlist of the library's cells (SYNTH_NETLIST_FILES), which skips synthesis, as the example is. The platform names the cells below to the flow, and synthesis and the flow's repair steps use them.
 
-The flow's buffering and clock tree steps are left out by the settings below, which the example and block/rowtest share. The two hook scripts stand in block/hooks.
+| cell | setting | placed by |
+|---|---|---|
+| TIE_X1 HI and LO | TIEHI_CELL_AND_PORT, TIELO_CELL_AND_PORT | synthesis for every 1'b1 and 1'b0, then repair_tie_fanout in the floorplan step, which gives each load a tie of its own |
+| BUF_X4 A X | MIN_BUF_CELL_AND_PORTS | synthesis for pass-through wires, buffer_ports on every port before global placement, and repair_design and timing repair where a net needs one |
+| BUF_X4 | ABC_DRIVER_CELL | the driver that ABC assumes on every input |
+| INV_X1, INV_X4 | | ABC for every inversion, and timing repair in the floorplan, clock tree and global route steps, which sizes INV_X1 up to INV_X4 on a failing path |
+| TAP | TAP_CELL_NAME | `tapcell -distance 13.44`, as tap and end cap |
+| FILL1, FILL2 | FILL_CELLS | the fill step |
+
+ABC maps inversions and constants only, because the library has no other gate of one output. The adders FAM_X1, FAH_X1 and FAHN_X1 are therefore instantiated as cells, with inputs that may be expressions such as `~a[0]` or `1'b0`. A ripple chain of the hybrid adders alternates FAH_X1 and FAHN_X1: FAH_X1 gives the inverted carry CON, which feeds the CI_N of the FAHN_X1 after it, and that bit takes its operands inverted (A_N, B_N), as block/rowtest shows. ABC reads its target from ABC_CLOCK_PERIOD_IN_PS in ps, which the flow otherwise takes from the SDC's period as written, so a design whose SDC is in ns sets it. The netlist leaves out VPWR and VGND, because the platform's pdn.tcl connects the VPWR and VGND pins of every cell to the nets of those names. The module name must equal DESIGN_NAME, which also names the results folder, and the `current_design` line of the SDC must name it too.
+
+block/rowtest is synthesised from rowtest.v, and every row cell is in its routed netlist. In the run at commit b9139d9 (seed 1) the flow placed 2 TIE_X1, 38 BUF_X4 (one on each port) and 2 INV_X4, sized up from INV_X1 by timing repair after global routing, beside 27 INV_X1, 35 TAP, 44 FILL1 and 139 FILL2. The cells take 892 um2, 63% of the 38.40 by 36.63 um core, and the routed check passed all 13 items. `make block` fails when 6_final.v lacks a row cell or holds any other cell (`python3 -m ignis.netlist`).
+
+The example leaves the flow's buffering and clock tree steps out with the settings below, so it keeps to the cells of its netlist. The two hook scripts stand in block/hooks.
 
 | setting | value | effect |
 |---|---|---|
@@ -103,8 +116,8 @@ The flow's buffering and clock tree steps are left out by the settings below, wh
 | GPL_TIMING_DRIVEN | 0 | global placement without the resizer's timing estimates |
 | SKIP_CTS_REPAIR_TIMING | 1 | no timing repair after the clock tree step |
 | SKIP_INCREMENTAL_REPAIR | 1 | no repair during global routing |
-| PRE_RESIZE_TCL | block/hooks/resize.tcl | writes the global placement as the resize step's result, since repair_design stops on the missing buffer |
-| PRE_CTS_TCL | block/hooks/cts.tcl | writes the placement as the clock tree step's result, since clock_tree_synthesis stops on the missing buffer |
+| PRE_RESIZE_TCL | block/hooks/resize.tcl | writes the global placement as the resize step's result, so repair_design is not run |
+| PRE_CTS_TCL | block/hooks/cts.tcl | writes the placement as the clock tree step's result |
 
 ### Floorplan
 
