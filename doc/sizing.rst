@@ -1235,4 +1235,7 @@ run, and the datasheet of BUF_X4 gives it again.
 
 The sweep is not part of CI. tests/test_buffer_sizing.py holds the pick, the
 reading of the run's output and of the results file, and the schematic of
-BUF_X4 to the chosen widths.
+BUF_X4 to the chosen widths. It also simulates the chosen point again on its
+own at tt_025C_1v80 with a 0.5 ps bound on the step, which must agree within
+5%. At commit 4f1a65e's schematics that run gave 143.15 ps rising and
+137.21 ps falling, against the recorded 143.2 ps and 137.2 ps.

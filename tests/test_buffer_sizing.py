@@ -170,3 +170,16 @@ def test_schematic_holds_the_committed_pick():
     schematic = cdl.read(bs.CELL)
     assert (schematic.devices["MN1"].w, schematic.devices["MP1"].w) == (point.n_w, point.p_w)
     assert run.startswith("commit ") and sorted(found) == sorted(bs.CORNERS)
+
+
+def test_recorded_pick_against_a_finer_run_of_it_alone(tmp_path, monkeypatch):
+    # The chosen point is simulated again on its own at a quarter of the
+    # sweep's step bound, so a sweep that read the wrong edge, the wrong point
+    # or half the delay would fail.
+    run, chosen, sweep, found = bs.read_results()
+    point = next(point for point in sweep if point.index == chosen)
+    monkeypatch.setattr(bs, "MAX_STEP_PS", bs.MAX_STEP_PS / 4)
+    alone = bs.simulate(TT, [point], tmp_path)[point.index]
+    recorded = found[TT][point.index]
+    for edge, (kept, again) in zip(("rise", "fall"), zip(recorded, alone)):
+        assert abs(kept - again) <= 0.05 * again, f"{edge}: sweep {kept:.1f} ps, alone {again:.1f} ps"
