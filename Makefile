@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------------------
 
 CELLS   := TAP FILL1 FILL2 INV_X1 INV_X4 BUF_X4 TIE_X1 FAM_X1 FAH_X1 FAHN_X1
-CORNERS := tt_025C_1v80 ss_n40C_1v60
+CORNERS := tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95
+# The datasheets and benches read the two corners that the reference figures cover.
+SHEET_CORNERS := tt_025C_1v80 ss_n40C_1v60
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
@@ -113,7 +115,7 @@ $(VERILOG) &: $(LIB) ignis/verilog.py $(WRITERS)
 
 $(DATASHEET) &: $(LIB) $(CHAR) $(SCHEMATICS) doc/reference.csv doc/drive.csv $(SIZING) $(DOCUMENT) \
                 ignis/datasheet.py ignis/reference.py ignis/drive.py ignis/buffer_sizing.py $(WRITERS)
-	$(PYTHON) -m ignis.datasheet $(foreach corner,$(CORNERS),--lib $(corner)=$(VIEWS)/lib/ignis__$(corner).lib) \
+	$(PYTHON) -m ignis.datasheet $(foreach corner,$(SHEET_CORNERS),--lib $(corner)=$(VIEWS)/lib/ignis__$(corner).lib) \
 	    --char $(BUILD)/char --reference doc/reference.csv --drive doc/drive.csv --out $(VIEWS)/doc/datasheet
 
 # ------------------------------------------------------------------------------

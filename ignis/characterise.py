@@ -41,7 +41,7 @@ SETTLED_SHARE = 0.02            # an output this close to its rail has settled
 HELD_NS = 20.0                  # a degraded state's current is read this long after it is entered
 HELD_AVERAGE_NS = 1.0           # over this last part of the hold
 
-LIMITS = ROOT / "signoff" / "ignis.limits.toml"
+CONFIG = ROOT / "signoff" / "ignis.toml"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 SENTINEL = "@screened"
 
@@ -79,18 +79,49 @@ class Corner:
     temp: float
 
 
-def corner(name, path=LIMITS):
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"no limits file at {path}")
-    entries = tomllib.loads(path.read_text()).get("corner", [])
-    for entry in entries:
-        if entry.get("name") == name:
-            try:
-                return Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]))
-            except KeyError as missing:
-                raise CharacteriseError(f"corner {name} in {path} has no {missing}") from None
-    raise CharacteriseError(f"no corner {name} in {path}")
+def configuration_corners(path=CONFIG, root=ROOT):
+    """{name: entry} of every [[corner]] in a sign-off configuration and the files it includes.
+
+    Entries of one name add up, as signoff reads them, so the configuration can
+    give a corner's Liberty file and the locked limits file its conditions. A
+    key given twice with two values fails.
+    """
+    found, seen, pending = {}, set(), [Path(path)]
+    while pending:
+        current = pending.pop(0)
+        if current.resolve() in seen:
+            continue
+        seen.add(current.resolve())
+        if not current.is_file():
+            raise CharacteriseError(f"no configuration file at {current}")
+        try:
+            text = tomllib.loads(current.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise CharacteriseError(f"{current}: {error}") from None
+        included = text.get("include", [])
+        for entry in [included] if isinstance(included, str) else included:
+            pending.append(Path(root) / entry)
+        for entry in text.get("corner", []):
+            name = entry.get("name")
+            if not name:
+                raise CharacteriseError(f"{current}: a [[corner]] has no name")
+            merged = found.setdefault(name, {})
+            for key, value in entry.items():
+                if key in merged and merged[key] != value:
+                    raise CharacteriseError(f"corner {name}: {key} is {merged[key]!r} in one file "
+                                            f"and {value!r} in {current}")
+                merged[key] = value
+    return found
+
+
+def corner(name, path=CONFIG, root=ROOT):
+    entry = configuration_corners(path, root).get(name)
+    if entry is None:
+        raise CharacteriseError(f"no corner {name} in {path} or its includes")
+    try:
+        return Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]))
+    except KeyError as missing:
+        raise CharacteriseError(f"corner {name} in {path} and its includes has no {missing}") from None
 
 
 # ------------------------------------------------------------------------------
@@ -629,11 +660,11 @@ def simulator_seconds():
     return used.ru_utime + used.ru_stime
 
 
-def characterise(cell_name, corner_name, netlist=None, folder=None, limits=LIMITS, integration=SWEEP):
+def characterise(cell_name, corner_name, netlist=None, folder=None, config=CONFIG, integration=SWEEP):
     start = time.monotonic()
     simulated = simulator_seconds()
     cell = load(cell_name)
-    the_corner = corner(corner_name, limits)
+    the_corner = corner(corner_name, config)
     result = {"cell": cell_name, "corner": corner_name, "kind": cell.kind,
               "process": the_corner.process, "vdd": the_corner.vdd, "temperature": the_corner.temp}
     if cell.kind != "logic":
