@@ -239,6 +239,70 @@ def test_unknown_corner_fails():
 
 
 # ------------------------------------------------------------------------------
+# Corners from the configuration and its includes
+# ------------------------------------------------------------------------------
+
+LIMITS_TEXT = """\
+[[corner]]
+name    = "tt_025C_1v80"
+process = "tt"
+vdd     = 1.80
+temp    = 25
+"""
+
+
+def configuration(tmp_path, text, limits=LIMITS_TEXT):
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / "signoff" / "limits.toml").write_text(limits)
+    path = tmp_path / "signoff" / "config.toml"
+    path.write_text('include = "signoff/limits.toml"\n\n' + text)
+    return path
+
+
+def test_corner_defined_only_in_the_configuration(tmp_path):
+    path = configuration(tmp_path, '[[corner]]\nname = "ff_n40C_1v95"\nprocess = "ff"\nvdd = 1.95\ntemp = -40\n'
+                                   'lib = ["lib/ignis__ff_n40C_1v95.lib"]\n')
+    assert ch.corner("ff_n40C_1v95", path, tmp_path) == ch.Corner("ff_n40C_1v95", "ff", 1.95, -40.0)
+    assert ch.corner("tt_025C_1v80", path, tmp_path).vdd == 1.80
+
+
+def test_corner_adds_up_over_the_included_file(tmp_path):
+    path = configuration(tmp_path, '[[corner]]\nname = "tt_025C_1v80"\nlib = ["lib/ignis__tt_025C_1v80.lib"]\n')
+    assert ch.configuration_corners(path, tmp_path)["tt_025C_1v80"]["lib"] == ["lib/ignis__tt_025C_1v80.lib"]
+    assert ch.corner("tt_025C_1v80", path, tmp_path).process == "tt"
+
+
+def test_committed_configuration_holds_the_fast_corner():
+    assert ch.corner("ff_n40C_1v95") == ch.Corner("ff_n40C_1v95", "ff", 1.95, -40.0)
+    assert ch.corner("ss_n40C_1v60").vdd == 1.60
+
+
+def test_corner_given_two_values_fails(tmp_path):
+    path = configuration(tmp_path, '[[corner]]\nname = "tt_025C_1v80"\nvdd = 1.75\n')
+    with pytest.raises(ch.CharacteriseError, match="vdd is 1.75 in one file and 1.8 in .*limits.toml"):
+        ch.corner("tt_025C_1v80", path, tmp_path)
+
+
+def test_corner_without_its_conditions_fails(tmp_path):
+    path = configuration(tmp_path, '[[corner]]\nname = "ff_n40C_1v95"\nlib = ["x.lib"]\n')
+    with pytest.raises(ch.CharacteriseError, match="has no 'process'"):
+        ch.corner("ff_n40C_1v95", path, tmp_path)
+
+
+def test_missing_include_fails(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('include = "signoff/absent.toml"\n')
+    with pytest.raises(ch.CharacteriseError, match="no configuration file at .*absent.toml"):
+        ch.corner("tt_025C_1v80", path, tmp_path)
+
+
+def test_garbled_configuration_fails(tmp_path):
+    path = configuration(tmp_path, "[[corner]\nname = 1\n")
+    with pytest.raises(ch.CharacteriseError, match="config.toml"):
+        ch.corner("tt_025C_1v80", path, tmp_path)
+
+
+# ------------------------------------------------------------------------------
 # Index
 # ------------------------------------------------------------------------------
 
