@@ -31,8 +31,8 @@ MN8 S CLKP MB VGND sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 MP8 S CLKN MB VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 
 * slave inverter, SB = !S
-MN9 SB S VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MP9 SB S VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+MN9 SB S VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MP9 SB S VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 
 * slave NAND, SF = !(SB RESET_B), and feedback gate, closed while CLK is low
 MN10 SF SB XS VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
