@@ -140,150 +140,121 @@ def pwl(events, vdd):
     return f"PWL({' '.join(words)})"
 
 
-def deck(corner_name, sweep, setups, delays=None, schematics=None):
-    """One transient of every point, each with a capture of 1 and of 0 at its own setup.
+def deck(corner_name, point, schematics=None, max_step_ps=None):
+    """One session for one point: its clock-to-Q, then a bisection of each setup.
 
-    setups maps (point index, edge) to the trial setup in ns. With delays None the
-    run measures clock-to-Q; otherwise delays maps (index, edge) to the settled
-    (Q, QN) delays in ps and the run reads each output where the push-out limit ends.
+    Two copies of the flip-flop run side by side, one capturing a 1 at the first
+    edge and one a 0 at the second. A trial passes when Q and QN cross half VDD
+    no later than PUSH_OUT times their settled delay and end at their rails.
+    Every trial alters the D sources in place, so the models load once.
     """
     schematics = schematics or {name: cdl.read(name) for name in (CELL, LOAD)}
     flop, load = schematics[CELL], schematics[LOAD]
-    the_corner, lines = header(corner_name, f"{CELL} setup sweep at {corner_name}")
-    vdd = the_corner.vdd
-    lines += [schematic_netlist(load)] + [variant(flop, point) for point in sweep]
-    lines += [f"Vpower VPWR 0 {vdd:g}", "Vground VGND 0 0",
+    the_corner, lines = header(corner_name, f"{CELL} point {point.index} at {corner_name}")
+    vdd, ramp = the_corner.vdd, ramp_ns() * 1e-9
+    step = f"{max_step_ps or MAX_STEP_PS:g}p"
+    first, second, stop = FIRST_EDGE_NS * 1e-9, SECOND_EDGE_NS * 1e-9, STOP_NS * 1e-9
+    early = D_EARLY_NS * 1e-9
+    lines += [schematic_netlist(load), variant(flop, point),
+              f"Vpower VPWR 0 {vdd:g}", "Vground VGND 0 0",
               f"Vclk clk 0 {pwl([(FIRST_EDGE_NS, 1), (CLOCK_FALL_NS, 0), (SECOND_EDGE_NS, 1)], vdd)}",
-              f"Vreset reset_b 0 {pwl([(RESET_END_NS, 1)], vdd)}"]
-    for point in sweep:
-        k = point.index
-        rise = FIRST_EDGE_NS - setups[(k, "r")]
-        fall = SECOND_EDGE_NS - setups[(k, "f")]
-        lines.append(f"Vd{k}r d{k}r 0 {pwl([(rise, 1)], vdd)}")
-        lines.append(f"Vd{k}f d{k}f 0 {pwl([(D_EARLY_NS, 1), (fall, 0)], vdd)}")
-        for edge in EDGES:
-            tag = f"{k}{edge}"
-            lines.append(instance(f"Xflop{tag}", flop, {"CLK": "clk", "D": f"d{tag}", "RESET_B": "reset_b",
-                                                         "Q": f"q{tag}", "QN": f"qn{tag}"}, f"{CELL}_{k}"))
-            for output in ("q", "qn"):
-                lines += [instance(f"Xload{tag}{output}{j}", load, {"A": f"{output}{tag}", "Y": f"y{tag}{output}{j}"})
-                          for j in range(LOADS)]
+              f"Vreset reset_b 0 {pwl([(RESET_END_NS, 1)], vdd)}",
+              f"Vdr dr 0 {pwl([(FIRST_EDGE_NS - PASSING_NS, 1)], vdd)}",
+              f"Vdf df 0 {pwl([(D_EARLY_NS, 1), (SECOND_EDGE_NS - PASSING_NS, 0)], vdd)}"]
+    for edge in EDGES:
+        lines.append(instance(f"Xflop{edge}", flop, {"CLK": "clk", "D": f"d{edge}", "RESET_B": "reset_b",
+                                                     "Q": f"q{edge}", "QN": f"qn{edge}"}, f"{CELL}_{point.index}"))
+        for output in ("q", "qn"):
+            lines += [instance(f"Xload{edge}{output}{j}", load, {"A": f"{output}{edge}", "Y": f"y{edge}{output}{j}"})
+                      for j in range(LOADS)]
 
-    half = f"{vdd / 2:.6g}"
-    clock_half = {"r": FIRST_EDGE_NS + ramp_ns() / 2, "f": SECOND_EDGE_NS + ramp_ns() / 2}
-    lines += ["", ".control", "set num_threads=1", f"tran {MAX_STEP_PS:g}p {STOP_NS:g}n 0 {MAX_STEP_PS:g}p"]
-    for point in sweep:
+    half, tolerance = f"{vdd / 2:g}", f"{SETTLED_SHARE * vdd:g}"
+    end = f"{stop - 1e-11:.9g}"
+    tran = f"tran {step} {stop:.9g} 0 {step}"
+    clock_half = {"r": first + ramp / 2, "f": second + ramp / 2}
+    # output: its way through half VDD, the clock edge that starts it, the capture
+    ways = {"qr": ("RISE", 1, "r"), "qnr": ("FALL", 1, "r"), "qf": ("FALL", 2, "f"), "qnf": ("RISE", 2, "f")}
+
+    # settled delays at the long end
+    lines += ["", ".control", "set num_threads=1", tran]
+    for name, (way, clock, edge) in ways.items():
+        lines += [f"meas tran d_{name} TRIG v(clk) VAL={half} RISE={clock} TARG v({name}) VAL={half} {way}=1",
+                  f"meas tran e_{name} FIND v({name}) AT={end}",
+                  f"echo \"{point.index}.{name}.delay = $&d_{name}\"",
+                  f"echo \"{point.index}.{name}.end = $&e_{name}\"",
+                  f"let late = {clock_half[edge]:.9g} + {PUSH_OUT:g} * d_{name}",
+                  f"set late_{name} = \"$&late\""]
+    lines += ["destroy all"]
+    for edge in EDGES:
+        lines += [f"set high_{edge} = \"{PASSING_NS * 1e-9:.9g}\"", f"set low_{edge} = \"{FAILING_NS * 1e-9:.9g}\""]
+
+    def trial(values):
+        block = []
         for edge in EDGES:
-            tag = f"{point.index}{edge}"
-            # Q rises at the first edge and falls at the second; QN does the opposite.
-            q_way, qn_way = ("RISE", "FALL") if edge == "r" else ("FALL", "RISE")
-            clock = "RISE=1" if edge == "r" else "RISE=2"
-            measures = [("q_end", f"FIND v(q{tag}) AT={STOP_NS - 0.01:.6g}n"),
-                        ("qn_end", f"FIND v(qn{tag}) AT={STOP_NS - 0.01:.6g}n")]
-            if delays is None:
-                measures += [
-                    ("q", f"TRIG v(clk) VAL={half} {clock} TARG v(q{tag}) VAL={half} {q_way}=1"),
-                    ("qn", f"TRIG v(clk) VAL={half} {clock} TARG v(qn{tag}) VAL={half} {qn_way}=1"),
-                ]
-            else:
-                q_ps, qn_ps = delays[(point.index, edge)]
-                for output, settled in (("q", q_ps), ("qn", qn_ps)):
-                    at = clock_half[edge] + PUSH_OUT * settled / 1000
-                    measures.append((f"{output}_late", f"FIND v({output}{tag}) AT={at:.6g}n"))
-            for name, text in measures:
-                lines += [f"meas tran m_{name} {text}", f"echo \"{tag}.{name} = $&m_{name}\""]
-    lines += [".endc", ".end", ""]
+            block += [f"let setup_{edge} = {values[edge]}", f"set try_{edge} = \"$&setup_{edge}\""]
+        block += [f"let start = {first:.9g} - setup_r", f"let finish = start + {ramp:.9g}",
+                  f"alter @vdr[pwl] = [ 0 0 $&start 0 $&finish {vdd:g} ]",
+                  f"let start = {second:.9g} - setup_f", f"let finish = start + {ramp:.9g}",
+                  f"alter @vdf[pwl] = [ 0 0 {early:.9g} 0 {early + ramp:.9g} {vdd:g} $&start {vdd:g} $&finish 0 ]",
+                  tran]
+        for name in ways:
+            block += [f"meas tran l_{name} FIND v({name}) AT=$late_{name}", f"meas tran e_{name} FIND v({name}) AT={end}"]
+        block += [f"let pass_r = (l_qr gt {half}) * (l_qnr lt {half}) * (abs(e_qr - {vdd:g}) le {tolerance})"
+                  f" * (abs(e_qnr) le {tolerance})",
+                  f"let pass_f = (l_qf lt {half}) * (l_qnf gt {half}) * (abs(e_qf) le {tolerance})"
+                  f" * (abs(e_qnf - {vdd:g}) le {tolerance})"]
+        return block
+
+    # the short end must fail for both captures
+    lines += trial({edge: f"{FAILING_NS * 1e-9:.9g}" for edge in EDGES})
+    lines += [f"echo \"{point.index}.short_r = $&pass_r\"", f"echo \"{point.index}.short_f = $&pass_f\"", "destroy all"]
+    for _ in range(STEPS):
+        lines += trial({edge: f"($high_{edge} + $low_{edge}) / 2" for edge in EDGES})
+        for edge in EDGES:
+            lines += [f"if pass_{edge}", f"set high_{edge} = \"$try_{edge}\"", "else",
+                      f"set low_{edge} = \"$try_{edge}\"", "end"]
+        lines.append("destroy all")
+    lines += [f"echo \"{point.index}.setup_r = $high_r\"", f"echo \"{point.index}.setup_f = $high_f\"",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def expected(sweep, timed):
-    names = ("q_end", "qn_end") + (("q_late", "qn_late") if timed else ("q", "qn"))
-    return [f"{point.index}{edge}.{name}" for point in sweep for edge in EDGES for name in names]
+def expected(point):
+    k = point.index
+    return ([f"{k}.{name}.{what}" for name in ("qr", "qnr", "qf", "qnf") for what in ("delay", "end")]
+            + [f"{k}.short_r", f"{k}.short_f", f"{k}.setup_r", f"{k}.setup_f"])
 
 
 # ------------------------------------------------------------------------------
-# Results of one run
+# Results of one session
 # ------------------------------------------------------------------------------
 
-def _levels_right(values, tag, edge, vdd):
-    """Whether Q and QN end at the captured value's rails."""
-    q_level, qn_level = (vdd, 0.0) if edge == "r" else (0.0, vdd)
-    return (abs(values[f"{tag}.q_end"] - q_level) <= SETTLED_SHARE * vdd
-            and abs(values[f"{tag}.qn_end"] - qn_level) <= SETTLED_SHARE * vdd)
-
-
-def settled(text, sweep, vdd):
-    """{(index, edge): (Q ps, QN ps)} from the run at the passing setup; a capture that fails here fails the sweep."""
+def figures(text, point, vdd):
+    """Figures of one point from its session; a missing or garbled figure, or a bracket that misses, fails."""
     try:
-        values = parse(text, expected(sweep, timed=False))
+        values = parse(text, expected(point))
     except CharacteriseError as error:
         raise SweepError(str(error)) from None
-    found = {}
-    for point in sweep:
-        for edge in EDGES:
-            tag = f"{point.index}{edge}"
-            if not _levels_right(values, tag, edge, vdd):
-                raise SweepError(f"point {point.index}: no capture of {1 if edge == 'r' else 0} "
-                                 f"at a setup of {PASSING_NS:g} ns")
-            q, qn = values[f"{tag}.q"] * 1e12, values[f"{tag}.qn"] * 1e12
-            if q <= 0 or qn <= 0:
-                raise SweepError(f"point {point.index}: a clock-to-output delay is not positive ({q:.1f} ps, {qn:.1f} ps)")
-            found[(point.index, edge)] = (q, qn)
-    return found
-
-
-def captures(text, sweep, vdd):
-    """{(index, edge): whether the capture passed} from a trial run, within the push-out limit."""
-    try:
-        values = parse(text, expected(sweep, timed=True))
-    except CharacteriseError as error:
-        raise SweepError(str(error)) from None
-    found = {}
-    for point in sweep:
-        for edge in EDGES:
-            tag = f"{point.index}{edge}"
-            q_high = values[f"{tag}.q_late"] > vdd / 2
-            qn_high = values[f"{tag}.qn_late"] > vdd / 2
-            in_time = (q_high and not qn_high) if edge == "r" else (qn_high and not q_high)
-            found[(point.index, edge)] = in_time and _levels_right(values, tag, edge, vdd)
-    return found
+    k = point.index
+    for name, level in (("qr", vdd), ("qnr", 0.0), ("qf", 0.0), ("qnf", vdd)):
+        if abs(values[f"{k}.{name}.end"] - level) > SETTLED_SHARE * vdd:
+            raise SweepError(f"point {k}: no capture at a setup of {PASSING_NS:g} ns "
+                             f"({name} ends at {values[f'{k}.{name}.end']:.3g} V)")
+    delays = {name: values[f"{k}.{name}.delay"] * 1e12 for name in ("qr", "qnr", "qf", "qnf")}
+    if min(delays.values()) <= 0:
+        raise SweepError(f"point {k}: a clock-to-output delay is not positive")
+    for edge in EDGES:
+        if values[f"{k}.short_{edge}"] != 0:
+            raise SweepError(f"point {k}: a capture at {FAILING_NS:g} ns passes, so the setup lies outside the bracket")
+    setups = [values[f"{k}.setup_{edge}"] * 1e12 for edge in EDGES]
+    if any(not FAILING_NS * 1000 < setup <= PASSING_NS * 1000 for setup in setups):
+        raise SweepError(f"point {k}: a setup of {max(setups):.1f} ps lies outside the bracket")
+    return Figures(cq=max(delays["qr"], delays["qf"]), cqn=max(delays["qnr"], delays["qnf"]), setup=max(setups))
 
 
 # ------------------------------------------------------------------------------
-# Search
+# Pick
 # ------------------------------------------------------------------------------
-
-def bisect(run, keys, steps=STEPS, passing=PASSING_NS, failing=FAILING_NS):
-    """{key: least passing setup, ns} by bisection of every key at once.
-
-    run(setups) gives {key: passed} for one trial of every key. The bracket's
-    ends are tried first, and a key that fails at the long end or passes at the
-    short end fails the search.
-    """
-    ends = {}
-    for label, value in (("long", passing), ("short", failing)):
-        result = run({key: value for key in keys})
-        for key in keys:
-            if key not in result:
-                raise SweepError(f"{key}: no result from the trial at {value:g} ns")
-        ends[label] = result
-    missed = [key for key in keys if not ends["long"][key] or ends["short"][key]]
-    if missed:
-        raise SweepError(f"the setup of {missed[0]} lies outside {failing:g} to {passing:g} ns")
-    high = {key: passing for key in keys}
-    low = {key: failing for key in keys}
-    for _ in range(steps):
-        middle = {key: (high[key] + low[key]) / 2 for key in keys}
-        result = run(middle)
-        for key in keys:
-            if key not in result:
-                raise SweepError(f"{key}: no result from the trial at {middle[key]:g} ns")
-            if result[key]:
-                high[key] = middle[key]
-            else:
-                low[key] = middle[key]
-    return high
-
 
 def scores(found):
     """{point: score}: at each corner a point's clock-to-Q plus setup over the least of any point, the greater of the corners.
@@ -338,26 +309,21 @@ def _ngspice(folder, name, text):
     return output
 
 
-def simulate(corner_name, sweep, folder=WORK):
-    """{point index: Figures} at one corner."""
+def simulate_point(corner_name, point, folder=WORK, max_step_ps=None):
     folder = Path(folder) / corner_name
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = corner(corner_name).vdd
-    keys = [(point.index, edge) for point in sweep for edge in EDGES]
-    delays = settled(_ngspice(folder, "settled", deck(corner_name, sweep, {key: PASSING_NS for key in keys})), sweep, vdd)
-    trials = iter(range(1000))
+    text = _ngspice(folder, f"point{point.index}", deck(corner_name, point, max_step_ps=max_step_ps))
+    return figures(text, point, corner(corner_name).vdd)
 
-    def run(setups):
-        text = _ngspice(folder, f"trial{next(trials)}", deck(corner_name, sweep, setups, delays))
-        return captures(text, sweep, vdd)
 
-    setups = bisect(run, keys)
-    found = {}
-    for point in sweep:
-        k = point.index
-        found[k] = Figures(cq=max(delays[(k, edge)][0] for edge in EDGES),
-                           cqn=max(delays[(k, edge)][1] for edge in EDGES),
-                           setup=max(setups[(k, edge)] for edge in EDGES) * 1000)
+def simulate(sweep, folder=WORK, workers=2):
+    """{corner: {point index: Figures}}, one ngspice session a point and corner, two at a time."""
+    tasks = [(name, point) for name in CORNERS for point in sweep]
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(lambda task: simulate_point(*task, folder), tasks))
+    found = {name: {} for name in CORNERS}
+    for (name, point), result in zip(tasks, results):
+        found[name][point.index] = result
     return found
 
 
@@ -494,7 +460,6 @@ def read_results(path=RESULTS):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ignis.flop_sizing")
     parser.add_argument("what", choices=["run", "show", "function"])
-    parser.add_argument("--corner", choices=CORNERS, help="run one corner only, for trials; nothing is written")
     parser.add_argument("--out", type=Path, default=RESULTS)
     args = parser.parse_args(argv)
     try:
@@ -505,16 +470,10 @@ def main(argv=None):
                 print(f"{name}: {'pass' if not faults else '; '.join(faults)}")
                 failed |= bool(faults)
             return 1 if failed else 0
-        if args.what == "run" and args.corner:
-            for index, figures in sorted(simulate(args.corner, points()).items()):
-                print(index, figures)
-            return 0
         if args.what == "run":
             run = run_line()
             sweep = points()
-            # One ngspice at a time per corner, the corners side by side
-            with ThreadPoolExecutor(len(CORNERS)) as pool:
-                found = dict(zip(CORNERS, pool.map(lambda name: simulate(name, sweep), CORNERS)))
+            found = simulate(sweep)
             chosen = write_results(args.out, sweep, found, run)
         else:
             run, chosen, sweep, found = read_results(args.out)
