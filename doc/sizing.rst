@@ -1239,3 +1239,203 @@ BUF_X4 to the chosen widths. It also simulates the chosen point again on its
 own at tt_025C_1v80 with a 0.5 ps bound on the step, which must agree within
 5%. At commit 4f1a65e's schematics that run gave 143.15 ps rising and
 137.21 ps falling, against the recorded 143.2 ps and 137.2 ps.
+
+14 DFFR_X1 circuit
+==================
+
+DFFR_X1 is a static master-slave flip-flop of 28 devices that captures D on
+the rising edge of CLK. Two inverters give CLKN and CLKP from the one CLK pin.
+The master is a transmission gate (MN3, MP3) that is open while CLK is low,
+into node M, a NAND of M and RESET_B that gives MB, and a feedback inverter
+and transmission gate (MN6, MP6, MN7, MP7) that close the loop while CLK is
+high. The slave is a transmission gate (MN8, MP8) from MB into node S, open
+while CLK is high, an inverter from S to SB, and a NAND of SB and RESET_B
+whose output SF returns to S through a transmission gate (MN12, MP12) that is
+closed while CLK is low. Q is the inverse of S and QN the inverse of SB, each
+through an output inverter of its own, so no output load sits on a storage
+node. A low RESET_B drives MB and SF high, which clears both latches at either
+clock level. Every device is sky130_fd_pr__nfet_01v8 or
+sky130_fd_pr__pfet_01v8 with L = 0.15 um.
+
+The function of the schematic was checked in ngspice at both corners by
+``python3 -m ignis.flop_sizing function``, which captures a 1 and a 0, then
+asserts RESET_B for 0.8 ns while CLK is high and for 1 ns while CLK is low,
+and reads Q and QN at ten points against their rails within 10% of VDD. Both
+corners pass with the chosen widths.
+
+15 DFFR_X1 sizing
+=================
+
+Four groups of devices set the clock-to-Q and setup times, and each was swept
+over the (nfet, pfet) widths in um given in the table below. The other
+devices only hold a state, and stay at the least width of 0.42 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Group
+     - Devices
+     - Widths (nfet/pfet, um)
+   * - clock
+     - MN1, MN2 / MP1, MP2
+     - 0.42/0.65, 0.65/1.00
+   * - input
+     - MN3 / MP3
+     - 0.42/0.42, 0.55/0.65, 0.81/1.00
+   * - driver
+     - MN4, MN5, MN8 / MP4, MP5, MP8
+     - 0.55/0.65, 0.65/0.84, 0.81/1.00
+   * - output
+     - MN9, MN13, MN14 / MP9, MP13, MP14
+     - 0.65/1.00, 0.81/1.415
+
+The driver group is the master NAND with the slave's input gate, which
+together carry MB into S, and the output group holds the slave inverter with
+the two output inverters, because SB drives QN. The 36 points of the full
+product were simulated on the schematics with the kit's models. CLK, D and
+RESET_B are ideal ramps of 0.05 ns (20% to 80%), and Q and QN are each loaded
+by the A inputs of four INV_X1. Two copies of the point run side by side, one
+capturing a 1 at a first rising edge and one a 0 at a second, with a 10 ps
+bound on the step and Gear integration.
+
+Clock-to-Q is taken at 50% from CLK to Q, and clock-to-QN likewise, each the
+worse of its two edges, with D set up 0.4 ns ahead. Setup is the least time
+from D's 50% point to CLK's at which both outputs reach their new rails and
+cross 50% no later than 1.1 times their settled delay. It is found by
+bisection, in the same ngspice session, over -0.1 ns to 0.4 ns in 9 steps
+(about 1 ps), with both captures bisected at once. The short end must fail
+and the long end pass, or the run fails. The figure of a point is the worse
+of clock-to-Q and clock-to-QN plus the worse setup, and at each corner it is
+divided by the least figure of any point. The score is the greater of the two
+ratios, the point of least score is chosen, and a tie within 0.5% goes to
+the point of least total width.
+
+The table below gives the eight points of best score and the starting sizes.
+Widths are in the order clock / input / driver / output, delays in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 8 7 8 8 7 8
+
+   * - Point
+     - Widths (um)
+     - tt CLK to Q
+     - tt CLK to QN
+     - tt setup
+     - ss CLK to Q
+     - ss CLK to QN
+     - ss setup
+     - Score
+   * - 34 (chosen)
+     - 0.65/1.00 / 0.81/1.00 / 0.81/1.00 / 0.65/1.00
+     - 174.4
+     - 206.2
+     - 13.3
+     - 247.0
+     - 309.6
+     - 19.1
+     - 1.000
+   * - 28
+     - 0.65/1.00 / 0.55/0.65 / 0.81/1.00 / 0.65/1.00
+     - 170.4
+     - 203.8
+     - 18.2
+     - 242.8
+     - 307.4
+     - 27.9
+     - 1.020
+   * - 35
+     - 0.65/1.00 / 0.81/1.00 / 0.81/1.00 / 0.81/1.42
+     - 178.0
+     - 207.7
+     - 13.3
+     - 268.6
+     - 320.1
+     - 17.2
+     - 1.026
+   * - 29
+     - 0.65/1.00 / 0.55/0.65 / 0.81/1.00 / 0.81/1.42
+     - 175.1
+     - 205.0
+     - 18.2
+     - 265.4
+     - 317.0
+     - 25.0
+     - 1.040
+   * - 16
+     - 0.42/0.65 / 0.81/1.00 / 0.81/1.00 / 0.65/1.00
+     - 192.8
+     - 216.1
+     - 11.3
+     - 287.4
+     - 325.8
+     - 17.2
+     - 1.044
+   * - 22
+     - 0.65/1.00 / 0.42/0.42 / 0.81/1.00 / 0.65/1.00
+     - 168.1
+     - 202.7
+     - 22.1
+     - 241.6
+     - 306.0
+     - 38.7
+     - 1.049
+   * - 10
+     - 0.42/0.65 / 0.55/0.65 / 0.81/1.00 / 0.65/1.00
+     - 186.8
+     - 213.3
+     - 16.2
+     - 277.1
+     - 322.8
+     - 25.0
+     - 1.058
+   * - 32
+     - 0.65/1.00 / 0.81/1.00 / 0.65/0.84 / 0.65/1.00
+     - 183.1
+     - 215.7
+     - 12.3
+     - 269.1
+     - 332.6
+     - 16.2
+     - 1.061
+   * - 6 (start)
+     - 0.42/0.65 / 0.55/0.65 / 0.55/0.65 / 0.65/1.00
+     - 205.7
+     - 241.5
+     - 13.3
+     - 332.5
+     - 394.4
+     - 17.2
+     - 1.252
+
+Point 34 has the least figure at both corners, 219.5 ps at tt_025C_1v80 and
+328.7 ps at ss_n40C_1v60, 14% and 20% below the starting sizes (point 6). QN
+is the slower output at every point, by 23 ps to 65 ps, because it follows S
+through two inverters. Setup is small beside clock-to-Q (13.3 ps and 19.1 ps),
+and a wider input gate shortens it most: at the chosen clock, driver and
+output widths the input gate at 0.42/0.42 um gave 38.7 ps at ss_n40C_1v60.
+The larger output group loses at both corners, since S then carries the
+bigger load. The input, driver and clock groups stand at the top of their
+lists. The driver's nfet is at its band, and a wider pfet or clock inverter
+was not tried, so a second sweep should extend those lists.
+
+16 DFFR_X1 run
+==============
+
+The sweep ran at commit 9960533 on the 8-core machine, held to cores 4 and 5,
+two ngspice sessions at a time, one a point and corner, while other work
+shared the machine. It took 8 minutes 42 seconds. The result is committed in
+doc/sizing/DFFR_X1.tsv, headed by the commit of the run, and the chosen
+widths stand in cdl/DFFR_X1.cdl.
+
+.. code-block:: sh
+
+   taskset -c 4,5 python3 -m ignis.flop_sizing run
+
+The sweep is not part of CI. tests/test_flop_sizing.py holds the pick in both
+orders, the reading of a session's output and of the results file, a bracket
+that misses, and the schematic to the chosen widths. It also simulates the
+chosen point again on its own at tt_025C_1v80 with a 2.5 ps bound on the
+step, which must agree within 5%, and runs the function check at both
+corners.
