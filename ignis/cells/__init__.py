@@ -5,7 +5,7 @@
 import importlib
 from dataclasses import dataclass, field
 
-NAMES = ["TAP", "FILL1", "FILL2", "INV_X1", "INV_X4", "BUF_X4", "TIE_X1", "FAM_X1", "FAH_X1", "FAHN_X1"]
+NAMES = ["TAP", "FILL1", "FILL2", "INV_X1", "INV_X4", "BUF_X4", "TIE_X1", "FAM_X1", "FAH_X1", "FAHN_X1", "DFFR_X1"]
 
 
 class CellError(Exception):
