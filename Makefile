@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 CELLS   := TAP FILL1 FILL2 INV_X1 INV_X4 BUF_X4 TIE_X1 FAM_X1 FAH_X1 FAHN_X1
+# Flip-flops of CELLS, characterised by the sequential searches
+FLOPS   :=
 CORNERS := tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95
 # The datasheets and benches read the two corners that the reference figures cover.
 SHEET_CORNERS := tt_025C_1v80 ss_n40C_1v60
@@ -98,6 +100,13 @@ $(BUILD)/char/%/$(1).json: $(BUILD)/extracted/%.spice $(CHARACTER)
 endef
 
 $(foreach corner,$(CORNERS),$(eval $(call characterise,$(corner))))
+
+define sequential
+$(BUILD)/char/$(1)/$(2).json: $(BUILD)/extracted/$(1).spice cdl/$(1).cdl $(CHARACTER) ignis/sequential.py
+	$$(call timed,characterise $(1) $(2),$(PYTHON) -m ignis.sequential $(1) $(2))
+endef
+
+$(foreach flop,$(FLOPS),$(foreach corner,$(CORNERS),$(eval $(call sequential,$(flop),$(corner)))))
 
 # ------------------------------------------------------------------------------
 # Liberty, Verilog and datasheets

@@ -327,7 +327,148 @@ of the slower state. On b633f78 the largest deviation was 0.84%
 (fall_transition at 0.01 ns and 0.0005 pF, ss_n40C_1v60, 69.74 ps against
 69.16 ps).
 
-4 Outlook
+4 Three corners
+===============
+
+From Release 2 every cell is characterised at ff_n40C_1v95 as well. The
+times below come from ``make -j2 update`` on the views of commit 68d244d,
+held to cores 6 and 7 of this 8-core machine by ``taskset`` while other work
+ran on its other cores. During the ff_n40C_1v95 runs of the adders a trial
+flip-flop run shared core 7, so the CPU time of each ngspice session, in
+parentheses after the wall time, is the fairer figure. TAP, FILL1 and FILL2
+need no simulation and took under 0.1 s at each corner. The committed
+Liberty of tt_025C_1v80 and ss_n40C_1v60 came out of this run unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 23 23 24
+
+   * - Cell
+     - Transients
+     - tt_025C_1v80
+     - ss_n40C_1v60
+     - ff_n40C_1v95
+   * - INV_X1
+     - 36
+     - 13.3 s (11.1 s)
+     - 23.2 s (11.7 s)
+     - 8.6 s (6.8 s)
+   * - INV_X4
+     - 36
+     - 14.4 s (11.3 s)
+     - 19.8 s (11.6 s)
+     - 11.7 s (7.6 s)
+   * - BUF_X4
+     - 36
+     - 17.6 s (12.3 s)
+     - 11.5 s (8.6 s)
+     - 12.8 s (8.0 s)
+   * - TIE_X1
+     - 0
+     - 15.3 s (9.8 s)
+     - 15.9 s (7.9 s)
+     - 10.2 s (6.5 s)
+   * - FAM_X1
+     - 432
+     - 162.2 s (113.1 s)
+     - 206.7 s (112.7 s)
+     - 152.7 s (103.1 s)
+   * - FAH_X1
+     - 432
+     - 125.4 s (91.9 s)
+     - 114.9 s (96.1 s)
+     - 122.8 s (79.0 s)
+   * - FAHN_X1
+     - 432
+     - 133.5 s (97.6 s)
+     - 124.6 s (77.6 s)
+     - 82.5 s (73.5 s)
+
+The fast corner adds 285 s of ngspice CPU time, 4.7 core-minutes, of which
+the three adders take 256 s. All cells at the three corners take 958 s,
+16.0 core-minutes, against the plan's 22.5 for the adders and about 2 for
+the other cells. ``signoff run signoff/ignis.toml`` on commit c79411b passed
+rebuilt, liberty (150 items, 48 of them at ff_n40C_1v95) and arcs (527
+items, 176 at ff_n40C_1v95), and ended SIGNOFF OPEN with every failure on
+signoff/pending. It took 478 s in arcs and 589 s in spec on the same two
+cores.
+
+5 Flip-flop searches
+====================
+
+ignis.sequential characterises a D flip-flop with active-low clear in one
+ngspice session a corner, taking one transient at a time so that each probe
+can follow the last. A probe is one transient of a search. The rise and fall
+searches of setup and of hold run in one transient each, and recovery and
+removal share one. A search takes 12 bisection steps over -1 to 1 ns at its
+first table point and 8 steps over a 50 ps bracket at the others, starting
+from the plane through three searched neighbours where they are known, or
+else from one neighbour. A bracket in which every probe gives the same
+result is widened once to -1 to 1 ns, and a second miss stops the run. The
+last two steps of a bisection hold the time step to 2 ps over the edges that
+decide the probe, by the corners of a dummy source, and the other steps take
+at most 50 ps with trtol 1.
+
+The cell DFFR_X1 was not drawn yet, so the searches were run on a stand-in
+flip-flop of 28 devices from its schematic (tests/cases/dffr_standin.spice),
+at the constraint load of 1.5 fF. Each run also holds the 72 transients of
+the clock-to-Q and reset delay tables over the 6 by 6 grid. The figures
+below come from the working tree of this change (ignis.sequential as
+committed with it), one core each under ``taskset -c 7`` while other work
+shared that core, and give CPU time.
+
+The searches of each corner are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 24 28
+
+   * - Corner
+     - Transients
+     - Probes
+     - ngspice CPU time
+     - CPU time a probe
+   * - tt_025C_1v80
+     - 580
+     - 504
+     - 192.7 s
+     - 0.338 s (0.241 s in an earlier run of the same searches)
+   * - ss_n40C_1v60
+     - 628
+     - 552
+     - 213.8 s
+     - 0.345 s
+   * - ff_n40C_1v95
+     - 568
+     - 492
+     - 203.9 s
+     - 0.362 s
+
+The three corners take 610 s, 10.2 core-minutes, for one flip-flop. The
+probe cost is above the plan's 0.3 s at every corner in these runs. The same
+searches at tt_025C_1v80 cost 0.241 s a probe in an earlier run on the same
+core with less other work on the machine, so the figure moves by a third
+with the machine's load. A fine probe costs about twice a coarse one,
+because the dummy source's corners each restart the step control.
+
+The cost of a probe is the CPU time of the search transients over their
+count. Without a miss, the three paired constraint searches would take 76
+probes each and the three widths 28 each, 312 in all. The runs took 492 to
+552, because the slews 0.01, 0.2 and 1.5 ns lie far apart, so at 15 to 20 of
+the 30 neighbour points a corner (a pair of searches counted once) a search
+missed its 50 ps bracket and widened to the full range.
+
+The same characteriser was run once on DFFR_X1 as drawn at commit 06f1214
+of its own branch, merged into a scratch copy of this one and extracted by
+``signoff extract`` with RC parasitics, at tt_025C_1v80 on core 6 while other
+work shared the machine. It took 592 transients, 516 of them probes, and
+449.5 s of ngspice CPU time, 0.774 s a probe, so the extracted cell costs
+more than twice the stand-in a probe and about 22 core-minutes at three
+corners. The probe cost is therefore the open item of this step, to be cut
+by simulator settings first, in the order that the plan's budget section
+gives.
+
+6 Outlook
 =========
 
 At the CI figures of section 2, the three adders cost 9.6 core-minutes at 2

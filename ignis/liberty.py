@@ -14,6 +14,8 @@ from .cells import NAMES, load
 CHARACTERISED = ROOT / "build" / "char"
 TABLE = "delay_6x6"
 ENERGY = "energy_6x6"
+CONSTRAINT = "constraint_3x3"
+WIDTH = "width_3"
 
 
 class LibertyError(Exception):
@@ -68,7 +70,7 @@ def table(lines, name, template_name, slews, loads, values, indent):
     lines.append(f"{pad}}}")
 
 
-def header(corner, vdd, temperature, slews, loads):
+def header(corner, vdd, temperature, slews, loads, constraint_slews=None):
     name = f"ignis__{corner}"
     lines = [
         "/* " + "-" * 76,
@@ -124,6 +126,17 @@ def header(corner, vdd, temperature, slews, loads):
                   "    variable_2 : total_output_net_capacitance;",
                   f"    index_1 ({row(slews)});",
                   f"    index_2 ({row(loads)});",
+                  "  }"]
+    if constraint_slews:
+        lines += [f"  lu_table_template ({CONSTRAINT}) {{",
+                  "    variable_1 : related_pin_transition;",
+                  "    variable_2 : constrained_pin_transition;",
+                  f"    index_1 ({row(constraint_slews)});",
+                  f"    index_2 ({row(constraint_slews)});",
+                  "  }",
+                  f"  lu_table_template ({WIDTH}) {{",
+                  "    variable_1 : related_pin_transition;",
+                  f"    index_1 ({row(constraint_slews)});",
                   "  }"]
     return lines
 
@@ -185,9 +198,91 @@ def logic_cell(lines, result, area):
     lines.append("  }")
 
 
+# ------------------------------------------------------------------------------
+# Flip-flops
+# ------------------------------------------------------------------------------
+
+def transposed(rows):
+    """A table by constrained-pin rows as Liberty's related_pin_transition rows."""
+    return [list(column) for column in zip(*rows)]
+
+
+def one_row(lines, name, template_name, index, values, indent):
+    pad = " " * indent
+    lines += [f"{pad}{name} ({template_name}) {{", f"{pad}  index_1 ({row(index)});",
+              f"{pad}  values ({row(values)});", f"{pad}}}"]
+
+
+def flop_cell(lines, result, area):
+    """A D flip-flop with active-low clear: the ff group, its arcs, constraints and widths."""
+    slews, loads = result["slews_ns"], result["loads_pf"]
+    pins = result["pins"]
+    index = result["constraint_slews_ns"]
+    lines += [f"  cell ({result['cell']}) {{", f"    area : {number(area)};"]
+    pg_pins(lines)
+    lines += ["    ff (IQ, IQN) {",
+              f"      next_state : \"{pins['data']}\";",
+              f"      clocked_on : \"{pins['clock']}\";",
+              f"      clear      : \"!{pins['reset']}\";",
+              "    }"]
+
+    def capacitance(pin):
+        value = result["capacitance_pf"][pin]
+        return (value["rise"] + value["fall"]) / 2 if isinstance(value, dict) else value
+
+    constraints = result["constraints"]
+    widths = result["widths"]
+    for pin in (pins["data"], pins["clock"], pins["reset"]):
+        lines += [f"    pin ({pin}) {{",
+                  "      direction          : input;",
+                  f"      capacitance        : {number(capacitance(pin))};",
+                  f"      max_transition     : {number(slews[-1])};",
+                  "      related_power_pin  : VPWR;",
+                  "      related_ground_pin : VGND;"]
+        if pin == pins["clock"]:
+            lines.append("      clock              : true;")
+            lines += ["      timing () {", f"        related_pin : \"{pin}\";", "        timing_type : min_pulse_width;"]
+            one_row(lines, "rise_constraint", WIDTH, index, widths["clock_high"], 8)
+            one_row(lines, "fall_constraint", WIDTH, index, widths["clock_low"], 8)
+            lines.append("      }")
+        if pin == pins["reset"]:
+            lines += ["      timing () {", f"        related_pin : \"{pin}\";", "        timing_type : min_pulse_width;"]
+            one_row(lines, "fall_constraint", WIDTH, index, widths["reset_low"], 8)
+            lines.append("      }")
+        kinds = ("setup", "hold") if pin == pins["data"] else ("recovery", "removal") if pin == pins["reset"] else ()
+        for kind in kinds:
+            lines += ["      timing () {", f"        related_pin : \"{pins['clock']}\";",
+                      f"        timing_type : {kind}_rising;"]
+            for edge in ("rise", "fall"):
+                if edge in constraints[kind]:
+                    table(lines, f"{edge}_constraint", CONSTRAINT, index, index,
+                          transposed(constraints[kind][edge]), 8)
+            lines.append("      }")
+        lines.append("    }")
+
+    for pin, state in ((pins["q"], "IQ"), (pins["qn"], "IQN")):
+        lines += [f"    pin ({pin}) {{",
+                  "      direction          : output;",
+                  f"      function           : \"{state}\";",
+                  f"      max_capacitance    : {number(loads[-1])};",
+                  "      related_power_pin  : VPWR;",
+                  "      related_ground_pin : VGND;"]
+        for arc in (a for a in result["arcs"] if a["output"] == pin):
+            lines += ["      timing () {",
+                      f"        related_pin  : \"{arc['input']}\";",
+                      f"        timing_sense : {arc['sense']};",
+                      f"        timing_type  : {arc['type']};"]
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                if name in arc:
+                    table(lines, name, TABLE, slews, loads, arc[name], 8)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+
+
 def write(corner, results, lef_folder=None):
     """Liberty text of one corner from the cells' characterisation results."""
-    logic = [r for r in results if r["kind"] == "logic"]
+    logic = [r for r in results if r["kind"] in ("logic", "flop")]
     if not logic:
         raise LibertyError(f"{corner}: no characterised logic cell, so no table index")
     first = logic[0]
@@ -201,10 +296,17 @@ def write(corner, results, lef_folder=None):
         if (result["slews_ns"], result["loads_pf"]) != (first["slews_ns"], first["loads_pf"]):
             raise LibertyError(f"{result['cell']}: table index unlike {first['cell']}'s")
 
-    lines = header(corner, first["vdd"], first["temperature"], first["slews_ns"], first["loads_pf"])
+    flops = [r for r in results if r["kind"] == "flop"]
+    for result in flops:
+        if result["constraint_slews_ns"] != flops[0]["constraint_slews_ns"]:
+            raise LibertyError(f"{result['cell']}: constraint index unlike {flops[0]['cell']}'s")
+    lines = header(corner, first["vdd"], first["temperature"], first["slews_ns"], first["loads_pf"],
+                   flops[0]["constraint_slews_ns"] if flops else None)
     for result in results:
         lines.append("")
-        if result["kind"] == "logic":
+        if result["kind"] == "flop":
+            flop_cell(lines, result, lef_area(result["cell"], lef_folder))
+        elif result["kind"] == "logic":
             logic_cell(lines, result, lef_area(result["cell"], lef_folder))
         else:
             lines += [f"  cell ({result['cell']}) {{", f"    area : {number(site_area(result['cell']))};"]

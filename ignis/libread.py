@@ -255,6 +255,28 @@ class Library:
             rows = [list(column) for column in zip(*rows)]
         return Table(axes[0], axes[1], rows)
 
+    def constraint(self, group):
+        """A constraint or width table as (index_1, index_2, rows), whatever its template's variables."""
+        where = f"{self.path}:{group.line}: {group.kind}"
+        template = self.templates.get(group.name)
+        if template is None:
+            raise LibertyError(f"{where} uses the unknown template '{group.name}'")
+        axes = []
+        for number in (1, 2):
+            if template.get(f"variable_{number}") is None:
+                continue
+            index = group.complex.get(f"index_{number}") or template.complex.get(f"index_{number}")
+            if not index:
+                raise LibertyError(f"{where}: no index_{number}")
+            axes.append(_numbers(index[0], where))
+        rows = [_numbers([text], where) for text in _arguments(group, "values", where)]
+        if len(axes) == 1:
+            rows = [[value] for row in rows for value in row]
+            axes.append([0.0])
+        if len(axes) != 2 or [len(row) for row in rows] != [len(axes[1])] * len(axes[0]):
+            raise LibertyError(f"{where}: values do not fill the index")
+        return axes[0], axes[1], rows
+
 
 def _unit(text, base, path):
     found = re.fullmatch(r"\s*([\d.]+)\s*([fpnum]?)" + base + r"\s*", text or "")

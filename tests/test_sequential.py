@@ -1,0 +1,300 @@
+# ------------------------------------------------------------------------------
+# test_sequential.py    Flip-flop search and probe tests
+# ------------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import pytest
+
+from ignis import characterise as ch
+from ignis import liberty
+from ignis import sequential as sq
+
+CASES = Path(__file__).parent / "cases"
+STANDIN = CASES / "dffr_standin.spice"
+FLOP = sq.Flop("dffr_standin", ("D", "CLK", "RESET_B", "Q", "QN", "VPWR", "VGND"))
+
+
+def threshold_probe(threshold):
+    return lambda value: value >= threshold
+
+
+def run(search, passes):
+    while not search.done:
+        value, _ = search.probe()
+        search.record(passes(value))
+    return search.value
+
+
+# ------------------------------------------------------------------------------
+# Bracket rules
+# ------------------------------------------------------------------------------
+
+def test_first_point_takes_twelve_steps_over_two_ns():
+    search = sq.first_search("setup")
+    found = run(search, threshold_probe(0.2371))
+    assert search.probes == 12
+    assert 0.2371 <= found <= 0.2371 + 2.0 / 2 ** 12
+
+
+def test_neighbour_takes_eight_steps_within_a_fifty_ps_bracket():
+    search = sq.neighbour_search("setup", 0.240)
+    found = run(search, threshold_probe(0.2371))
+    assert search.probes == 8
+    assert 0.2371 <= found <= 0.2371 + 0.0004
+
+
+def test_bracket_that_misses_once_widens_to_the_first_range():
+    search = sq.neighbour_search("hold", 0.300)
+    found = run(search, threshold_probe(-0.4125))
+    assert search.widened and search.probes == 8 + 12
+    assert -0.4125 <= found <= -0.4125 + 2.0 / 2 ** 12
+
+
+@pytest.mark.parametrize("threshold", [1.5, -1.5])
+def test_bracket_that_misses_twice_fails(threshold):
+    search = sq.neighbour_search("setup", 0.100)
+    with pytest.raises(ch.CharacteriseError, match="missed"):
+        run(search, threshold_probe(threshold))
+    assert search.widened
+
+
+def test_first_point_that_misses_fails():
+    with pytest.raises(ch.CharacteriseError, match="every probe passed again"):
+        run(sq.first_search("setup"), threshold_probe(-1.2))
+
+
+@pytest.mark.parametrize("threshold", [0.0, 0.00013, -0.00021])
+def test_entry_at_a_zero_crossing_is_found_to_four_tenths_of_a_ps(threshold):
+    # The neighbour's result was 5 ps, as in the kit's dfrtp_1 hold table.
+    search = sq.neighbour_search("hold", 0.005)
+    found = run(search, threshold_probe(threshold))
+    assert threshold <= found <= threshold + 0.0004
+    assert threshold_probe(threshold)(found)
+    assert not threshold_probe(threshold)(found - 0.0004)
+
+
+def test_last_two_steps_are_fine():
+    search = sq.neighbour_search("setup", 0.1)
+    flags = []
+    while not search.done:
+        value, fine = search.probe()
+        flags.append(fine)
+        search.record(value >= 0.09)
+    assert flags == [False] * 6 + [True] * 2
+
+
+def test_pulse_search_starts_at_its_ramp():
+    ramp = sq.ramp_ns(1.5)
+    search = sq.pulse_search("clock_high", ramp)
+    values = []
+    while not search.done:
+        value, _ = search.probe()
+        values.append(value)
+        search.record(value >= ramp + 0.8)
+    assert min(values) > ramp and search.value == pytest.approx(ramp + 0.8, abs=2.0 / 2 ** 12)
+
+
+def test_pulse_neighbour_carries_the_change_in_ramp():
+    search = sq.pulse_search("clock_high", 2.5, previous=(0.5, 0.3333))
+    value, _ = search.probe()
+    assert value == pytest.approx(0.5 + 2.5 - 0.3333)
+
+
+def test_pulse_that_passes_at_its_ramp_is_tabled_at_the_ramp():
+    search = sq.pulse_search("reset_low", 2.5)
+    assert run(search, lambda value: True) == pytest.approx(2.5, abs=2.0 / 2 ** 12)
+
+
+def test_pulse_that_never_passes_fails():
+    with pytest.raises(ch.CharacteriseError, match="every probe failed"):
+        run(sq.pulse_search("reset_low", 0.0167), lambda value: False)
+
+
+def test_worse_of_two_in_either_order():
+    assert sq.worse(0.120, 0.095) == 0.120
+    assert sq.worse(0.095, 0.120) == 0.120
+    assert sq.worse(-0.010, -0.030) == -0.010
+    assert sq.worse(-0.030, -0.010) == -0.010
+
+
+def test_searches_side_by_side_share_transients():
+    rise, fall = sq.first_search("rise"), sq.neighbour_search("fall", 0.1)
+    calls = []
+
+    def probe(values):
+        calls.append(sorted(values))
+        return {name: value >= (0.2 if name == "rise" else 0.09) for name, (value, _) in values.items()}
+
+    assert sq.run_together([rise, fall], probe) == 12
+    assert calls[0] == ["fall", "rise"] and calls[-1] == ["rise"]
+
+
+def test_probe_without_a_result_fails():
+    with pytest.raises(ch.CharacteriseError, match="gave no result"):
+        sq.run_together([sq.first_search("rise")], lambda values: {})
+
+
+def test_table_order_walks_neighbours():
+    order = sq.table_order(3, 3)
+    assert len(set(order)) == 9 and order[0] == (0, 0)
+    found = {}
+    for point in order:
+        assert found == {} or sq.neighbour(point, found) is not None
+        found[point] = 0.0
+
+
+# ------------------------------------------------------------------------------
+# Probes of the stand-in flip-flop
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def prober(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("probe")
+    session = sq.Prober(FLOP, ch.corner("tt_025C_1v80"), STANDIN, folder)
+    yield session
+    session.close()
+
+
+def settled(prober):
+    return [{key: value[0] for key, value in sq.clock_delays(prober, slew, sq.CONSTRAINT_LOAD_PF)[0].items()}
+            for slew in sq.CONSTRAINT_SLEWS_NS]
+
+
+def setup_probe(prober, reference, rise, fall, fine=False):
+    schedule = sq.Schedule(FLOP)
+    for value, edge in ((rise, 1), (fall, 0)):
+        sq.constraint_window(schedule, "setup", edge, value, sq.ramp_ns(0.2), sq.ramp_ns(0.2), reference[1])
+    return prober.verdicts(schedule, prober.run(schedule, fine))
+
+
+def test_setup_passes_long_and_fails_short(prober):
+    reference = settled(prober)
+    assert setup_probe(prober, reference, 0.8, 0.8) == {"setup.rise": True, "setup.fall": True}
+    assert setup_probe(prober, reference, -0.8, -0.8) == {"setup.rise": False, "setup.fall": False}
+    assert setup_probe(prober, reference, 0.8, -0.8) == {"setup.rise": True, "setup.fall": False}
+
+
+def test_neighbour_search_runs_eight_probes_and_reports_their_cost(prober):
+    # One neighbour search of setup, rise and fall side by side, as a table runs it. The
+    # cost is printed for doc/budget.rst and gates nothing, since limits are counts.
+    reference = settled(prober)
+    searches = [sq.neighbour_search("rise", 0.05), sq.neighbour_search("fall", 0.05)]
+
+    def probe(values):
+        rise, fall = (values.get(name, (0.5, False)) for name in ("rise", "fall"))
+        verdict = setup_probe(prober, reference, rise[0], fall[0], rise[1] or fall[1])
+        return {name: verdict[f"setup.{name}"] for name in values}
+
+    start = prober.cpu_seconds()
+    count = sq.run_together(searches, probe)
+    cost = (prober.cpu_seconds() - start) / count
+    print(f"probe cost {cost:.3f} s of CPU over {count} transients")
+    assert count == 8
+    assert cost > 0
+
+
+def test_missing_measurement_fails_the_run(prober):
+    schedule = sq.Schedule(FLOP)
+    schedule.capture(1, 0.02, 0.02)
+    schedule.measures = [("never", "TRIG v(q) VAL=0.9 RISE=5 TARG v(qn) VAL=0.9 RISE=5")]
+    with pytest.raises(ch.CharacteriseError):
+        prober.run(schedule)
+
+
+def test_garbled_measurement_fails(prober):
+    with pytest.raises(ch.CharacteriseError, match="garbled"):
+        ch.parse("p1.0 = 1.2.3\n", ["p1.0"])
+
+
+def test_neighbour_carries_the_plane_of_three_searched_points():
+    found = {(0, 0): 0.010, (0, 1): -0.037, (0, 2): -0.108, (1, 2): -0.035}
+    assert sq.neighbour((1, 1), found) == pytest.approx(-0.035 - 0.037 + 0.108)
+    assert sq.neighbour((1, 2), {(0, 2): -0.108}) == -0.108
+    assert sq.neighbour((0, 0), {}) is None
+
+
+# ------------------------------------------------------------------------------
+# Liberty and Verilog of the stand-in
+# ------------------------------------------------------------------------------
+
+RESULT = CASES / "dffr_standin_tt.json"
+
+
+def standin_library(tmp_path, result=None):
+    """The stand-in's Liberty, with INV_X1 from the committed typical library for the specify load."""
+    import re
+
+    result = result or json.loads(RESULT.read_text())
+    lines = liberty.header(result["corner"], result["vdd"], result["temperature"], result["slews_ns"],
+                           result["loads_pf"], result["constraint_slews_ns"])
+    lines.append("")
+    liberty.flop_cell(lines, result, 20.0)
+    typical = (Path(__file__).parents[1] / "lib" / "ignis__tt_025C_1v80.lib").read_text()
+    inverter = re.search(r"^  cell \(INV_X1\) \{.*?^  \}\n", typical, re.M | re.S).group(0)
+    path = tmp_path / "standin.lib"
+    path.write_text("\n".join(lines) + "\n\n" + inverter + "}\n")
+    return path
+
+
+def test_liberty_holds_the_ff_group_and_every_check(tmp_path):
+    from ignis import libread
+
+    library = libread.Library(standin_library(tmp_path))
+    cell = library.cell("dffr_standin")
+    [state] = cell.all("ff")
+    assert (state.get("next_state"), state.get("clocked_on"), state.get("clear")) == ("D", "CLK", "!RESET_B")
+    kinds = {(pin.name, timing.get("timing_type"), timing.get("related_pin"))
+             for pin in cell.all("pin") for timing in pin.all("timing")}
+    assert kinds == {("D", "setup_rising", "CLK"), ("D", "hold_rising", "CLK"),
+                     ("RESET_B", "recovery_rising", "CLK"), ("RESET_B", "removal_rising", "CLK"),
+                     ("CLK", "min_pulse_width", "CLK"), ("RESET_B", "min_pulse_width", "RESET_B"),
+                     ("Q", "rising_edge", "CLK"), ("QN", "rising_edge", "CLK"),
+                     ("Q", "clear", "RESET_B"), ("QN", "clear", "RESET_B")}
+    setup = library.pin("dffr_standin", "D").all("timing")[0].all("rise_constraint")[0]
+    first, second, rows = library.constraint(setup)
+    assert len(first) == len(second) == 3 and all(len(row) == 3 for row in rows)
+
+
+def test_liberty_constraint_rows_run_by_clock_slew(tmp_path):
+    from ignis import libread
+
+    result = json.loads(RESULT.read_text())
+    library = libread.Library(standin_library(tmp_path, result))
+    setup = library.pin("dffr_standin", "D").all("timing")[0].all("rise_constraint")[0]
+    _, _, rows = library.constraint(setup)
+    # JSON rows are by data slew; Liberty's index_1 is the clock's.
+    assert rows[2][0] == pytest.approx(result["constraints"]["setup"]["rise"][0][2], abs=1e-6)
+
+
+def test_verilog_specify_takes_each_value_from_liberty(tmp_path):
+    from ignis import libread, verilog
+
+    result = json.loads(RESULT.read_text())
+    text = verilog.flop_module("dffr_standin", libread.Library(standin_library(tmp_path, result)))
+    setup = max(result["constraints"]["setup"][edge][0][0] for edge in ("rise", "fall"))
+    hold = max(result["constraints"]["hold"][edge][0][0] for edge in ("rise", "fall"))
+    assert f"$setuphold(posedge CLK, D, {verilog._ns(setup * 1e-9)}, {verilog._ns(hold * 1e-9)}, notifier);" in text
+    assert f"$width(posedge CLK, {verilog._ns(result['widths']['clock_high'][0] * 1e-9)}, 0, notifier);" in text
+    assert f"$width(negedge RESET_B, {verilog._ns(result['widths']['reset_low'][0] * 1e-9)}, 0, notifier);" in text
+    assert "(posedge CLK => (Q : D))" in text and "(negedge RESET_B => (QN : RESET_B))" in text
+
+
+def test_verilog_of_a_flop_without_hold_fails(tmp_path):
+    from ignis import libread, verilog
+
+    path = standin_library(tmp_path)
+    text = path.read_text().replace("timing_type : hold_rising;", "timing_type : hold_falling;")
+    path.write_text(text)
+    with pytest.raises(verilog.ModelError, match="no hold_rising"):
+        verilog.flop_module("dffr_standin", libread.Library(path))
+
+
+def test_tabled_setup_passes_and_fails_just_short(prober):
+    result = json.loads(RESULT.read_text())
+    reference = settled(prober)
+    rise, fall = (result["constraints"]["setup"][edge][1][1] for edge in ("rise", "fall"))
+    assert setup_probe(prober, reference, rise, fall, fine=True) == {"setup.rise": True, "setup.fall": True}
+    short = setup_probe(prober, reference, rise - 0.0005, fall - 0.0005, fine=True)
+    assert short == {"setup.rise": False, "setup.fall": False}
