@@ -516,3 +516,70 @@ pick through the cases it could break, on a copy of the project at commit
      - None. This is the plan's definition of a worst delay, and it is
        applied alike to every adder and fa_1.
      - doc/reference.csv records the vector and pin of every worst delay
+
+7 Review of the drive cells and the buffered block
+==================================================
+
+INV_X4, BUF_X4 and TIE_X1 joined the library, and block/rowtest became a
+design synthesised by the flow, which buffers its ports, ties its constants
+and sizes its inverters. A reviewer with no part in that work then worked the
+cells, the BUF_X4 sweep, the drive bench, the platform settings and the block
+through the cases it could break, on a copy of the project at commit a290dda,
+and found RV10-1 to RV10-6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Item
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV10-1
+     - The DEF input of the block tests was not in git, because .gitignore
+       hides DEF files, so four tests failed in a fresh clone.
+     - high
+     - tests/cases/block/every_cell.def is committed.
+     - tests/test_block.py in CI
+   * - RV10-2
+     - The drive bench's record test wrote no deck beside its logs, which
+       record now requires since RV5-4, so it failed.
+     - high
+     - The test writes the head of each corner's deck.
+     - tests/test_drive.py
+   * - RV10-3
+     - INV_X4 reaches the routed block only through a 24 ps setup
+       violation at the 3.1 ns period, which timing repair after global
+       routing mends by sizing two INV_X1 up. At OR_SEED 1 to 4 the result
+       was the same, but at a 3.13 ns period no violation is left, no
+       INV_X4 is placed, and ``make block`` fails on the missing cell. At
+       2.95 ns and 2.8 ns the flow again placed just two INV_X4 and left
+       30 ps and 180 ps of violation.
+     - medium
+     - None yet. The failure is loud, since ``python3 -m ignis.netlist``
+       stops ``make block`` when a row cell is missing. A design whose
+       repair must size up for a load rather than for a thin margin would
+       mend it.
+     - ``make block`` (ignis.netlist); tests/test_block.py
+   * - RV10-4
+     - The platform's comment gave ABC_LOAD_IN_FF as about two INV_X1
+       inputs, where 2 fF is less than one (2.4 fF).
+     - low
+     - The comment gives the value and why it is below the kit's 5 fF.
+     - platform/ignis/config.mk, written by ignis.platform
+   * - RV10-5
+     - doc/sizing.rst credited the last step of BUF_X4's MN1 with 3.7% and
+       3.1% from a pair of points that also differ in MP1. MN1 alone gave
+       5.5% and 5.0%.
+     - low
+     - The text quotes points 10 and 14 and says that a second finger was
+       not tried.
+     - doc/sizing.rst, section 12
+   * - RV10-6
+     - The INV_X1 check of the drive bench against Liberty had no case just
+       past its 10% limit and none with the edges swapped.
+     - low
+     - The check is a function of the bench, tested at 9% and 11% either
+       way and with swapped edges.
+     - tests/test_drive.py

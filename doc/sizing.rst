@@ -1217,9 +1217,9 @@ corners, 143.2 ps at tt_025C_1v80 and 201.2 ps at ss_n40C_1v60, against
 148.7 ps and 207.7 ps at INV_X1's sizes (point 9). Rise and fall are within
 6.0 ps of each other at tt_025C_1v80 and 10.1 ps at ss_n40C_1v60. MN1 stands at
 the top of its band, so a wider NMOS would need a second finger and a seventh
-site. Across the band's last step (0.65 um to 0.81 um) the worse edge fell by
-3.7% at tt_025C_1v80 and 3.1% at ss_n40C_1v60 (point 9 to point 14), which
-leaves little for that site to buy.
+site. Across the band's last step of MN1 alone (0.65 um to 0.81 um, point 10
+to point 14) the worse edge fell by 5.5% at tt_025C_1v80 and 5.0% at
+ss_n40C_1v60. A second MN1 finger was not tried.
 
 13 BUF_X4 run
 =============

@@ -275,6 +275,24 @@ def liberty_delay(library, cell, edge, slew, load):
     return table.at(slew / library.time_unit, load / library.capacitance_unit) * library.time_unit
 
 
+def off_liberty(found, library, tolerance, key="inv1", cell="INV_X1"):
+    """Edges whose bench delay is more than tolerance off Liberty at the bench's slew and load.
+
+    The bench loads each inverter with LOADS of its own inputs, and an
+    inverter's output rises on its input's fall.
+    """
+    load = LOADS * library.capacitance(cell, "A")
+    expect = {"rise": liberty_delay(library, cell, "rise", found[f"{key}_slew_fall_ps"] * 1e-12, load),
+              "fall": liberty_delay(library, cell, "fall", found[f"{key}_slew_rise_ps"] * 1e-12, load)}
+    expect["delay"] = max(expect.values())
+    faults = []
+    for edge, seconds in expect.items():
+        bench, tabled = found[f"{key}_{edge}_ps"], seconds * 1e12
+        if abs(bench - tabled) > tolerance * tabled:
+            faults.append(f"{edge}: bench {bench:.1f} ps, Liberty {tabled:.1f} ps")
+    return faults
+
+
 # ------------------------------------------------------------------------------
 # Recorded figures
 # ------------------------------------------------------------------------------

@@ -123,15 +123,33 @@ def test_inv_x1_delay_matches_liberty_at_the_same_slew_and_load(tmp_path, corner
     found = drive.figures(ref.run(ref.assemble(drive.deck(keys), ref.header(corner, cells=["INV_X1"])), tmp_path),
                           keys)
     library = libread.Library(ROOT / "lib" / f"ignis__{corner}.lib")
+    assert drive.off_liberty(found, library, LIBERTY_TOLERANCE) == []
+
+
+def tabled(library, slews=(30.0, 20.0)):
+    """Bench figures of INV_X1 equal to its Liberty at the given input slews (ps)."""
+    rise_slew, fall_slew = slews
     load = drive.LOADS * library.capacitance("INV_X1", "A")
-    # an inverter's output rises on its input's fall
-    expect = {"rise": drive.liberty_delay(library, "INV_X1", "rise", found["inv1_slew_fall_ps"] * 1e-12, load),
-              "fall": drive.liberty_delay(library, "INV_X1", "fall", found["inv1_slew_rise_ps"] * 1e-12, load)}
-    expect["delay"] = max(expect.values())
-    for edge, seconds in expect.items():
-        bench = found[f"inv1_{edge}_ps"]
-        assert abs(bench - seconds * 1e12) <= LIBERTY_TOLERANCE * seconds * 1e12, \
-            f"{edge}: bench {bench:.1f} ps, Liberty {seconds * 1e12:.1f} ps"
+    rise = drive.liberty_delay(library, "INV_X1", "rise", fall_slew * 1e-12, load) * 1e12
+    fall = drive.liberty_delay(library, "INV_X1", "fall", rise_slew * 1e-12, load) * 1e12
+    return {"inv1_slew_rise_ps": rise_slew, "inv1_slew_fall_ps": fall_slew,
+            "inv1_rise_ps": rise, "inv1_fall_ps": fall, "inv1_delay_ps": max(rise, fall)}
+
+
+@pytest.mark.parametrize("scale, faults", [(1.09, 0), (1.11, 3), (0.91, 0), (0.89, 3)])
+def test_liberty_check_just_inside_and_past_its_limit(scale, faults):
+    library = libread.Library(ROOT / "lib" / "ignis__tt_025C_1v80.lib")
+    found = {name: value * scale if name.endswith(("rise_ps", "fall_ps", "delay_ps")) and "slew" not in name
+             else value for name, value in tabled(library).items()}
+    assert len(drive.off_liberty(found, library, LIBERTY_TOLERANCE)) == faults
+
+
+def test_liberty_check_catches_swapped_edges():
+    library = libread.Library(ROOT / "lib" / "ignis__tt_025C_1v80.lib")
+    found = tabled(library)
+    found["inv1_rise_ps"], found["inv1_fall_ps"] = found["inv1_fall_ps"], found["inv1_rise_ps"]
+    faults = drive.off_liberty(found, library, LIBERTY_TOLERANCE)
+    assert [fault.split(":")[0] for fault in faults] == ["rise", "fall"]
 
 
 # ------------------------------------------------------------------------------
@@ -166,8 +184,10 @@ def test_a_results_file_without_the_kit_cell_fails_the_datasheet(tmp_path):
 def test_record_writes_what_the_runs_printed(tmp_path):
     keys = drive.benched()
     values = {name: float(index + 1) for index, name in enumerate(drive.figure_names(keys))}
+    heads = {"tt_025C_1v80": "* run at tt, 1.8 V, 25 C", "ss_n40C_1v60": "* run at ss, 1.6 V, -40 C"}
     for corner in CORNERS:
         (tmp_path / corner).mkdir()
+        (tmp_path / corner / "run.sp").write_text(heads[corner] + "\n.end\n")
         (tmp_path / corner / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
     path = drive.record(tmp_path, tmp_path / "drive.csv", run="commit 1234567, test")
     run, found = drive.results(path)

@@ -21,7 +21,8 @@ export TIEHI_CELL_AND_PORT    = TIE_X1 HI
 export TIELO_CELL_AND_PORT    = TIE_X1 LO
 export MIN_BUF_CELL_AND_PORTS = BUF_X4 A X
 export ABC_DRIVER_CELL        = BUF_X4
-# About two INV_X1 inputs
+# Less than one INV_X1 input (2.4 fF), since at the kit's 5 fF ABC maps every
+# inversion to INV_X4
 export ABC_LOAD_IN_FF         = 2
 
 # Floorplan
