@@ -2,10 +2,8 @@
 # test_benches.py    Swing and XNOR level benches and their cross-checks
 # ------------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -14,12 +12,11 @@ from ignis import ROOT
 from ignis.cells import load
 from ignis import characterise as ch
 from ignis.characterise import evaluate
+from ignis import reference as ref
 
 BENCHES = ROOT / "benches"
 STANDIN = ROOT / "tests" / "cases" / "hybrid_standin.spice"
 EXTRACTED = ROOT / "build" / "extracted"
-LIMITS = ROOT / "signoff" / "ignis.limits.toml"
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 CELLS = {"fah": "FAH_X1", "fahn": "FAHN_X1"}
 CARRY = {"fah": "CON", "fahn": "CO"}
@@ -39,47 +36,20 @@ class BenchError(Exception):
 # Decks and runs
 # ------------------------------------------------------------------------------
 
-def corner(name):
-    for entry in tomllib.loads(LIMITS.read_text())["corner"]:
-        if entry["name"] == name:
-            return entry
-    raise BenchError(f"no corner {name} in {LIMITS}")
-
-
-def models(process):
-    """The kit's section for a process, its includes made absolute.
-
-    ngspice reads a .lib section several times slower than the same files
-    included one by one, so the section is unrolled.
-    """
-    pdk = os.environ.get("PDK_ROOT")
-    library = Path(pdk or "") / MODELS
-    if not pdk or not library.is_file():
-        raise BenchError(f"no models at $PDK_ROOT/{MODELS}")
-    lines, inside = [], False
-    for line in library.read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".lib", process]:
-            inside = True
-        elif words[:2] == [".endl", process]:
-            return lines
-        elif inside and words[:1] == [".include"]:
-            lines.append(f".include \"{library.parent / words[1]}\"")
-        elif inside and words[:1] == [".param"]:
-            lines.append(line.strip())
-    raise BenchError(f"no section {process} in {library}")
-
-
 def extracted_header(corner_name, folder=EXTRACTED):
     """Models, conditions and netlists, as signoff puts them ahead of a deck."""
-    entry = corner(corner_name)
-    lines = models(entry["process"]) + [f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    try:
+        entry = ref.corner(corner_name)
+        lines = ref.models(entry.process)
+    except ref.ReferenceError as error:
+        raise BenchError(str(error)) from None
+    lines += [f".temp {entry.temp:g}", f".param vdd={entry.vdd:g}"]
     for cell in ("INV_X1", "FAH_X1", "FAHN_X1"):
         netlist = Path(folder) / f"{cell}.spice"
         if not netlist.is_file():
             raise BenchError(f"no netlist at {netlist}; make gds and signoff extract write it")
         lines.append(f".include \"{netlist}\"")
-    return lines, entry["vdd"]
+    return lines, entry.vdd
 
 
 def standin_header(vdd=1.6, **levels):
@@ -280,8 +250,8 @@ def test_a_missing_netlist_fails(tmp_path):
 
 
 def test_a_missing_model_section_fails():
-    with pytest.raises(BenchError, match="no section nokit"):
-        models("nokit")
+    with pytest.raises(ref.ReferenceError, match="no section nokit"):
+        ref.models("nokit")
 
 
 def test_a_failed_measurement_fails_the_run(tmp_path):
