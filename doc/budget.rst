@@ -22,7 +22,7 @@ that builds its step.
 
 The estimate and the measured figure of each step are given in the table
 below. The measured figures come from .ci/run on a fresh clone of commit
-2d836a7 with an empty HOME, held to 2 cores by ``taskset -c 0,1`` on this
+7347ba2 with an empty HOME, held to 2 cores by ``taskset -c 0,1`` on this
 8-core machine while other work ran on its other cores, unless a row names
 another run. A figure given as
 core-minutes adds the single-thread times that the characteriser printed in
@@ -37,23 +37,24 @@ that run.
      - Measured
    * - Magic GDS and ``signoff extract`` of all cells
      - 2
-     - 0.3: GDS 1 to 2 s a cell, extraction of all seven cells 12 s
+     - 0.3: GDS 1 to 2 s a cell, extraction of all ten cells 17 s
    * - Adders, 3 cells at 2 corners, side states screened
      - 12
-     - 9.9 for the three adders, 432 transients each, in ngspice CPU time:
-       FAM_X1 98 s at tt_025C_1v80 and 128 s at ss_n40C_1v60, FAH_X1 81 s
-       and 91 s, FAHN_X1 103 s and 91 s (section 3)
+     - 7.7 for the three adders, 432 transients each, in ngspice CPU time:
+       FAM_X1 91 s at tt_025C_1v80 and 86 s at ss_n40C_1v60, FAH_X1 69 s
+       and 74 s, FAHN_X1 68 s and 73 s (section 3)
    * - DFFR_X1 and DFFSR_X1 at 2 corners, 3 by 3 constraint tables
      - 24
      - not built yet
    * - Other cells at 2 corners
      - 6
-     - 0.3: INV_X1 11 s and 9 s, TAP, FILL1 and FILL2 no simulation;
-       INV_X4, BUF_X4 and TIE_X1 add about 0.9 (see below)
+     - 1.1 in ngspice CPU time at tt_025C_1v80 and ss_n40C_1v60: INV_X1
+       8 s and 7 s, INV_X4 9 s and 8 s, BUF_X4 11 s and 9 s, TIE_X1 8 s and
+       7 s (one operating point); TAP, FILL1 and FILL2 no simulation
    * - Routed block through OpenROAD-flow-scripts
      - 4
-     - 105 s of wall time for the structural block/rowtest of that run.
-       111 s for block/rowtest synthesised from Verilog (an
+     - 119 s of wall time in that run. 111 s for block/rowtest
+       synthesised from Verilog (an
        8-bit FAM_X1 ripple adder and a 4-bit FAH_X1 and FAHN_X1 chain, with
        port buffering, tie insertion and timing repair), ``make block`` at
        commit b9139d9 with NUM_CORES=2 under ``taskset -c 2,3`` on this
@@ -61,9 +62,9 @@ that run.
        check then passed in 15 s
    * - signoff run on the library, with faults
      - 15
-     - 434 s of wall time with one fault: spec 375 s, which holds the
+     - 445 s of wall time with one fault: spec 385 s, which holds the
        reference bench at both corners and the swing bench's 30 mismatch
-       samples at ss_n40C_1v60, arcs 140 s and faults 56 s, side by side
+       samples at ss_n40C_1v60, arcs 186 s and faults 59 s, side by side
    * - Reference bench at 2 corners
      - 10
      - 4.4: 133 s of wall time for both corners side by side, one ngspice
@@ -83,10 +84,11 @@ that run.
      - not built yet
    * - Total
      - 109
-     - 1216 s of wall time for all of .ci/run on 2 cores: packages 17 s,
-       build 484 s, pytest 278 s (415 tests) and signoff 434 s
+     - 1229 s of wall time for all of .ci/run on 2 cores: packages 16 s,
+       build 503 s, pytest 262 s (523 tests and 2 expected failures) and
+       signoff 445 s
 
-In that run the drawing took 83 s for FAM_X1 and 30 s and 27 s for FAH_X1
+In that run the drawing took 112 s for FAM_X1 and 42 s and 58 s for FAH_X1
 and FAHN_X1, each cell in a run of its own, and the cell router prices met2 at
 30 times met1 (doc/design_review.rst, TR-2). Extraction of all cells is one
 run, so characterisation waits for the slowest drawing. In the run of commit
@@ -133,7 +135,7 @@ core-minutes, so the "other cells" step stands at about 1.2 core-minutes with
 INV_X1. In the same run ``make update`` took 488 s of wall time on the 2
 cores, the routed block 116 s of it.
 
-Earlier runs on 2 cores took 1003 s at commit de8b2ba, 506 s at commit 83330e8, 1053 s at 20e9390 once
+Earlier runs on 2 cores took 1216 s at commit 2d836a7, 1003 s at commit de8b2ba, 506 s at commit 83330e8, 1053 s at 20e9390 once
 the routed block joined the build, 680 s at 66bb332 with the redrawn FAM_X1
 and the old characteriser (FAM_X1 373 s and 445 s, block 97 s), and 440 s at
 78275b7 with the faster characteriser (FAM_X1 115 s and 138 s, block 90 s,
