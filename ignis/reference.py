@@ -14,7 +14,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, cdl
+from . import ROOT, cdl, characterise
 from .characterise import CharacteriseError, evaluate, parse
 
 DECK = ROOT / "benches" / "reference.sp"
@@ -498,19 +498,11 @@ def deck(keys=tuple(ADDERS), states=None, vector_starts=None, title=None, step_p
 # Running a deck outside signoff
 # ------------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
 def corner(name, path=LIMITS):
-    for entry in tomllib.loads(Path(path).read_text()).get("corner", []):
-        if entry.get("name") == name:
-            return Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]))
-    raise ReferenceError(f"no corner {name} in {path}")
+    try:
+        return characterise.corner(name, path)
+    except CharacteriseError as error:
+        raise ReferenceError(str(error)) from None
 
 
 def models(process):

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -63,19 +62,10 @@ def assemble(bench, header):
 
 
 def run(text, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    # signoff's runs report ngspice's compatibility modes hs and a, so these do too.
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    (folder / "ngspice.log").write_text(result.stdout)
-    found = [line.strip() for line in result.stdout.splitlines()
-             if re.match(r"\s*(error|fatal)", line, re.I) or "failed!" in line]
-    if result.returncode or found:
-        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}): {found[:1]}")
-    return result.stdout
+    try:
+        return ref.run(text, folder)
+    except ref.ReferenceError as error:
+        raise BenchError(str(error)) from None
 
 
 def printed(text, names):
