@@ -2,9 +2,9 @@
 # Makefile    Views, characterisation and sign-off of ignis
 # ------------------------------------------------------------------------------
 
-CELLS   := TAP FILL1 FILL2 INV_X1 INV_X4 BUF_X4 TIE_X1 FAM_X1 FAH_X1 FAHN_X1
+CELLS   := TAP FILL1 FILL2 INV_X1 INV_X4 BUF_X4 TIE_X1 FAM_X1 FAH_X1 FAHN_X1 DFFR_X1
 # Flip-flops of CELLS, characterised by the sequential searches
-FLOPS   :=
+FLOPS   := DFFR_X1
 CORNERS := tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95
 # The datasheets and benches read the two corners that the reference figures cover.
 SHEET_CORNERS := tt_025C_1v80 ss_n40C_1v60
