@@ -181,7 +181,7 @@ def pick(found, widths):
 # Results file
 # ------------------------------------------------------------------------------
 
-def run_line(root=ROOT):
+def run_line(root=ROOT, threads="one ngspice thread a corner"):
     """Commit, machine and cores of the run, refused on a tree that differs from its commit."""
     def git(*words):
         result = subprocess.run(["git", *words], cwd=root, text=True, capture_output=True)
@@ -195,7 +195,7 @@ def run_line(root=ROOT):
                          "commit first, so the figures name the run that made them")
     cores = len(os.sched_getaffinity(0))
     return (f"commit {git('rev-parse', '--short=7', 'HEAD')}, {platform.node()}, "
-            f"{cores} of {os.cpu_count()} cores, one ngspice thread a corner")
+            f"{cores} of {os.cpu_count()} cores, {threads}")
 
 
 def write_results(path, sweep, found, run):

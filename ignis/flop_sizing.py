@@ -471,7 +471,7 @@ def main(argv=None):
                 failed |= bool(faults)
             return 1 if failed else 0
         if args.what == "run":
-            run = run_line()
+            run = run_line(threads="one ngspice thread a session, two sessions at a time")
             sweep = points()
             found = simulate(sweep)
             chosen = write_results(args.out, sweep, found, run)

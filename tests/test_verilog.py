@@ -77,6 +77,19 @@ def test_every_arc_is_written_once():
     assert len(specify(written("INV_X1"))) == 1
 
 
+def edge_paths(text):
+    """{(edge, input, output): (rise, fall)} in ns, the edge-sensitive paths of a flip-flop model."""
+    found = {}
+    for edge, source, sink, rise, fall in re.findall(
+            r"^\s*\((posedge|negedge) (\w+) => \((\w+) : \w+\)\)\s*= \(([\d.]+), ([\d.]+)\);", text, re.M):
+        found[edge, source, sink] = (float(rise), float(fall))
+    return found
+
+
+# A clear arc has one table, which the model gives for both edges.
+EDGES = {"rising_edge": "posedge", "falling_edge": "negedge", "clear": "negedge", "preset": "negedge"}
+
+
 def test_committed_models_hold_the_typical_entries():
     library = libread.Library(verilog.library_path(verilog.TYPICAL))
     assert library.time_unit == 1e-9 and library.capacitance_unit == 1e-12
@@ -84,17 +97,31 @@ def test_committed_models_hold_the_typical_entries():
     closest = lambda axis, aim: min(range(len(axis)), key=lambda index: abs(axis[index] - aim))
     for cell in NAMES:
         text = (ROOT / "verilog" / f"{cell}.v").read_text()
-        expected = {}
+        paths, edges = {}, {}
         for pin in library.cell(cell).all("pin") if library.group.find("cell", cell) else []:
             for timing in pin.all("timing"):
-                when = timing.get("when")
-                key = (libread.write(libread.expression(when)) if when else "", timing.get("related_pin"), pin.name)
-                tables = [library.table(timing.all(f"cell_{edge}")[0]) for edge in ("rise", "fall")]
-                expected[key] = tuple(table.values[closest(table.slews, 0.05)][closest(table.loads, load)] for table in tables)
-        found = specify(text)
-        assert set(found) == set(expected), cell
-        for key, delays in expected.items():
-            assert found[key] == pytest.approx(delays, abs=1e-6), (cell, key)
+                kind = timing.get("timing_type") or "combinational"
+                tables = [library.table(timing.all(f"cell_{edge}")[0]) for edge in ("rise", "fall")
+                          if timing.all(f"cell_{edge}")]
+                if not tables:
+                    continue
+                delays = [table.values[closest(table.slews, 0.05)][closest(table.loads, load)] for table in tables]
+                delays = tuple(delays * 2 if len(delays) == 1 else delays)
+                if kind == "combinational":
+                    when = timing.get("when")
+                    paths[libread.write(libread.expression(when)) if when else "", timing.get("related_pin"), pin.name] = delays
+                else:
+                    edges[EDGES[kind], timing.get("related_pin"), pin.name] = delays
+        for expected, found in ((paths, specify(text)), (edges, edge_paths(text))):
+            assert set(found) == set(expected), cell
+            for key, delays in expected.items():
+                assert found[key] == pytest.approx(delays, abs=1e-6), (cell, key)
+
+
+def test_committed_flop_model_has_its_edge_paths():
+    text = (ROOT / "verilog" / "DFFR_X1.v").read_text()
+    assert set(edge_paths(text)) == {("posedge", "CLK", "Q"), ("posedge", "CLK", "QN"),
+                                     ("negedge", "RESET_B", "Q"), ("negedge", "RESET_B", "QN")}
 
 
 # ------------------------------------------------------------------------------
