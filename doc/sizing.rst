@@ -1425,13 +1425,14 @@ was not tried, so a second sweep should extend those lists.
 
 The sweep ran at commit 9960533 on the 8-core machine, held to cores 4 and 5,
 two ngspice sessions at a time, one a point and corner, while other work
-shared the machine. It took 8 minutes 42 seconds. The result is committed in
-doc/sizing/DFFR_X1.tsv, headed by the commit of the run, and the chosen
-widths stand in cdl/DFFR_X1.cdl.
+shared the machine. It took 8 minutes 42 seconds. It ran again at commit
+f5b42cb on cores 0 and 1, in 10 minutes 10 seconds, and gave the same figure
+at every point. doc/sizing/DFFR_X1.tsv holds that second run, headed by its
+commit, and the chosen widths stand in cdl/DFFR_X1.cdl.
 
 .. code-block:: sh
 
-   taskset -c 4,5 python3 -m ignis.flop_sizing run
+   taskset -c 0,1 python3 -m ignis.flop_sizing run
 
 The sweep is not part of CI. tests/test_flop_sizing.py holds the pick in both
 orders, the reading of a session's output and of the results file, a bracket
