@@ -24,6 +24,7 @@ FILL_CELLS = ["FILL1", "FILL2"]
 TIE_CELL = ("TIE_X1", "HI", "LO")
 BUFFER = ("BUF_X4", "A", "X")
 ABC_DRIVER = "BUF_X4"
+CLOCK_BUFFERS = ["BUF_X4"]
 ABC_LOAD_FF = 2
 MERGED_LEF = "ignis_merged.lef"
 
@@ -72,6 +73,9 @@ def config(t):
         "# Less than one INV_X1 input (2.4 fF), since at the kit's 5 fF ABC maps every",
         "# inversion to INV_X4",
         f"export ABC_LOAD_IN_FF         = {ABC_LOAD_FF}",
+        "",
+        "# Clock tree",
+        f"export CTS_BUF_LIST = {' '.join(CLOCK_BUFFERS)}",
         "",
         "# Floorplan",
         f"export PLACE_SITE = {t.site}",
@@ -211,7 +215,7 @@ def check_tapcell(text, t, where="tapcell.tcl"):
 
 
 def check_config(text, t, where="config.mk"):
-    settings = dict(re.findall(r"^export (\w+)\s*\??=\s*(.*)$", text, re.M))
+    settings = dict(re.findall(r"^export (\w+)[ \t]*\??=[ \t]*(.*)$", text, re.M))
     wanted = {"PLACE_SITE": t.site, "TAP_CELL_NAME": t.tap_cell, "FILL_CELLS": " ".join(FILL_CELLS)}
     for key, value in wanted.items():
         if key not in settings:
@@ -227,8 +231,14 @@ def _function(library, cell, pin):
     return libread.expression(found.get("function", "").strip('"'))
 
 
+def _buffer(library, cell):
+    outputs = [pin for pin in library.cell(cell).all("pin") if pin.get("direction") == "output"]
+    inputs = [pin for pin in library.cell(cell).all("pin") if pin.get("direction") == "input"]
+    return len(outputs) == 1 and len(inputs) == 1 and _function(library, cell, outputs[0].name) == ("pin", inputs[0].name)
+
+
 def check_cells(text, library, where="config.mk"):
-    settings = dict(re.findall(r"^export (\w+)\s*\??=\s*(.*)$", text, re.M))
+    settings = dict(re.findall(r"^export (\w+)[ \t]*\??=[ \t]*(.*)$", text, re.M))
     words = {}
     for key, size in (("TIEHI_CELL_AND_PORT", 2), ("TIELO_CELL_AND_PORT", 2), ("MIN_BUF_CELL_AND_PORTS", 3),
                       ("ABC_DRIVER_CELL", 1), ("TAP_CELL_NAME", 1)):
@@ -237,6 +247,11 @@ def check_cells(text, library, where="config.mk"):
         words[key] = settings[key].split()
         if len(words[key]) != size:
             raise PlatformError(f"{where}: {key} is '{settings[key].strip()}', not {size} words")
+    if "CTS_BUF_LIST" not in settings:
+        raise PlatformError(f"{where}: CTS_BUF_LIST is not set")
+    clock_buffers = settings["CTS_BUF_LIST"].split()
+    if not clock_buffers:
+        raise PlatformError(f"{where}: CTS_BUF_LIST names no cell")
     try:
         for name in [words["TAP_CELL_NAME"][0], words["ABC_DRIVER_CELL"][0]] + settings.get("FILL_CELLS", "").split():
             library.cell(name)
@@ -249,10 +264,11 @@ def check_cells(text, library, where="config.mk"):
         if _function(library, cell, out) != ("pin", data):
             raise PlatformError(f"{where}: MIN_BUF_CELL_AND_PORTS names {cell} {out}, which is not {data} buffered")
         driver = words["ABC_DRIVER_CELL"][0]
-        outputs = [pin for pin in library.cell(driver).all("pin") if pin.get("direction") == "output"]
-        inputs = [pin for pin in library.cell(driver).all("pin") if pin.get("direction") == "input"]
-        if len(outputs) != 1 or len(inputs) != 1 or _function(library, driver, outputs[0].name) != ("pin", inputs[0].name):
+        if not _buffer(library, driver):
             raise PlatformError(f"{where}: ABC_DRIVER_CELL {driver} is not a buffer")
+        for cell in clock_buffers:
+            if not _buffer(library, cell):
+                raise PlatformError(f"{where}: CTS_BUF_LIST names {cell}, which is not a buffer")
     except libread.LibertyError as error:
         raise PlatformError(f"{where}: {error}") from None
 

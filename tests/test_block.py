@@ -19,18 +19,19 @@ def test_routed_block_holds_every_cell():
 def test_case_with_every_cell_passes():
     found = netlist.check_block(CASE, PLACED)
     assert found["TIE_X1"] == 2 and found["FAM_X1"] == 1 and found["BUF_X4"] == 1 and found["TAP"] == 1
+    assert found["DFFR_X1"] == 1
 
 
 def test_def_without_tap_fails(tmp_path):
     path = tmp_path / "no_tap.def"
-    path.write_text(PLACED.read_text().replace("COMPONENTS 11", "COMPONENTS 10").replace("    - TAP_0 TAP + SOURCE DIST + FIXED ( 0 0 ) N ;\n", ""))
+    path.write_text(PLACED.read_text().replace("COMPONENTS 12", "COMPONENTS 11").replace("    - TAP_0 TAP + SOURCE DIST + FIXED ( 0 0 ) N ;\n", ""))
     with pytest.raises(netlist.NetlistError, match="no instance of TAP"):
         netlist.check_block(CASE, path)
 
 
 def test_def_and_netlist_counts_differ_fails(tmp_path):
     path = tmp_path / "extra.def"
-    path.write_text(PLACED.read_text().replace("COMPONENTS 11", "COMPONENTS 12")
+    path.write_text(PLACED.read_text().replace("COMPONENTS 12", "COMPONENTS 13")
                     .replace("END COMPONENTS", "    - _3_ INV_X1 + PLACED ( 0 6660 ) N ;\nEND COMPONENTS"))
     with pytest.raises(netlist.NetlistError, match="holds 1 INV_X1 and .* 2"):
         netlist.check_block(CASE, path)
@@ -38,8 +39,8 @@ def test_def_and_netlist_counts_differ_fails(tmp_path):
 
 def test_def_count_unlike_its_list_fails(tmp_path):
     path = tmp_path / "short.def"
-    path.write_text(PLACED.read_text().replace("COMPONENTS 11", "COMPONENTS 12"))
-    with pytest.raises(netlist.NetlistError, match="gives 12 and lists 11"):
+    path.write_text(PLACED.read_text().replace("COMPONENTS 12", "COMPONENTS 13"))
+    with pytest.raises(netlist.NetlistError, match="gives 13 and lists 12"):
         netlist.count_def(path)
 
 
@@ -63,6 +64,13 @@ def test_missing_cell_fails(tmp_path):
     path = tmp_path / "no_buffer.v"
     path.write_text(CASE.read_text().replace("BUF_X4 input1", "INV_X4 input1"))
     with pytest.raises(netlist.NetlistError, match="no instance of BUF_X4"):
+        netlist.check(netlist.count(path), netlist.logic_cells(), str(path))
+
+
+def test_missing_flop_fails(tmp_path):
+    path = tmp_path / "no_flop.v"
+    path.write_text(CASE.read_text().replace("DFFR_X1 \\q$_DFF_PN0_", "FAM_X1 \\q$_DFF_PN0_"))
+    with pytest.raises(netlist.NetlistError, match="no instance of DFFR_X1"):
         netlist.check(netlist.count(path), netlist.logic_cells(), str(path))
 
 

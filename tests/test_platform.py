@@ -148,6 +148,7 @@ def test_platform_names_tie_buffer_and_driver(rows):
     assert "export TIELO_CELL_AND_PORT    = TIE_X1 LO" in text
     assert "export MIN_BUF_CELL_AND_PORTS = BUF_X4 A X" in text
     assert "export ABC_DRIVER_CELL        = BUF_X4" in text
+    assert "export CTS_BUF_LIST = BUF_X4" in text
     assert "SKIP_REPAIR_TIE_FANOUT" not in text
 
 
@@ -206,6 +207,43 @@ def test_inverter_as_buffer_fails(rows, library):
 def test_inverter_as_driver_fails(rows, library):
     text = platform.config(rows).replace("ABC_DRIVER_CELL        = BUF_X4", "ABC_DRIVER_CELL        = INV_X1")
     with pytest.raises(platform.PlatformError, match="INV_X1 is not a buffer"):
+        platform.check_cells(text, library)
+
+
+def test_kit_clock_buffer_fails(rows, library):
+    text = platform.config(rows).replace("CTS_BUF_LIST = BUF_X4", "CTS_BUF_LIST = nokit__clkbuf_4")
+    with pytest.raises(platform.PlatformError, match="no cell nokit__clkbuf_4"):
+        platform.check_cells(text, library)
+
+
+# TritonCTS takes an inverter in its buffer list and builds the tree as if of
+# buffers, which inverts the clock at every odd depth.
+def test_inverter_as_clock_buffer_fails(rows, library):
+    text = platform.config(rows).replace("CTS_BUF_LIST = BUF_X4", "CTS_BUF_LIST = INV_X4")
+    with pytest.raises(platform.PlatformError, match="CTS_BUF_LIST names INV_X4, which is not a buffer"):
+        platform.check_cells(text, library)
+
+
+@pytest.mark.parametrize("cells", ["BUF_X4 INV_X1", "INV_X1 BUF_X4"])
+def test_inverter_beside_clock_buffer_fails(rows, library, cells):
+    text = platform.config(rows).replace("CTS_BUF_LIST = BUF_X4", f"CTS_BUF_LIST = {cells}")
+    with pytest.raises(platform.PlatformError, match="CTS_BUF_LIST names INV_X1, which is not a buffer"):
+        platform.check_cells(text, library)
+
+
+def test_two_clock_buffers_pass(rows, library):
+    platform.check_cells(platform.config(rows).replace("CTS_BUF_LIST = BUF_X4", "CTS_BUF_LIST = BUF_X4 BUF_X4"), library)
+
+
+def test_missing_clock_buffer_setting_fails(rows, library):
+    text = "\n".join(line for line in platform.config(rows).splitlines() if "CTS_BUF_LIST" not in line)
+    with pytest.raises(platform.PlatformError, match="CTS_BUF_LIST is not set"):
+        platform.check_cells(text, library)
+
+
+def test_empty_clock_buffer_setting_fails(rows, library):
+    text = platform.config(rows).replace("CTS_BUF_LIST = BUF_X4", "CTS_BUF_LIST =")
+    with pytest.raises(platform.PlatformError, match="CTS_BUF_LIST names no cell"):
         platform.check_cells(text, library)
 
 

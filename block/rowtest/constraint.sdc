@@ -4,11 +4,12 @@
 
 current_design rowtest
 
-# The block has no clock, so a virtual one times its ports.
-# At 3.1 ns the path from a[0] to s[7] fails with INV_X1 on its inputs after
-# global routing, so timing repair sizes those two inverters up to INV_X4.
-create_clock -name virtual_clock -period 3.1
+# The flow times the block at tt_025C_1v80 alone, the corner of the platform's
+# Liberty. The period is one that the routed block meets at ss_n40C_1v60 too.
+create_clock -name clk -period 5.0 [get_ports clk]
 
-set_input_delay  0.4 -clock virtual_clock [all_inputs]
-set_output_delay 0.4 -clock virtual_clock [all_outputs]
+# Port budgets
+set data_inputs [delete_from_list [all_inputs] [get_ports clk]]
+set_input_delay  1.0 -clock clk $data_inputs
+set_output_delay 1.0 -clock clk [all_outputs]
 set_load 0.005 [all_outputs]

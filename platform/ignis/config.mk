@@ -25,6 +25,9 @@ export ABC_DRIVER_CELL        = BUF_X4
 # inversion to INV_X4
 export ABC_LOAD_IN_FF         = 2
 
+# Clock tree
+export CTS_BUF_LIST = BUF_X4
+
 # Floorplan
 export PLACE_SITE = ignis_core
 export IO_PLACER_H ?= met3

@@ -9,6 +9,7 @@ module every_cell (a, b, y, z);
   wire net2;
   wire one;
   wire zero;
+  wire q;
 
   TIE_X1 tie1 (.HI(one));
   TIE_X1 tie2 (.LO(zero));
@@ -24,4 +25,8 @@ module every_cell (a, b, y, z);
     .CO(z));
   FAH_X1 hbit0 (.A(a), .B(b), .CI(zero));
   FAHN_X1 hbit1 (.A_N(a), .B_N(b), .CI_N(one));
+  DFFR_X1 \q$_DFF_PN0_  (.CLK(a),
+    .D(net2),
+    .Q(q),
+    .RESET_B(one));
 endmodule

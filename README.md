@@ -94,13 +94,15 @@ export PRE_CTS_TCL             = $(IGNIS_ROOT)/block/hooks/cts.tcl
 
 ### A design of one's own
 
-The library has no flip-flop yet, so a design is combinational. It can be given as Verilog for synthesis (VERILOG_FILES), as block/rowtest is, or as a structural netlist of the library's cells (SYNTH_NETLIST_FILES), which skips synthesis, as the example is. The platform names the cells below to the flow, and synthesis and the flow's repair steps use them.
+A design can be given as Verilog for synthesis (VERILOG_FILES), as block/rowtest is, or as a structural netlist of the library's cells (SYNTH_NETLIST_FILES), which skips synthesis, as the example is. The platform names the cells below to the flow, and synthesis, the clock tree step and the flow's repair steps use them.
 
 | cell | setting | placed by |
 |---|---|---|
 | TIE_X1 HI and LO | TIEHI_CELL_AND_PORT, TIELO_CELL_AND_PORT | synthesis for every 1'b1 and 1'b0, then repair_tie_fanout in the floorplan step, which gives each load a tie of its own |
 | BUF_X4 A X | MIN_BUF_CELL_AND_PORTS | synthesis for pass-through wires, buffer_ports on every port before global placement, and repair_design and timing repair where a net needs one |
 | BUF_X4 | ABC_DRIVER_CELL | the driver that ABC assumes on every input |
+| BUF_X4 | CTS_BUF_LIST | every buffer of the clock tree, and the clock tree step's dummy loads |
+| DFFR_X1 | | Yosys's dfflibmap for every register with an active-low asynchronous clear, as rowtest.v writes them, with QN taken where the register's output is used inverted |
 | INV_X1, INV_X4 | | ABC for every inversion, and timing repair in the floorplan, clock tree and global route steps, which sizes INV_X1 up to INV_X4 on a failing path |
 | TAP | TAP_CELL_NAME | `tapcell -distance 13.44`, as tap and end cap |
 | FILL1, FILL2 | FILL_CELLS | the fill step |
