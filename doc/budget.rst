@@ -53,13 +53,15 @@ that run.
        7 s (one operating point); TAP, FILL1 and FILL2 no simulation
    * - Routed block through OpenROAD-flow-scripts
      - 4
-     - 119 s of wall time in that run. 111 s for block/rowtest
-       synthesised from Verilog (an
-       8-bit FAM_X1 ripple adder and a 4-bit FAH_X1 and FAHN_X1 chain, with
-       port buffering, tie insertion and timing repair), ``make block`` at
-       commit b9139d9 with NUM_CORES=2 under ``taskset -c 2,3`` on this
-       8-core machine while other work ran on its other cores; the routed
-       check then passed in 15 s
+     - 119 s of wall time in that run. 215 s for block/rowtest
+       synthesised from Verilog (an 8-bit FAM_X1 ripple adder and a 4-bit
+       FAH_X1 and FAHN_X1 chain between 38 DFFR_X1 registers, with port
+       buffering, tie insertion, a clock tree and timing repair), ``make
+       block`` at commit 13352b4 with NUM_CORES=2 under ``taskset -c 6,7``
+       on this 8-core machine while other work ran on its other cores.
+       Detailed routing took 106 s and global routing 34 s of it, and the
+       routed check then passed in 20 s. Without the registers it took
+       111 s (commit b9139d9)
    * - signoff run on the library, with faults
      - 15
      - 445 s of wall time with one fault: spec 385 s, which holds the

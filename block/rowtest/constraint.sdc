@@ -5,7 +5,8 @@
 current_design rowtest
 
 # The flow times the block at tt_025C_1v80 alone, the corner of the platform's
-# Liberty. The period is one that the routed block meets at ss_n40C_1v60 too.
+# Liberty. The routed block meets this period at ss_n40C_1v60 too, though the
+# sums of the hybrid adders pass DFFR_X1's max_transition on D there.
 create_clock -name clk -period 5.0 [get_ports clk]
 
 # Port budgets

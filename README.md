@@ -109,7 +109,19 @@ A design can be given as Verilog for synthesis (VERILOG_FILES), as block/rowtest
 
 ABC maps inversions and constants only, because the library has no other gate of one output. The adders FAM_X1, FAH_X1 and FAHN_X1 are therefore instantiated as cells, with inputs that may be expressions such as `~a[0]` or `1'b0`. A ripple chain of the hybrid adders alternates FAH_X1 and FAHN_X1: FAH_X1 gives the inverted carry CON, which feeds the CI_N of the FAHN_X1 after it, and that bit takes its operands inverted (A_N, B_N), as block/rowtest shows. ABC reads its target from ABC_CLOCK_PERIOD_IN_PS in ps, which the flow otherwise takes from the SDC's period as written, so a design whose SDC is in ns sets it. The netlist leaves out VPWR and VGND, because the platform's pdn.tcl connects the VPWR and VGND pins of every cell to the nets of those names. The module name must equal DESIGN_NAME, which also names the results folder, and the `current_design` line of the SDC must name it too.
 
-block/rowtest is synthesised from rowtest.v, and every row cell is in its routed netlist. In the run at commit b9139d9 (seed 1) the flow placed 2 TIE_X1, 38 BUF_X4 (one on each port) and 2 INV_X4, sized up from INV_X1 by timing repair after global routing, beside 27 INV_X1, 35 TAP, 44 FILL1 and 139 FILL2. The cells take 892 um2, 63% of the 38.40 by 36.63 um core, and the routed check passed all 13 items. `make block` fails when 6_final.v lacks a row cell or holds any other cell (`python3 -m ignis.netlist`).
+block/rowtest is synthesised from rowtest.v, and every row cell is in its routed netlist. Both adder chains lie between DFFR_X1 registers on every operand and sum, 38 in all, which reset_b clears and clk clocks through a tree of BUF_X4 built by the clock tree step. In the run at commit 13352b4 (seed 1, 2 cores) the flow placed 38 DFFR_X1, 8 FAM_X1, 2 FAH_X1, 2 FAHN_X1, 2 TIE_X1, 10 INV_X1, 1 INV_X4 and 48 BUF_X4, beside 80 TAP, 51 FILL1 and 431 FILL2. Of the BUF_X4, 39 buffer the ports, 3 split the reset net and 5 form the clock tree, a root and four leaf drivers of 8 to 11 loads each, and the tree's three dummy loads are the remaining BUF_X4, the INV_X4 and one INV_X1. The cells take 2185 um2, 60% of the 57.60 by 63.27 um core, and the routed check passed all 14 items at seeds 1, 2 and 3. `make block` took 215 s, of which detailed routing took 106 s and global routing 34 s. `make block` fails when 6_final.v lacks a row cell or holds any other cell (`python3 -m ignis.netlist`).
+
+The flow times the block at tt_025C_1v80 alone, the corner of the platform's Liberty, against a 5.0 ns clock with 1.0 ns budgets on every other port. The routed block of that run was timed again with OpenSTA on 6_final.odb and the flow's 6_final.spef, with the Liberty of each corner, and gave the figures below.
+
+| corner | setup slack (ns) | hold slack (ns) | least period (ns) | clock insertion delay (ns) | skew (ns) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 2.554 | 0.482 | 2.45 | 0.271 to 0.279 | 0.007 |
+| ss_n40C_1v60 | 0.465 | 0.545 | 4.54 | 0.402 to 0.414 | 0.012 |
+| ff_n40C_1v95 | 3.137 | 0.384 | 1.86 | 0.229 to 0.236 | 0.007 |
+
+At ss_n40C_1v60 the sums of the four hybrid adders reach the registers with transitions of 2.38 to 2.64 ns, past the 1.5 ns max_transition of DFFR_X1's D, so their setup time there is read beyond the Liberty table. The worst setup path at that corner is FAH_X1's sum of bit 0 (2.70 ns). At tt_025C_1v80 and ff_n40C_1v95 no slew or capacitance limit is passed.
+
+Two settings of block/rowtest/config.mk let DFFR_X1 route clean. CLK is on li1 alone and is boxed in by the cell's own met1 and met2, so the router can leave it only west on met1 across the cell edge, and CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT of 1 keep a free site on either side of every cell. With the router's default count of access points Q is reached on met1 alone, and every way out of it there crosses the cell's met1 at x 9.20 to 9.52 um or comes within via spacing of the via from Q's met1 to its met2, which the LEF lists as an obstruction. `-min_access_points 6` in DETAILED_ROUTE_ARGS adds points on Q's met2. Without the two settings the route at seed 1 was left with 82 violations after 15 iterations, at DFFR_X1's CLK and Q and on the clock wires beside them, and with the padding alone with 35 after 10 iterations, every one at Q.
 
 The example leaves the flow's buffering and clock tree steps out with the settings below, so it keeps to the cells of its netlist. The two hook scripts stand in block/hooks.
 
@@ -129,7 +141,7 @@ The power grid lays met4 straps 26.88 um apart and met5 straps 26.64 um apart ov
 
 CORE_UTILIZATION sizes the core from the cell area, which gives a small design too small a core. The example at CORE_UTILIZATION 30 got a core 23.52 um wide and stopped at PDN-0185. A small design therefore sets DIE_AREA and CORE_AREA, with every edge on the 0.48 um site grid in x and on the 0.37 um met1 pitch in y, and the core a whole number of 3.33 um rows high, as the example does. Its core of 33.60 by 33.30 um holds the adder at 16% utilisation. At OR_SEED 1, 2 and 3 it routed with no violation and passed the routed check below (library at commit 66bb332).
 
-The core's right edge must not fall on a met4 strap. The straps stand 13.44 um into the core and every 26.88 um after that, so a core 40.32 um wide has one centred on its edge. block/rowtest with that core was left with two met3 spacing faults between port wires and VGND beside the strap, and LVS found those two ports shorted to VGND (cells as drawn at commit c1c853c). Its core is now 38.40 um wide, and it routes clean.
+The core's right edge must not fall on a met4 strap. The straps stand 13.44 um into the core and every 26.88 um after that, so a core 40.32 um wide has one centred on its edge. block/rowtest with that core was left with two met3 spacing faults between port wires and VGND beside the strap, and LVS found those two ports shorted to VGND (cells as drawn at commit c1c853c). Its core is now 57.60 um wide, with straps 13.44 and 40.32 um into it, and 63.27 um high, with met5 straps 13.32 and 39.96 um into it, and it routes clean.
 
 ### Checking the routed design
 
