@@ -121,7 +121,7 @@ The flow times the block at tt_025C_1v80 alone, the corner of the platform's Lib
 
 At ss_n40C_1v60 the sums of the four hybrid adders reach the registers with transitions of 2.38 to 2.64 ns, past the 1.5 ns max_transition of DFFR_X1's D, so their setup time there is read beyond the Liberty table. The worst setup path at that corner is FAH_X1's sum of bit 0 (2.70 ns). At tt_025C_1v80 and ff_n40C_1v95 no slew or capacitance limit is passed.
 
-Two settings of block/rowtest/config.mk let DFFR_X1 route clean. CLK is on li1 alone and is boxed in by the cell's own met1 and met2, so the router can leave it only west on met1 across the cell edge, and CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT of 1 keep a free site on either side of every cell. With the router's default count of access points Q is reached on met1 alone, and every way out of it there crosses the cell's met1 at x 9.20 to 9.52 um or comes within via spacing of the via from Q's met1 to its met2, which the LEF lists as an obstruction. `-min_access_points 6` in DETAILED_ROUTE_ARGS adds points on Q's met2. Without the two settings the route at seed 1 was left with 82 violations after 15 iterations, at DFFR_X1's CLK and Q and on the clock wires beside them, and with the padding alone with 35 after 10 iterations, every one at Q.
+Two settings of block/rowtest/config.mk let DFFR_X1 route clean. CLK is on li1 alone and is boxed in by the cell's own met1 and met2, so the router can leave it only west on met1 across the cell edge, and CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT of 1 keep a free site on either side of every cell. With the router's default count of access points Q is reached on met1 alone, and every way out of it there crosses the cell's met1 at x 9.20 to 9.52 um or comes within via spacing of the via from Q's met1 to its met2, which the LEF lists as an obstruction. `-min_access_points 6` in DETAILED_ROUTE_ARGS adds points on Q's met2. Without the two settings the route at seed 1 was left with 82 violations after 15 iterations, at DFFR_X1's CLK and Q and on the clock wires beside them, with the padding alone with 35 after 10 iterations, every one at Q, and with the access points alone with 37 after 10 iterations, 33 of them on clock wires.
 
 The example leaves the flow's buffering and clock tree steps out with the settings below, so it keeps to the cells of its netlist. The two hook scripts stand in block/hooks.
 
