@@ -75,6 +75,8 @@ def config(t):
         f"export ABC_LOAD_IN_FF         = {ABC_LOAD_FF}",
         "",
         "# Clock tree",
+        "# Buffers only, because the clock tree step takes an inverter in this list",
+        "# as if it were a buffer and so inverts the clock at every odd depth.",
         f"export CTS_BUF_LIST = {' '.join(CLOCK_BUFFERS)}",
         "",
         "# Floorplan",

@@ -10,7 +10,8 @@ export DESIGN_NICKNAME = rowtest
 export PLATFORM        = ignis
 export PLATFORM_DIR    = $(IGNIS_ROOT)/build/platform/ignis
 
-# Synthesis maps the registers, inversions and constants, and the adders are instantiated.
+# Synthesis maps the registers, inversions and constants, and the adders are
+# instantiated.
 export VERILOG_FILES = $(BLOCK_DIR)/rowtest.v
 export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
 

@@ -26,6 +26,8 @@ export ABC_DRIVER_CELL        = BUF_X4
 export ABC_LOAD_IN_FF         = 2
 
 # Clock tree
+# Buffers only, because the clock tree step takes an inverter in this list
+# as if it were a buffer and so inverts the clock at every odd depth.
 export CTS_BUF_LIST = BUF_X4
 
 # Floorplan
