@@ -6,8 +6,6 @@ CELLS   := TAP FILL1 FILL2 INV_X1 INV_X4 BUF_X4 TIE_X1 FAM_X1 FAH_X1 FAHN_X1 DFF
 # Flip-flops of CELLS, characterised by the sequential searches
 FLOPS   := DFFR_X1
 CORNERS := tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95
-# The datasheets and benches read the two corners that the reference figures cover.
-SHEET_CORNERS := tt_025C_1v80 ss_n40C_1v60
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
@@ -44,17 +42,19 @@ LEF       := $(CELLS:%=$(VIEWS)/lef/%.lef) $(VIEWS)/lef/ignis_core.lef
 TRACKS    := $(VIEWS)/tech/ignis.tracks
 GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
-KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_4
+KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_4 \
+             sky130_fd_sc_hd__dfrbp_1
 KIT_EXTRACTED := $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
 CHAR      := $(foreach cell,$(CELLS),$(CORNERS:%=$(BUILD)/char/$(cell)/%.json))
 LIB       := $(CORNERS:%=$(VIEWS)/lib/ignis__%.lib)
 VERILOG   := $(CELLS:%=$(VIEWS)/verilog/%.v)
 DATASHEET := $(CELLS:%=$(VIEWS)/doc/datasheet/%.rst)
-BENCHES   := $(VIEWS)/benches/reference.sp $(VIEWS)/benches/drive.sp
+BENCHES   := $(VIEWS)/benches/reference.sp $(VIEWS)/benches/drive.sp $(VIEWS)/benches/flop.sp
 DOCUMENT  := doc/references/full-adder-layout-style-and-parasitics.txt
 SIZING    := doc/sizing/BUF_X4.tsv
+FLOP_SIZING := doc/sizing/DFFR_X1.tsv
 
-.PHONY: all views gds extract char lib verilog datasheet benches platform block test update reference drive clean
+.PHONY: all views gds extract char lib verilog datasheet benches platform block test update reference drive flop clean
 
 all: views gds lib verilog datasheet benches block
 
@@ -122,10 +122,12 @@ $(foreach corner,$(CORNERS),$(eval $(call liberty,$(corner))))
 $(VERILOG) &: $(LIB) ignis/verilog.py $(WRITERS)
 	$(PYTHON) -m ignis.verilog --lib $(VIEWS)/lib/ignis__tt_025C_1v80.lib --out $(VIEWS)/verilog
 
-$(DATASHEET) &: $(LIB) $(CHAR) $(SCHEMATICS) doc/reference.csv doc/drive.csv $(SIZING) $(DOCUMENT) \
-                ignis/datasheet.py ignis/reference.py ignis/drive.py ignis/buffer_sizing.py $(WRITERS)
-	$(PYTHON) -m ignis.datasheet $(foreach corner,$(SHEET_CORNERS),--lib $(corner)=$(VIEWS)/lib/ignis__$(corner).lib) \
-	    --char $(BUILD)/char --reference doc/reference.csv --drive doc/drive.csv --out $(VIEWS)/doc/datasheet
+$(DATASHEET) &: $(LIB) $(CHAR) $(SCHEMATICS) doc/reference.csv doc/drive.csv doc/flop.csv $(SIZING) \
+                $(FLOP_SIZING) $(DOCUMENT) ignis/datasheet.py ignis/reference.py ignis/drive.py ignis/flop.py \
+                ignis/buffer_sizing.py ignis/flop_sizing.py $(WRITERS)
+	$(PYTHON) -m ignis.datasheet $(foreach corner,$(CORNERS),--lib $(corner)=$(VIEWS)/lib/ignis__$(corner).lib) \
+	    --char $(BUILD)/char --reference doc/reference.csv --drive doc/drive.csv --flop doc/flop.csv \
+	    --out $(VIEWS)/doc/datasheet
 
 # ------------------------------------------------------------------------------
 # Bench decks
@@ -136,6 +138,9 @@ $(VIEWS)/benches/reference.sp: $(SCHEMATICS) $(DESCRIBED) ignis/reference.py ign
 
 $(VIEWS)/benches/drive.sp: $(SCHEMATICS) $(DESCRIBED) ignis/drive.py ignis/reference.py
 	$(PYTHON) -m ignis.drive deck --out $@
+
+$(VIEWS)/benches/flop.sp: $(SCHEMATICS) $(DESCRIBED) ignis/flop.py ignis/reference.py
+	$(PYTHON) -m ignis.flop deck --out $@
 
 # ------------------------------------------------------------------------------
 # Platform and routed block
@@ -208,6 +213,13 @@ reference: $(KIT_EXTRACTED)
 drive: $(KIT_EXTRACTED)
 	$(call timed,drive bench,$(SIGNOFF) sim $(CONFIG) drive > $(BUILD)/drive.log)
 	$(PYTHON) -m ignis.drive record --runs $(BUILD)/signoff/ignis.sim.drive/spec/drive
+	$(MAKE) datasheet
+	cp $(DATASHEET) doc/datasheet/
+
+# The flop bench gates no row either, and runs at all three corners.
+flop: $(KIT_EXTRACTED)
+	$(call timed,flop bench,$(SIGNOFF) sim $(CONFIG) flop > $(BUILD)/flop.log)
+	$(PYTHON) -m ignis.flop record --runs $(BUILD)/signoff/ignis.sim.flop/spec/flop
 	$(MAKE) datasheet
 	cp $(DATASHEET) doc/datasheet/
 

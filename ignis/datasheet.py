@@ -15,7 +15,8 @@ from . import ROOT, cdl, libread, template
 from .cells import NAMES, CellError, load
 from .characterise import CharacteriseError, evaluate
 from .libread import LibertyError
-from .verilog import SPECIFY_LOAD, SPECIFY_SLEW, ModelError, arcs, description, library_path, shown
+from .verilog import (SPECIFY_LOAD, SPECIFY_SLEW, ModelError, arcs, description, flop_timing, library_path,
+                      shown)
 
 CORNERS = ("tt_025C_1v80", "ss_n40C_1v60")
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
@@ -28,6 +29,9 @@ BENCHED = ("FAM_X1", "FAH_X1", "FAHN_X1")
 SIZING = ROOT / "doc" / "sizing" / "BUF_X4.tsv"
 SIZED = ("BUF_X4",)
 DRIVEN = ("INV_X1", "INV_X4", "BUF_X4")
+FLOP = ROOT / "doc" / "flop.csv"
+FLOP_SIZING = ROOT / "doc" / "sizing" / "DFFR_X1.tsv"
+FLOP_CORNERS = CORNERS + ("ff_n40C_1v95",)
 REFERENCE_DOCUMENT = "Impact of Layout Style and Parasitic Capacitances in Full Adder"
 RULE = "-" * 78
 
@@ -618,20 +622,272 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
 
 
 # ------------------------------------------------------------------------------
+# Flip-flops
+# ------------------------------------------------------------------------------
+
+FLOP_PINS = {"data": "D", "clock": "CLK", "reset": "RESET_B", "q": "Q", "qn": "QN"}
+KIT_FLOP = "sky130_fd_sc_hd__dfrbp_1"
+
+
+def _function_table(library, cell, pins):
+    """Rows of the function table from the Liberty ff group, which must be a rising-edge D flop with clear."""
+    group = library.cell(cell)
+    found = group.all("ff")
+    if len(found) != 1 or len(found[0].names) != 2:
+        raise DatasheetError(f"{library.path}: {cell} has no single ff group with two state names")
+    ff = found[0]
+    state, inverse = ff.names
+    wanted = {"next_state": pins["data"], "clocked_on": pins["clock"], "clear": f"!{pins['reset']}"}
+    for key, value in wanted.items():
+        if " ".join((ff.get(key) or "").split()) != value:
+            raise DatasheetError(f"{library.path}: {cell} ff {key} is '{ff.get(key)}', not '{value}'")
+    for output, name in ((pins["q"], state), (pins["qn"], inverse)):
+        if " ".join((library.pin(cell, output).get("function") or "").split()) != name:
+            raise DatasheetError(f"{library.path}: {cell} pin {output} is not the state {name}")
+    return [["0", "any", "any", "0", "1"],
+            ["1", "rise", "0", "0", "1"],
+            ["1", "rise", "1", "1", "0"],
+            ["1", "no rise", "any", "held", "held"]]
+
+
+def _flop_timing(cell, libraries, pins):
+    """Text and tables of the delays, constraints and widths at every corner."""
+    corners = list(libraries)
+    found = {}
+    for corner, library in libraries.items():
+        try:
+            found[corner] = flop_timing(library, cell, pins)
+        except ModelError as error:
+            raise DatasheetError(str(error)) from None
+    lines = [f"Delays are the Liberty entries nearest to an input slew of {SPECIFY_SLEW * 1e9:g} ns and a load of "
+             f"one {SPECIFY_LOAD[0]} input, as in the Verilog model, taken at 50% from the rising edge of "
+             f"{pins['clock']} or the falling edge of {pins['reset']}. Times are in ps.", ""]
+    rows = []
+    for (related, output, kind), _ in found[corners[0]]["delays"].items():
+        for edge in ("rise", "fall"):
+            if edge not in found[corners[0]]["delays"][(related, output, kind)]:
+                continue
+            row = [f"{related} to {output}", edge]
+            for corner in corners:
+                delays = found[corner]["delays"].get((related, output, kind), {})
+                if edge not in delays:
+                    raise DatasheetError(f"{libraries[corner].path}: {cell} has no {edge} from {related} to {output}")
+                row.append(_ps(delays[edge]))
+            rows.append(row)
+    lines += table(["arc", "output"] + [f"delay {corner}" for corner in corners], rows)
+
+    names = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery",
+             "removal_rising": "removal", "min_pulse_width": "width"}
+    checks, widths = [], []
+    for (pin, kind), values in found[corners[0]]["checks"].items():
+        for edge in ("rise", "fall"):
+            if edge not in values:
+                continue
+            row = []
+            for corner in corners:
+                entry = found[corner]["checks"].get((pin, kind), {})
+                if edge not in entry:
+                    raise DatasheetError(f"{libraries[corner].path}: {cell} has no {kind} {edge} of {pin}")
+                row.append(_ps(entry[edge]))
+            if kind == "min_pulse_width":
+                level = "high" if edge == "rise" else "low"
+                widths.append([f"{pin} {level}"] + row)
+            else:
+                moved = pin if pin == pins["data"] else f"{pin} release"
+                checks.append([names.get(kind, kind), f"{moved} {edge}", f"{pins['clock']} rise"] + row)
+    lines += ["", "Setup, hold, recovery and removal are the Liberty entries nearest to a "
+                  f"{SPECIFY_SLEW * 1e9:g} ns slew on both pins. Each is the least time between the two pins' 50% "
+                  "points at which the flop captures the right value, and for all but removal, which moves no output, "
+                  "clock-to-Q is at most 10% above its settled value. Setup and recovery run from the pin to the clock edge, hold and removal from the clock edge "
+                  "to the pin. Times are in ps, and a negative time lets the pin move on the other side of the edge.", ""]
+    lines += table(["check", "pin edge", "related"] + corners, checks)
+    lines += ["", f"The least pulse widths below are the Liberty entries nearest to a {SPECIFY_SLEW * 1e9:g} ns slew on "
+                  "the pin, from 50% to 50%. A pulse passes when Q reaches its new rail and holds it after the pulse "
+                  "ends. Times are in ps.", ""]
+    lines += table(["pulse"] + corners, widths)
+    return lines
+
+
+def _flop_sizing(cell, schematic, path):
+    """Text and table of the sweep's chosen point, which the schematic must hold."""
+    from . import flop_sizing
+    try:
+        run, chosen, sweep, found = flop_sizing.read_results(path)
+    except flop_sizing.SweepError as error:
+        raise DatasheetError(f"{cell}: {error}") from None
+    point = next(point for point in sweep if point.index == chosen)
+    for device, width in point.widths().items():
+        drawn = schematic.devices[device].w if device in schematic.devices else None
+        if drawn is None or abs(drawn - width) > 1e-6:
+            raise DatasheetError(f"{cell}: {device} is {drawn} um wide in the schematic, the sweep chose {width:g} um "
+                                 f"in {shown(path)}")
+    groups = list(flop_sizing.GROUPS)
+    lines = [f"Four device groups ({_listed(groups)}) were swept over {len(sweep)} points on the schematic with "
+             f"the kit's models, with every ramp {flop_sizing.SLEW_NS:g} ns from 20% to 80% and Q and QN each loaded by "
+             f"{flop_sizing.LOADS} {flop_sizing.LOAD} inputs. Each point is judged by the worse of clock-to-Q and "
+             "clock-to-QN plus the worse setup, divided at each corner by the least of any point, and the greater of "
+             "the two ratios is its score. The point of least score is chosen. Its widths (nfet/pfet, um) and "
+             "figures (ps) are given below.", ""]
+    rows = []
+    for group in groups:
+        n_w, p_w = flop_sizing.LEVELS[group][point.levels[groups.index(group)]]
+        devices = [*flop_sizing.GROUPS[group][0], *flop_sizing.GROUPS[group][1]]
+        rows.append([group, ", ".join(devices), f"{n_w:.2f}/{p_w:.2f}"])
+    lines += table(["group", "devices", "W"], rows)
+    lines.append("")
+    figures = []
+    for corner, points in found.items():
+        result = points[chosen]
+        figures.append([corner, f"{result.cq:.1f}", f"{result.cqn:.1f}", f"{result.setup:.1f}"])
+    lines += table(["corner", "clock-to-Q", "clock-to-QN", "setup"], figures)
+    lines += ["", f"The sweep was written to {shown(path)} by python3 -m ignis.flop_sizing run ({run}). Its "
+                  "figures are of the schematic, so they lie below those of the extracted cell."]
+    return lines
+
+
+def _flop_bench(cell, corners, path):
+    """Text and table of the flop bench figures beside dfrbp_1."""
+    from . import flop
+    try:
+        run, found = flop.results(path)
+    except flop.ReferenceError as error:
+        raise DatasheetError(f"{cell}: {error}") from None
+    kit = flop.CELLS["hd_dfrbp1"].cell
+    short = kit.removeprefix("sky130_fd_sc_hd__")
+    figures = (("clock-to-Q (ps)", "cq_ps", 1, None), ("clock-to-Q rise (ps)", "cq_rise_ps", 1, None),
+               ("clock-to-Q fall (ps)", "cq_fall_ps", 1, None), ("clock-to-QN rise (ps)", "cqn_rise_ps", 1, None),
+               ("clock-to-QN fall (ps)", "cqn_fall_ps", 1, None), ("setup (ps)", "setup_ps", 1, None),
+               ("setup, D rise (ps)", "setup_rise_ps", 1, None), ("setup, D fall (ps)", "setup_fall_ps", 1, None),
+               ("energy per edge, D steady (fJ)", "energy_steady_fj", 2, None),
+               ("energy per edge, D toggling (fJ)", "energy_toggle_fj", 2, None),
+               ("CLK capacitance (fF)", "clk_cap_ff", 2, None), ("area (um2)", "area_um2", 2, None))
+    try:
+        heads, rows = _beside(cell, kit, short, corners, found, figures)
+    except DatasheetError as error:
+        raise DatasheetError(f"{error} in {shown(path)}") from None
+    lines = [f"{cell} is measured beside {kit} ({short} below, Q_N in place of QN) in the same run of the flop "
+             f"bench (benches/flop.sp) on the extracted cells, one run a corner. Every input is an ideal ramp of "
+             f"{flop.SLEW_PS:g} ps from 20% to 80%, each flop has a supply of its own, and Q and QN each drive the A "
+             f"inputs of {flop.LOADS} {flop.LOAD}, as the characteriser loads both outputs alike. The clock period is "
+             f"{flop.PERIOD_NS:g} ns with CLK high for {flop.FALL_AT_NS - flop.RISE_AT_NS:g} ns, and the transient "
+             f"runs with a maximum time step of {flop.MAX_STEP_PS:g} ps.",
+             "",
+             "Clock-to-Q and clock-to-QN run from CLK's 50% point to the output's, named by the output's edge, with "
+             "D set up 1 ns ahead, and clock-to-Q is the worse of its two edges. Setup is the least time from D's 50% "
+             "point to CLK's at which Q and QN cross 50% no later than 1.1 times their clock-to-Q above and end "
+             "within 10% of VDD of their rails, the characteriser's rule. It is bisected in "
+             f"{flop.SETUP_STEPS} steps over {flop.SETUP_RANGE_NS[0]:g} ns to {flop.SETUP_RANGE_NS[1]:g} ns, which "
+             "ends within 0.5 ps, for D rising and falling, and the setup is the worse of the two. The energy per "
+             f"clock edge is the energy that the flop's own supply gives over {len(flop.STEADY)} whole cycles "
+             f"divided by their {2 * len(flop.STEADY)} clock edges, with D held low and with D toggling every "
+             "cycle, leakage included. It holds the charging of the eight load inputs but not the charge that the "
+             "ideal sources put into CLK and D. CLK capacitance is the charge into CLK from one ramp before an "
+             f"edge's 50% point to {flop.CHARGE_AFTER_NS:g} ns after it, divided by VDD and averaged over a rise and "
+             "a fall with D steady. The area is that of the LEF abstract. signoff extracts the kit cell with its "
+             "capacitance only, while DFFR_X1 is extracted with resistance and capacitance.",
+             ""]
+    lines += table(heads, rows)
+    lines += ["", f"The figures were recorded in {shown(path)} by python3 -m ignis.flop record from signoff's "
+                  f"runs of the bench ({run})."]
+    return lines
+
+
+def flop(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path=LIMITS, bench=None, sizing=None,
+         kit_lef=None):
+    """Datasheet text of a D flip-flop with clear; libraries is {corner: Library}."""
+    from .drive import DriveError, area
+    rows = rows or template.load()
+    corners = list(libraries)
+    schematic = cdl.read(cell, schematic_path)
+    width, height = size(cell, lef_path)
+    sources = [shown(library.path) for library in libraries.values()]
+    sources += [shown(schematic_path or cdl.path_of(cell)), shown(lef_path)]
+    sources += [shown(path) for path in (sizing, bench) if path]
+    lines = _banner(cell, sources) + _title(cell, schematic_path)
+    pins = dict(FLOP_PINS)
+    first = libraries[corners[0]]
+
+    lines += section(1, "Function")
+    lines += [f"{cell} stores D on the rising edge of CLK, and a low RESET_B clears it at either clock level. "
+              "The table below gives Q and QN after each event.", ""]
+    lines += table(["RESET_B", "CLK", "D", "Q", "QN"], _function_table(first, cell, pins))
+
+    heads = ["pin", "direction"] + [f"C {corner} (fF)" for corner in corners]
+    rows_of_pins = []
+    for port in schematic.ports:
+        direction = schematic.directions.get(port, "inout")
+        if direction == "input":
+            rows_of_pins.append([port, direction, *(_ff(libraries[corner].capacitance(cell, port)) for corner in corners)])
+        else:
+            rows_of_pins.append([port, "supply" if direction == "inout" else direction, *([""] * len(corners))])
+    lines += section(2, "Pins")
+    lines += ["The pins are listed in the schematic's order, with the input capacitance that Liberty gives at each corner.", ""]
+    lines += table(heads, rows_of_pins)
+
+    lines += section(3, "Size") + _size_text(cell, width, height, rows, area_limit(cell, limits_path))
+    try:
+        kit_area = area(KIT_FLOP) if kit_lef is None else size(KIT_FLOP, kit_lef)[0] * size(KIT_FLOP, kit_lef)[1]
+    except DriveError as error:
+        raise DatasheetError(f"{cell}: {error}") from None
+    lines += ["", f"{KIT_FLOP} measures {kit_area:.2f} um2 in the kit's LEF, so {cell} takes "
+                  f"{width * height / kit_area:.3f} times its area."]
+
+    devices = list(schematic.devices.values())
+    lines += section(4, "Devices")
+    lines += [f"The schematic holds the {len(devices)} devices below, with W and L in um.", ""]
+    lines += table(["device", "model", "W", "L"], [[d.name, d.model, _length(d.w), _length(d.l)] for d in devices])
+    lvt = [d for d in devices if d.model == LVT]
+    lines += ["", f"{LVT} is used by {_listed([d.name for d in lvt])}." if lvt else f"No device uses {LVT}."]
+    number = 5
+
+    if sizing:
+        lines += section(number, "Sizing") + _flop_sizing(cell, schematic, sizing)
+        number += 1
+
+    lines += section(number, "Timing") + _flop_timing(cell, libraries, pins)
+    number += 1
+
+    if bench:
+        lines += section(number, "Flop bench") + _flop_bench(cell, corners, bench)
+        number += 1
+
+    lines += section(number, "Characterisation")
+    lines += ["The figures above are read from the Liberty files below. Each was written by the generator that its header names.", ""]
+    runs = []
+    for corner, library in libraries.items():
+        runs.append([corner, shown(library.path), f"{library.condition('nom_voltage'):.2f}",
+                     f"{library.condition('nom_temperature'):g}", library.generator()])
+    lines += table(["corner", "Liberty file", "VDD (V)", "temperature (C)", "generator"], runs)
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 
 def write(cells, library_files, folder, lef_folder=ROOT / "lef", limits_path=LIMITS, char_folder=None,
-          reference_path=REFERENCE, sizing_path=SIZING, drive_path=DRIVE):
-    """Write folder/CELL.rst for each cell; library_files is {corner: path}."""
+          reference_path=REFERENCE, sizing_path=SIZING, drive_path=DRIVE, flop_path=FLOP, flop_sizing_path=FLOP_SIZING):
+    """Write folder/CELL.rst for each cell; library_files is {corner: path}.
+
+    Flip-flops take every corner of library_files, and the other cells the two of CORNERS.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    libraries, written = None, []
+    every, libraries, written = None, None, []
     for cell in cells:
         description = load(cell)
         lef_path = Path(lef_folder) / f"{cell}.lef"
         if description.kind == "logic":
-            libraries = libraries or {corner: libread.Library(path) for corner, path in library_files.items()}
+            every = every or {corner: libread.Library(path) for corner, path in library_files.items()}
+            missing = [corner for corner in CORNERS if corner not in every]
+            if missing:
+                raise DatasheetError(f"no Liberty file for {_listed(missing)}")
+            libraries = {corner: every[corner] for corner in CORNERS}
+        group = every[CORNERS[0]].group.find("cell", cell) if description.kind == "logic" else None
+        if group is not None and group.all("ff"):
+            text = flop(cell, every, lef_path, limits_path=limits_path, bench=flop_path,
+                        sizing=flop_sizing_path)
+        elif description.kind == "logic":
             held = held_currents(cell, libraries, char_folder) if description.degraded and char_folder else None
             bench = reference_path if reference_path and cell in BENCHED else None
             sizing = sizing_path if sizing_path and cell in SIZED else None
@@ -650,24 +906,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ignis.datasheet", description="Write the cells' datasheets.")
     parser.add_argument("cells", nargs="*", default=NAMES, help="cells to write (default: every cell)")
     parser.add_argument("--lib", action="append", metavar="CORNER=PATH", default=[],
-                        help="Liberty file of a corner (default: lib/ignis__CORNER.lib for both corners)")
+                        help="Liberty file of a corner (default: lib/ignis__CORNER.lib for every corner)")
     parser.add_argument("--lef", default=ROOT / "lef", help="folder of CELL.lef")
     parser.add_argument("--out", default=ROOT / "doc" / "datasheet", help="folder for CELL.rst")
     parser.add_argument("--char", default=CHAR, help="folder of CELL/CORNER.json from the characteriser")
     parser.add_argument("--reference", default=REFERENCE, help="reference bench figures of the adders")
     parser.add_argument("--sizing", default=SIZING, help="first-stage sweep of BUF_X4")
     parser.add_argument("--drive", default=DRIVE, help="drive bench figures of the inverters and buffer")
+    parser.add_argument("--flop", default=FLOP, help="flop bench figures of the flip-flops")
+    parser.add_argument("--flop-sizing", default=FLOP_SIZING, help="sizing sweep of DFFR_X1")
     options = parser.parse_args(argv)
-    files = {corner: library_path(corner) for corner in CORNERS}
+    files = {corner: library_path(corner) for corner in FLOP_CORNERS}
     for given in options.lib:
         corner, _, path = given.partition("=")
-        if corner not in CORNERS or not path:
-            parser.error(f"--lib wants CORNER=PATH with a corner of {', '.join(CORNERS)}, not '{given}'")
+        if corner not in FLOP_CORNERS or not path:
+            parser.error(f"--lib wants CORNER=PATH with a corner of {', '.join(FLOP_CORNERS)}, not '{given}'")
         files[corner] = Path(path)
     try:
         for path in write(options.cells, files, options.out, options.lef, char_folder=options.char,
                           reference_path=options.reference, sizing_path=options.sizing,
-                          drive_path=options.drive):
+                          drive_path=options.drive, flop_path=options.flop, flop_sizing_path=options.flop_sizing):
             print(f"wrote {shown(path)}")
     except (DatasheetError, ModelError, LibertyError, cdl.SchematicError, CellError, template.TemplateError) as error:
         print(f"ignis.datasheet: {error}", file=sys.stderr)

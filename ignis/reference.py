@@ -69,7 +69,8 @@ REFERENCE_KEY = "fa1"
 KIT_PORTS = {KIT_ADDER:                ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"],
              "sky130_fd_sc_hd__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
              "sky130_fd_sc_hd__inv_4": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
-             "sky130_fd_sc_hd__buf_4": ["A", "VGND", "VNB", "VPB", "VPWR", "X"]}
+             "sky130_fd_sc_hd__buf_4": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
+             "sky130_fd_sc_hd__dfrbp_1": ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"]}
 KIT_FUNCTION = {"COUT": "(A&B)|(CIN&(A|B))", "SUM": "A^B^CIN"}
 
 PINS = ("a", "b", "ci")

@@ -25,6 +25,8 @@ The reference bench (benches/reference.sp, written by `python3 -m ignis.referenc
 
 The drive bench (benches/drive.sp, written by `python3 -m ignis.drive deck`) measures INV_X1, INV_X4 and BUF_X4 beside the kit's sky130_fd_sc_hd__inv_1, inv_4 and buf_4 in the same way, each driven through two INV_X1 and loaded by four cells of its own kind. No specification row reads it, and `signoff run` runs only the benches that a row reads, so sign-off leaves it out. `make drive` runs it at both corners with `signoff sim`, records its delay, input capacitance, energy per transition and each cell's area in doc/drive.csv with `python3 -m ignis.drive record`, and rewrites the datasheets, once the tree is committed.
 
+The flop bench (benches/flop.sp, written by `python3 -m ignis.flop deck`) measures DFFR_X1 beside the kit's sky130_fd_sc_hd__dfrbp_1 in one run a corner, at all three corners, with ideal 0.05 ns ramps and four INV_X1 inputs on each output. It gates no row either. `make flop` runs it with `signoff sim`, records clock-to-Q, setup, energy per clock edge, CLK capacitance and each cell's area in doc/flop.csv with `python3 -m ignis.flop record`, and rewrites the datasheets, once the tree is committed.
+
 ## Placing and routing a design on ignis
 
 A design is placed and routed on ignis by OpenROAD-flow-scripts from a structural netlist of the library's cells. block/example holds a 4-bit ripple adder of four FAM_X1 and fourteen INV_X1 (adder4.v), its constraints (constraint.sdc), its flow settings (config.mk) and a configuration for its DRC and LVS (routed.toml). It runs as it stands, and a copy of it is the starting point for a design of one's own. block/rowtest, which `make block` routes, is synthesised from Verilog instead.
