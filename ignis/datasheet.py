@@ -301,7 +301,7 @@ def _beside(cell, kit, short, corners, found, figures):
     """Heads and rows of a cell's figures beside a kit cell's at every corner, with their ratio.
 
     figures holds (label, column, digits, ratio column or None); a ratio the
-    results file lacks is the quotient of the two figures.
+    results file lacks is the quotient of the two figures, left out unless both are positive.
     """
     for corner in corners:
         for name in (cell, kit):
@@ -312,8 +312,12 @@ def _beside(cell, kit, short, corners, found, figures):
         row = [label]
         for corner in corners:
             own, other = found[(corner, cell)], found[(corner, kit)]
-            ratio = own[ratio_column] if ratio_column else own[column] / other[column]
-            row += [f"{own[column]:.{digits}f}", f"{other[column]:.{digits}f}", f"{ratio:.3f}"]
+            # A ratio of times that may lie either side of zero, such as a setup, tells nothing.
+            if ratio_column:
+                ratio = f"{own[ratio_column]:.3f}"
+            else:
+                ratio = f"{own[column] / other[column]:.3f}" if own[column] > 0 and other[column] > 0 else ""
+            row += [f"{own[column]:.{digits}f}", f"{other[column]:.{digits}f}", ratio]
         rows.append(row)
     heads = ["figure"]
     for corner in corners:
@@ -783,8 +787,9 @@ def _flop_bench(cell, corners, path):
              "cycle, leakage included. It holds the charging of the eight load inputs but not the charge that the "
              "ideal sources put into CLK and D. CLK capacitance is the charge into CLK from one ramp before an "
              f"edge's 50% point to {flop.CHARGE_AFTER_NS:g} ns after it, divided by VDD and averaged over a rise and "
-             "a fall with D steady. The area is that of the LEF abstract. signoff extracts the kit cell with its "
-             "capacitance only, while DFFR_X1 is extracted with resistance and capacitance.",
+             "a fall with D steady. The area is that of the LEF abstract. A ratio to dfrbp_1 is given where both "
+             "figures are positive. signoff extracts the kit cell with its capacitance only, while DFFR_X1 is "
+             "extracted with resistance and capacitance.",
              ""]
     lines += table(heads, rows)
     lines += ["", f"The figures were recorded in {shown(path)} by python3 -m ignis.flop record from signoff's "

@@ -260,6 +260,9 @@ def test_datasheet_table_sets_dffr_beside_dfrbp_1():
     row = next(line for line in text.splitlines() if line.startswith("setup (ps)"))
     assert re.split(r"\s{2,}", row.strip())[1:] == ["30.0", "60.0", "0.500", "45.0", "90.0", "0.500",
                                                     "20.0", "40.0", "0.500"]
+    # DFFR_X1's setup of a rising D is negative, so those rows carry no ratio
+    row = next(line for line in text.splitlines() if line.startswith("setup, D rise (ps)"))
+    assert re.split(r"\s{2,}", row.strip())[1:] == ["-10.0", "60.0", "-15.0", "90.0", "-8.0", "40.0"]
     row = next(line for line in text.splitlines() if line.startswith("CLK capacitance (fF)"))
     assert re.split(r"\s{2,}", row.strip())[1:4] == ["2.50", "2.00", "1.250"]
     assert "commit 0000000, made-up figures for tests" in text
@@ -273,3 +276,29 @@ def test_a_results_file_without_a_corner_of_the_kit_cell_fails_the_datasheet(tmp
         datasheet._flop_bench("DFFR_X1", CORNERS, path)
     with pytest.raises(datasheet.DatasheetError, match="no flop bench figures"):
         datasheet._flop_bench("DFFR_X1", CORNERS, tmp_path / "absent.csv")
+
+
+def flop_sheet(libraries):
+    return datasheet.flop("DFFR_X1", libraries, ROOT / "lef" / "DFFR_X1.lef", bench=RESULTS,
+                          sizing=datasheet.FLOP_SIZING)
+
+
+def test_flop_datasheet_timing_is_the_verilog_models():
+    text = flop_sheet({corner: library(corner) for corner in CORNERS})
+    # the committed model's specify block gives CLK to Q as (0.229581, 0.21222) and its setup as 0.033691
+    model = (ROOT / "verilog" / "DFFR_X1.v").read_text()
+    assert "(posedge CLK => (Q : D))            = (0.229581, 0.21222);" in model
+    assert re.split(r"\s{2,}", next(line for line in text.splitlines() if line.startswith("CLK to Q       rise")))[2] == "229.6"
+    assert re.split(r"\s{2,}", next(line for line in text.splitlines() if line.startswith("CLK to Q       fall")))[2] == "212.2"
+    assert re.split(r"\s{2,}", next(line for line in text.splitlines() if line.startswith("setup     D fall")))[3] == "33.7"
+    assert "sky130_fd_sc_hd__dfrbp_1 measures 28.78 um2 in the kit's LEF" in text
+    assert ["1", "rise", "1", "1", "0"] in [line.split() for line in text.splitlines()]
+
+
+def test_a_flop_whose_clear_is_another_pin_fails_the_datasheet(tmp_path):
+    path = tmp_path / "ignis__tt_025C_1v80.lib"
+    text = (ROOT / "lib" / "ignis__tt_025C_1v80.lib").read_text()
+    assert text.count('clear      : "!RESET_B";') == 1
+    path.write_text(text.replace('clear      : "!RESET_B";', 'clear      : "RESET_B";'))
+    with pytest.raises(datasheet.DatasheetError, match="clear is 'RESET_B', not '!RESET_B'"):
+        flop_sheet({CORNER: libread.Library(path)})
