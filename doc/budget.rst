@@ -406,69 +406,93 @@ removal share one. A search takes 12 bisection steps over -1 to 1 ns at its
 first table point and 8 steps over a 50 ps bracket at the others, starting
 from the plane through three searched neighbours where they are known, or
 else from one neighbour. A bracket in which every probe gives the same
-result is widened once to -1 to 1 ns, and a second miss stops the run. The
-last two steps of a bisection hold the time step to 2 ps over the edges that
-decide the probe, by the corners of a dummy source, and the other steps take
-at most 50 ps with trtol 1.
+result is widened once to -1 to 1 ns, and a second miss stops the run.
 
-The cell DFFR_X1 was not drawn yet, so the searches were run on a stand-in
-flip-flop of 28 devices from its schematic (tests/cases/dffr_standin.spice),
-at the constraint load of 1.5 fF. Each run also holds the 72 transients of
-the clock-to-Q and reset delay tables over the 6 by 6 grid. The figures
-below come from the working tree of this change (ignis.sequential as
-committed with it), one core each under ``taskset -c 7`` while other work
-shared that core, and give CPU time.
+A probe starts from its stored value rather than from a clock cycle. The
+slave node S is held at the complement of the wanted Q through a 100 ohm
+conductance (a B source gated by a PWL source), which sets the operating
+point of the first window and flips the slave of a later window while CLK is
+low and D already holds the same value. The hold is released 0.1 ns later,
+and Q and QN must be at their rails 0.3 ns after the release, or the run
+fails. A probe ends at its last check, so the closing clock edge of its last
+window is not simulated. Outside the fine steps the time step is at most
+0.25 ns with trtol 1. The last two steps of a bisection hold the time step to
+2 ps by the corners of a dummy source, over three spans of each window: the
+50% point of the constrained pin's edge and of the clock edge, each widened
+by a fifth of that edge's ramp and by 20 ps, and 20 ps either side of each
+push-out check. The delay sweeps are not probes and run as before.
 
-The searches of each corner are given in the table below.
+The runs below characterised DFFR_X1 from its ``signoff extract`` netlist
+(RC parasitics) on this 8-core machine while other work ran on its other
+cores. The runs before the change are ignis.sequential at commit 172e023,
+tt_025C_1v80 on core 2 alone and the other two corners sharing cores 2 and 3
+with trial runs. The runs after are ``make -j2 lib`` of the working tree of
+this change under ``taskset -c 2,3``. CPU times are those of the ngspice
+session, so waiting for a core is not counted. The figures are given in the
+table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 14 14 24 28
+   :widths: 16 14 14 14 18 24
 
    * - Corner
+     - Run
      - Transients
      - Probes
      - ngspice CPU time
      - CPU time a probe
    * - tt_025C_1v80
+     - before
+     - 592
+     - 516
+     - 483.6 s
+     - 0.841 s
+   * - tt_025C_1v80
+     - after
      - 580
      - 504
-     - 192.7 s
-     - 0.338 s (0.241 s in an earlier run of the same searches)
+     - 325.3 s
+     - 0.535 s
    * - ss_n40C_1v60
+     - before
      - 628
      - 552
-     - 213.8 s
-     - 0.345 s
+     - 506.5 s
+     - 0.831 s
+   * - ss_n40C_1v60
+     - after
+     - @SS_T@
+     - @SS_P@
+     - @SS_C@
+     - @SS_R@
    * - ff_n40C_1v95
-     - 568
-     - 492
-     - 203.9 s
-     - 0.362 s
+     - before
+     - 520
+     - 444
+     - 505.9 s
+     - 1.005 s
+   * - ff_n40C_1v95
+     - after
+     - @FF_T@
+     - @FF_P@
+     - @FF_C@
+     - @FF_R@
 
-The three corners take 610 s, 10.2 core-minutes, for one flip-flop. The
-probe cost is above the plan's 0.3 s at every corner in these runs. The same
-searches at tt_025C_1v80 cost 0.241 s a probe in an earlier run on the same
-core with less other work on the machine, so the figure moves by a third
-with the machine's load. A fine probe costs about twice a coarse one,
-because the dummy source's corners each restart the step control.
+The plan's 0.3 s a probe is not reached at any corner, which is a listed
+miss of DR-9. A fine probe still costs about twice a coarse one, because
+each corner of the dummy source restarts the step control at a tenth of the
+step. In trial searches of the setup table at tt_025C_1v80, coarse probes
+took about 0.34 s and fine ones about 0.70 s. Lowering the matrix solver,
+reltol or vntol was tried on four probes and saved at most a quarter, with
+no accuracy check yet, so none of them is applied.
 
-The cost of a probe is the CPU time of the search transients over their
-count. Without a miss, the three paired constraint searches would take 76
-probes each and the three widths 28 each, 312 in all. The runs took 492 to
-552, because the slews 0.01, 0.2 and 1.5 ns lie far apart, so at 15 to 20 of
-the 30 neighbour points a corner (a pair of searches counted once) a search
-missed its 50 ps bracket and widened to the full range.
-
-The same characteriser was run once on DFFR_X1 as drawn at commit 06f1214
-of its own branch, merged into a scratch copy of this one and extracted by
-``signoff extract`` with RC parasitics, at tt_025C_1v80 on core 6 while other
-work shared the machine. It took 592 transients, 516 of them probes, and
-449.5 s of ngspice CPU time, 0.774 s a probe, so the extracted cell costs
-more than twice the stand-in a probe and about 22 core-minutes at three
-corners. The probe cost is therefore the open item of this step, to be cut
-by simulator settings first, in the order that the plan's budget section
-gives.
+The probe count is unchanged by this work. Without a miss the three paired
+constraint searches would take 76 probes each and the three widths 28 each,
+312 in all. At tt_025C_1v80, 16 of the 30 neighbour points a corner (a pair
+of searches counted once) missed the 50 ps bracket and widened, all of them
+most of them where only one neighbour was known: the first row and the first point of
+each later row, and the middle slew of each width. Better starting points
+there are the next lever.
 
 6 Outlook
 =========

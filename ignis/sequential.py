@@ -30,7 +30,8 @@ NEIGHBOUR_HALF_NS = 0.05
 NEIGHBOUR_STEPS = 8
 FINE_STEPS = 2                  # the last steps of a bisection run with FINE_STEP_NS
 FINE_STEP_NS = 0.002
-FINE_REACH_NS = 0.02            # the fine steps start this far before the edges that decide a probe
+FINE_REACH_NS = 0.02            # the fine steps reach this far either side of what decides a probe
+FINE_SHARE = 0.2                # and over this share of an edge's ramp either side of its 50% point
 PUSH_OUT = 1.10                 # clock-to-Q may grow by 10% over its settled value
 PULSE_RANGE_NS = 2.0            # a width is searched from its ramp to the ramp plus this
 
@@ -38,7 +39,14 @@ RAIL_SHARE = 0.10               # an output this close to its rail has reached i
 SETTLE_NS = 1.5                 # time for Q to settle after a clock or reset edge, plus the ramps
 SETTLE_NS_PER_PF = 60.0         # and this much more per pF of load in the delay sweeps
 MARGIN_NS = 0.1
-STEP_NS = 0.05                  # longest time step outside the fine steps
+STEP_NS = 0.05                  # longest time step of the delay transients
+PROBE_STEP_NS = 0.25            # longest time step of a probe outside its fine steps
+
+# A probe starts from a stored value by holding the slave node, in place of a clock cycle
+HOLD_NS = 0.1                   # the hold lasts this long, then releases over HOLD_RAMP_NS
+HOLD_RAMP_NS = 0.02
+HOLD_SETTLE_NS = 0.3            # Q is judged at its rail this long after the release
+HOLD_SIEMENS = 0.01
 SENTINEL = "@probed"
 
 # A probe asks only which side of a threshold it lies, so the truncation error may
@@ -229,10 +237,17 @@ class Wave:
         self.points += [(start, self.level), (end, level)]
         self.level = level
 
-    def alter(self, pin, vdd, stop):
+    def start(self, level):
+        """Sets the level at time zero, before any edge."""
+        if len(self.points) > 1:
+            raise CharacteriseError("the starting level is set after an edge")
+        self.level = level
+        self.points = [(0.0, level)]
+
+    def alter(self, source, vdd, stop):
         points = self.points + ([(stop, self.level)] if stop > self.points[-1][0] else [])
         text = " ".join(f"{t * 1e-9:.12g} {level * vdd:g}" for t, level in points)
-        return f"alter @vin_{pin.lower()}[pwl] = [ {text} ]"
+        return f"alter @{source}[pwl] = [ {text} ]"
 
 
 @dataclass(frozen=True)
@@ -247,6 +262,7 @@ class Flop:
     qn: str = "QN"
     power: str = "VPWR"
     ground: str = "VGND"
+    slave: str = "S"            # internal node at the complement of Q while CLK is low
 
     @property
     def inputs(self):
@@ -260,6 +276,7 @@ class Schedule:
         self.flop = flop
         self.settle = settle
         self.waves = {flop.data: Wave(0), flop.clock: Wave(0), flop.reset: Wave(1)}
+        self.hold = {"gate": Wave(0), "level": Wave(0)}
         self.now = MARGIN_NS
         self.checks = []        # (result name, output, time ns, wanted level, kind)
         self.measures = []      # (name, meas text)
@@ -280,6 +297,33 @@ class Schedule:
         self.now += clock_ramp + MARGIN_NS
         return rise
 
+    def store(self, value, data_ramp):
+        """Q set to value with CLK low by holding the slave node, and D moved to value.
+
+        At time zero the hold applies to the operating point, so the first window
+        needs no edge at all. Later windows hold the node while the flop is
+        otherwise idle, which costs one output edge in place of a clock cycle.
+        """
+        flop, level = self.flop, 1 - value
+        if len(self.waves[flop.data].points) == 1 and len(self.hold["gate"].points) == 1:
+            self.waves[flop.data].start(value)
+            self.hold["level"].start(level)
+            self.hold["gate"].start(1)
+            release = HOLD_NS
+        else:
+            self.edge(flop.data, value, self.now + data_ramp / 2, data_ramp)
+            self.hold["level"].to(level, self.now + HOLD_RAMP_NS / 2, HOLD_RAMP_NS)
+            self.hold["gate"].to(1, self.now + 1.5 * HOLD_RAMP_NS, HOLD_RAMP_NS)
+            release = self.now + 2 * HOLD_RAMP_NS + max(HOLD_NS, data_ramp)
+        self.hold["gate"].to(0, release + HOLD_RAMP_NS / 2, HOLD_RAMP_NS)
+        self.now = release + HOLD_RAMP_NS + HOLD_SETTLE_NS
+        self.judge("stored", value, self.now)
+
+    def decide(self, middle, ramp):
+        """An edge that decides a probe: the fine steps cover its middle part."""
+        reach = FINE_SHARE * ramp + FINE_REACH_NS
+        self.critical.append((middle - reach, middle + reach))
+
     def judge(self, name, wanted, at, settled=None):
         """Q and QN at their wanted levels by at (ns), and past the 50% point by settled (ns) if given."""
         flop = self.flop
@@ -291,6 +335,10 @@ class Schedule:
     def stop(self):
         return self.now + MARGIN_NS
 
+    def last_check(self):
+        """End of a probe that needs nothing after its last check."""
+        return max(at for _, _, at, _, _ in self.checks) + MARGIN_NS
+
 
 # ------------------------------------------------------------------------------
 # Probes
@@ -300,6 +348,8 @@ def fine_source(regions, stop):
     """Corners every FINE_STEP_NS over each region, so no step there is longer."""
     points = [0.0]
     for start, end in sorted(regions):
+        if end <= points[-1]:
+            continue
         t = max(start, points[-1] + FINE_STEP_NS)
         while t <= end:
             points.append(t)
@@ -354,6 +404,10 @@ class Prober:
         # The fine steps are forced only where a probe is decided, by the corners of this source.
         lines += ["Vfine fine 0 PWL(0 0 1n 0)", "Rfine fine 0 1meg"]
         lines.append(f"Xcell {' '.join(flop.ports)} {flop.cell}")
+        # Holding the slave node sets the stored value; the gate is off outside a store.
+        slave = f"xcell.{flop.slave.lower()}"
+        lines += ["Vhold_gate hold_gate 0 PWL(0 0 1n 0)", "Vhold_level hold_level 0 PWL(0 0 1n 0)",
+                  f"Bhold {slave} 0 I = v(hold_gate) * (v({slave}) - v(hold_level)) * {HOLD_SIEMENS / vdd:g}"]
         for output in (flop.q, flop.qn):
             lines.append(f"Cload_{output} {output} 0 {CONSTRAINT_LOAD_PF:g}p")
         lines += ["", ".control", "set num_threads=1", f"echo \"{SENTINEL}.0\"", ".endc", ".end", ""]
@@ -371,13 +425,16 @@ class Prober:
         self.save()
         raise CharacteriseError(f"ngspice stopped (exit {self.process.returncode}), see {self.folder / 'ngspice.log'}")
 
-    def run(self, schedule, fine=False, load_pf=CONSTRAINT_LOAD_PF, extra=()):
-        """Run one transient; gives {measurement: value}."""
+    def run(self, schedule, fine=False, load_pf=CONSTRAINT_LOAD_PF, extra=(), probe=False):
+        """Run one transient; gives {measurement: value}. A probe ends after its last check."""
         self.count += 1
         vdd = self.corner.vdd
-        stop = schedule.stop()
-        step = self.integration.max_step * 1e9 if self.integration.max_step else STEP_NS
-        lines = [wave.alter(pin, vdd, stop) for pin, wave in schedule.waves.items()]
+        stop = schedule.last_check() if probe else schedule.stop()
+        step = PROBE_STEP_NS if probe else STEP_NS
+        if self.integration.max_step:
+            step = self.integration.max_step * 1e9
+        lines = [wave.alter(f"vin_{pin.lower()}", vdd, stop) for pin, wave in schedule.waves.items()]
+        lines += [wave.alter(f"vhold_{name}", vdd, stop) for name, wave in schedule.hold.items()]
         lines.append(fine_source(schedule.critical if fine else [], stop))
         lines += [f"alter cload_{output.lower()} = {load_pf * 1e-12:.6g}" for output in (self.flop.q, self.flop.qn)]
         lines.append(f"tran {step * 1e-9:.4g} {stop * 1e-9:.9g} 0 {step * 1e-9:.4g}")
@@ -400,16 +457,19 @@ class Prober:
         return {key.split(".", 1)[1]: value for key, value in values.items()}
 
     def verdicts(self, schedule, values):
-        """{window: passed} from a run's checks."""
+        """{window: passed} from a run's checks; a stored value that did not hold fails the run."""
         vdd, passed = self.corner.vdd, {}
-        for index, (name, output, _, wanted, kind) in enumerate(schedule.checks):
+        for index, (name, output, at, wanted, kind) in enumerate(schedule.checks):
             level = values[str(index)] / vdd
             if kind == "rail":
                 good = abs(level - wanted) <= RAIL_SHARE
             else:
                 good = level > 0.5 if wanted else level < 0.5
+            if name == "stored" and not good:
+                raise CharacteriseError(f"{output} of {self.flop.cell} was at {level * vdd:.3g} V at {at:.4g} ns "
+                                        f"after its stored value {wanted} was held on node {self.flop.slave}")
             passed[name] = passed.get(name, True) and good
-        return passed
+        return {name: value for name, value in passed.items() if name != "stored"}
 
     def cpu_seconds(self):
         """CPU time of the running ngspice session, from /proc."""
@@ -530,7 +590,7 @@ def constraint_window(schedule, kind, edge, value, data_ramp, clock_ramp, settle
     if kind in ("setup", "hold"):
         # Under test: D moves to its new level before the edge (setup) or away from the stored one after it (hold).
         stored = edge if kind == "setup" else 1 - edge
-        schedule.capture(1 - stored, clock_ramp, ramp_ns(0.01))
+        schedule.store(1 - stored, ramp_ns(0.01))
         if kind == "hold":
             schedule.edge(flop.data, stored, schedule.now + data_ramp / 2, data_ramp)
             schedule.now += data_ramp + MARGIN_NS
@@ -550,14 +610,16 @@ def constraint_window(schedule, kind, edge, value, data_ramp, clock_ramp, settle
         wanted = 1 if kind == "recovery" else 0
     schedule.edge(flop.clock, 1, rise, clock_ramp)
     moved = data if kind in ("setup", "hold") else release
-    slowest = max(settled.values())
-    schedule.critical.append((min(rise, moved) - FINE_REACH_NS, max(rise + PUSH_OUT * slowest, moved) + FINE_REACH_NS))
     end = rise + reach + clock_ramp / 2 + SETTLE_NS
     schedule.edge(flop.clock, 0, end + clock_ramp / 2, clock_ramp)
     # Removal has no output edge, so only its levels are judged.
     times = None
     if kind != "removal":
         times = {output: rise + PUSH_OUT * settled[(output, edge_of(output, flop, wanted))] for output in (flop.q, flop.qn)}
+    schedule.decide(moved, data_ramp)
+    schedule.decide(rise, clock_ramp)
+    for at in (times or {}).values():
+        schedule.critical.append((at - FINE_REACH_NS, at + FINE_REACH_NS))
     schedule.judge(f"{kind}.{'rise' if edge else 'fall'}", wanted, end, times)
     schedule.now = end + clock_ramp + MARGIN_NS
 
@@ -573,19 +635,19 @@ def pulse_window(schedule, kind, edge, width, ramp):
     flop = schedule.flop
     fast = ramp_ns(0.01)
     if kind == "clock_high":
-        schedule.capture(1 - edge, fast, fast)
+        schedule.store(1 - edge, fast)
         schedule.edge(flop.data, edge, schedule.now + fast / 2, fast)
         schedule.now += fast + SETTLE_NS / 2
         rise = schedule.now + ramp / 2
         schedule.edge(flop.clock, 1, rise, ramp)
         schedule.edge(flop.clock, 0, rise + width, ramp)
-        schedule.critical.append((rise, rise + width + FINE_REACH_NS))
+        schedule.decide(rise, ramp)
+        schedule.decide(rise + width, ramp)
         schedule.now = rise + width + ramp / 2
         wanted = edge
     elif kind == "clock_low":
-        # The clock stays high after storing the old value, D moves, then a low pulse lets the master take it.
-        schedule.edge(flop.data, 1 - edge, schedule.now + fast / 2, fast)
-        schedule.now += fast + SETTLE_NS / 2
+        # The clock rises on the stored value and stays high, D moves, then a low pulse lets the master take it.
+        schedule.store(1 - edge, fast)
         rise = schedule.now + fast / 2
         schedule.edge(flop.clock, 1, rise, fast)
         schedule.now = rise + SETTLE_NS
@@ -594,17 +656,19 @@ def pulse_window(schedule, kind, edge, width, ramp):
         fall = schedule.now + ramp / 2
         schedule.edge(flop.clock, 0, fall, ramp)
         schedule.edge(flop.clock, 1, fall + width, ramp)
-        schedule.critical.append((fall, fall + width + FINE_REACH_NS))
+        schedule.decide(fall, ramp)
+        schedule.decide(fall + width, ramp)
         schedule.now = fall + width + ramp / 2 + SETTLE_NS
         schedule.edge(flop.clock, 0, schedule.now + fast / 2, fast)
         schedule.now += fast
         wanted = edge
     else:
-        schedule.capture(1, fast, fast)
+        schedule.store(1, fast)
         fall = schedule.now + ramp / 2
         schedule.edge(flop.reset, 0, fall, ramp)
         schedule.edge(flop.reset, 1, fall + width, ramp)
-        schedule.critical.append((fall, fall + width + FINE_REACH_NS))
+        schedule.decide(fall, ramp)
+        schedule.decide(fall + width, ramp)
         schedule.now = fall + width + ramp / 2
         wanted = 0
     end = schedule.now + SETTLE_NS
@@ -650,7 +714,7 @@ def constraint_tables(prober, settled_by_slew, log):
                     constraint_window(schedule, name, data_edge, value, ramp_ns(slews[i]), ramp_ns(slews[j]),
                                       settled_by_slew[j])
                     order.append((label, f"{name}.{'rise' if data_edge else 'fall'}"))
-                verdict = prober.verdicts(schedule, prober.run(schedule, fine))
+                verdict = prober.verdicts(schedule, prober.run(schedule, fine, probe=True))
                 return {label: verdict[window] for label, window in order}
 
             count = run_together([search for *_, search in searches], probe)
@@ -680,7 +744,7 @@ def pulse_tables(prober, log):
                 fine = any(flag for _, flag in values.values())
                 for label, (value, _) in values.items():
                     pulse_window(schedule, name, searches[label][0], value, ramp)
-                verdict = prober.verdicts(schedule, prober.run(schedule, fine))
+                verdict = prober.verdicts(schedule, prober.run(schedule, fine, probe=True))
                 return {label: verdict[f"{name}.{'rise' if searches[label][0] else 'fall'}"] for label in values}
 
             count = run_together([search for _, search in searches.values()], probe)

@@ -13,7 +13,7 @@ from ignis import sequential as sq
 
 CASES = Path(__file__).parent / "cases"
 STANDIN = CASES / "dffr_standin.spice"
-FLOP = sq.Flop("dffr_standin", ("D", "CLK", "RESET_B", "Q", "QN", "VPWR", "VGND"))
+FLOP = sq.Flop("dffr_standin", ("D", "CLK", "RESET_B", "Q", "QN", "VPWR", "VGND"), slave="s1")
 
 
 def threshold_probe(threshold):
@@ -193,6 +193,71 @@ def test_neighbour_search_runs_eight_probes_and_reports_their_cost(prober):
     print(f"probe cost {cost:.3f} s of CPU over {count} transients")
     assert count == 8
     assert cost > 0
+
+
+def test_store_at_time_zero_sets_the_operating_point():
+    schedule = sq.Schedule(FLOP)
+    schedule.store(1, 0.02)
+    assert schedule.waves["D"].points == [(0.0, 1)]
+    assert schedule.hold["level"].points == [(0.0, 0)] and schedule.hold["gate"].points[0] == (0.0, 1)
+    assert schedule.checks[0][:2] == ("stored", "Q") and schedule.checks[0][3] == 1
+
+
+def test_later_store_moves_d_and_holds_the_slave():
+    schedule = sq.Schedule(FLOP)
+    schedule.store(1, 0.02)
+    before = schedule.now
+    schedule.store(0, 0.02)
+    assert schedule.waves["D"].level == 0 and schedule.waves["D"].points[1][0] == pytest.approx(before)
+    assert schedule.hold["level"].level == 1 and schedule.hold["gate"].level == 0
+    assert [level for _, level in schedule.hold["gate"].points] == [1, 1, 0, 0, 1, 1, 0]
+
+
+def test_stored_values_hold_on_the_standin(prober):
+    for value in (0, 1, 0):
+        schedule = sq.Schedule(FLOP)
+        schedule.store(value, 0.02)
+        schedule.store(1 - value, 0.02)
+        assert prober.verdicts(schedule, prober.run(schedule, probe=True)) == {}
+
+
+def test_slave_node_that_is_missing_fails_the_run(tmp_path):
+    flop = sq.Flop("dffr_standin", FLOP.ports, slave="nonode")
+    session = sq.Prober(flop, ch.corner("tt_025C_1v80"), STANDIN, tmp_path)
+    try:
+        schedule = sq.Schedule(flop)
+        schedule.store(1, 0.02)
+        schedule.store(0, 0.02)
+        with pytest.raises(ch.CharacteriseError):
+            session.verdicts(schedule, session.run(schedule, probe=True))
+    finally:
+        session.close()
+
+
+def test_probe_ends_after_its_last_check():
+    schedule = sq.Schedule(FLOP)
+    sq.constraint_window(schedule, "setup", 1, 0.1, 0.02, 0.02, {("Q", "rise"): 0.2, ("QN", "fall"): 0.25})
+    assert schedule.last_check() < schedule.stop()
+    assert schedule.last_check() == pytest.approx(max(check[2] for check in schedule.checks) + sq.MARGIN_NS)
+
+
+def test_fine_spans_cover_each_deciding_edge():
+    schedule = sq.Schedule(FLOP)
+    settled = {("Q", "rise"): 0.2, ("QN", "fall"): 0.25}
+    sq.constraint_window(schedule, "setup", 1, 0.1, sq.ramp_ns(1.5), sq.ramp_ns(0.01), settled)
+    data, clock, *checks = schedule.critical
+    reach = sq.FINE_SHARE * sq.ramp_ns(1.5) + sq.FINE_REACH_NS
+    assert data[1] - data[0] == pytest.approx(2 * reach)
+    assert clock[0] - data[0] == pytest.approx(0.1 + reach - sq.FINE_SHARE * sq.ramp_ns(0.01) - sq.FINE_REACH_NS)
+    assert len(checks) == 2
+
+
+def test_fine_source_merges_overlapping_spans():
+    text = sq.fine_source([(1.0, 1.01), (1.004, 1.006), (1.008, 1.02)], 3.0)
+    times = [float(value) for value in text.split("= [")[1].split("]")[0].split()[0::2]]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    steps = [later - earlier for earlier, later in zip(times[1:-1], times[2:-1])]
+    assert max(steps) <= sq.FINE_STEP_NS * 1e-9 * 1.0001
 
 
 def test_missing_measurement_fails_the_run(prober):
