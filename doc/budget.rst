@@ -486,6 +486,20 @@ took about 0.34 s and fine ones about 0.70 s. Lowering the matrix solver,
 reltol or vntol was tried on four probes and saved at most a quarter, with
 no accuracy check yet, so none of them is applied.
 
+Every constraint and width entry of DFFR_X1 was compared between the runs
+before and after. At tt_025C_1v80 the largest change is 10.25 ps, in the
+RESET_B low width at a 0.01 ns slew (283.27 ps before, 273.01 ps after) and in
+the hold fall entry at a 1.5 ns data and clock slew (-157.71 ps before,
+-167.97 ps after). The hold rise entry at those slews moved by 9.77 ps, and
+every other entry by less than 4 ps. No 1 ps reference of these entries has
+been run, so which side is nearer is not known. ``python3 -m
+ignis.libcompare`` finds the delay and slew tables within 0.13 ps of the
+committed ones, because the delay sweeps did not change. A 1 ps
+re-simulation of the setup entries at 0.2 ns data and clock slews
+(tests/test_flop_tables.py) passes 0.5 ps above both tabled values and fails
+1 ps below them, for the tables before and after. In trial searches at that
+point the threshold at a 1 ps step was 0.50 ps (rise) and 57.48 ps (fall).
+
 The probe count is unchanged by this work. Without a miss the three paired
 constraint searches would take 76 probes each and the three widths 28 each,
 312 in all. At tt_025C_1v80, 16 of the 30 neighbour points a corner (a pair
