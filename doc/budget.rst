@@ -416,7 +416,8 @@ low and D already holds the same value. The hold is released 0.1 ns later,
 and Q and QN must be at their rails 0.3 ns after the release, or the run
 fails. A probe ends at its last check, so the closing clock edge of its last
 window is not simulated. Outside the fine steps the time step is at most
-0.25 ns with trtol 1. The last two steps of a bisection hold the time step to
+0.25 ns with trtol 1, or 0.05 ns in a probe that holds a ramp of 1 ns or
+longer (the 1.5 ns slews). The last two steps of a bisection hold the time step to
 2 ps by the corners of a dummy source, over three spans of each window: the
 50% point of the constrained pin's edge and of the clock edge, each widened
 by a fifth of that edge's ramp and by 20 ps, and 20 ps either side of each

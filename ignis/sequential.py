@@ -41,6 +41,8 @@ SETTLE_NS_PER_PF = 60.0         # and this much more per pF of load in the delay
 MARGIN_NS = 0.1
 STEP_NS = 0.05                  # longest time step of the delay transients
 PROBE_STEP_NS = 0.25            # longest time step of a probe outside its fine steps
+SLOW_RAMP_NS = 1.0              # and of a probe holding a ramp this long or longer
+SLOW_STEP_NS = 0.05
 
 # A probe starts from a stored value by holding the slave node, in place of a clock cycle
 HOLD_NS = 0.1                   # the hold lasts this long, then releases over HOLD_RAMP_NS
@@ -277,6 +279,7 @@ class Schedule:
         self.settle = settle
         self.waves = {flop.data: Wave(0), flop.clock: Wave(0), flop.reset: Wave(1)}
         self.hold = {"gate": Wave(0), "level": Wave(0)}
+        self.longest = 0.0      # longest ramp (ns)
         self.now = MARGIN_NS
         self.checks = []        # (result name, output, time ns, wanted level, kind)
         self.measures = []      # (name, meas text)
@@ -284,6 +287,7 @@ class Schedule:
 
     def edge(self, pin, level, middle, ramp):
         self.waves[pin].to(level, middle, ramp)
+        self.longest = max(self.longest, ramp)
 
     def capture(self, value, clock_ramp, data_ramp):
         """A clock edge that stores value with a generous setup; returns its 50% time."""
@@ -430,7 +434,10 @@ class Prober:
         self.count += 1
         vdd = self.corner.vdd
         stop = schedule.last_check() if probe else schedule.stop()
-        step = PROBE_STEP_NS if probe else STEP_NS
+        step = STEP_NS
+        if probe:
+            # A 0.25 ns step put the hold entries at 1.5 ns slews 6 to 13 ps below a 1 ps re-simulation.
+            step = SLOW_STEP_NS if schedule.longest >= SLOW_RAMP_NS else PROBE_STEP_NS
         if self.integration.max_step:
             step = self.integration.max_step * 1e9
         lines = [wave.alter(f"vin_{pin.lower()}", vdd, stop) for pin, wave in schedule.waves.items()]

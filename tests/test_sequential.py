@@ -252,6 +252,14 @@ def test_fine_spans_cover_each_deciding_edge():
     assert len(checks) == 2
 
 
+@pytest.mark.parametrize("slew, slow", [(0.2, False), (1.5, True)])
+def test_probe_with_a_slow_ramp_takes_the_short_step(slew, slow):
+    schedule = sq.Schedule(FLOP)
+    sq.constraint_window(schedule, "hold", 1, 0.1, sq.ramp_ns(slew), sq.ramp_ns(0.01), {("Q", "fall"): 0.2, ("QN", "rise"): 0.25})
+    assert (schedule.longest >= sq.SLOW_RAMP_NS) == slow
+    assert sq.ramp_ns(sq.CONSTRAINT_SLEWS_NS[1]) < sq.SLOW_RAMP_NS <= sq.ramp_ns(sq.CONSTRAINT_SLEWS_NS[2])
+
+
 def test_fine_source_merges_overlapping_spans():
     text = sq.fine_source([(1.0, 1.01), (1.004, 1.006), (1.008, 1.02)], 3.0)
     times = [float(value) for value in text.split("= [")[1].split("]")[0].split()[0::2]]
