@@ -412,29 +412,34 @@ A probe starts from its stored value rather than from a clock cycle. The
 slave node S is held at the complement of the wanted Q through a 100 ohm
 conductance (a B source gated by a PWL source), which sets the operating
 point of the first window and flips the slave of a later window while CLK is
-low and D already holds the same value. The hold is released 0.1 ns later,
-and Q and QN must be at their rails 0.3 ns after the release, or the run
-fails. A probe ends at its last check, so the closing clock edge of its last
-window is not simulated. Outside the fine steps the time step is at most
-0.25 ns with trtol 1, or 0.05 ns in a probe that holds a ramp of 1 ns or
-longer (the 1.5 ns slews). The last two steps of a bisection hold the time step to
-2 ps by the corners of a dummy source, over three spans of each window: the
-50% point of the constrained pin's edge and of the clock edge, each widened
-by a fifth of that edge's ramp and by 20 ps, and 20 ps either side of each
-push-out check. The delay sweeps are not probes and run as before.
+low and D already holds the same value. The hold is released at least
+0.1 ns later, and Q and QN must be at their rails 0.3 ns after the release,
+or the run fails. A probe ends at its last check, so the closing clock edge
+of its last window is not simulated. Outside the fine steps the time step is
+at most 0.25 ns with trtol 1, or 0.05 ns in a probe that holds a ramp of
+1 ns or longer (the 1.5 ns slews). The last two steps of a bisection hold
+the time step to 2 ps by the corners of a dummy source over the spans that
+decide the probe. These are the 50% points of the constrained pin's edge and
+of the clock edge, or of both edges of a pulse, each widened by a fifth of
+that edge's ramp and by 20 ps, and 20 ps either side of each push-out check.
+Before this change the fine steps covered the whole time from the first
+deciding edge to the last push-out check. The delay sweeps are not probes
+and run as before.
 
 The runs below characterised DFFR_X1 from its ``signoff extract`` netlist
 (RC parasitics) on this 8-core machine while other work ran on its other
-cores. The runs before the change are ignis.sequential at commit 172e023,
-tt_025C_1v80 on core 2 alone and the other two corners sharing cores 2 and 3
-with trial runs. The runs after are ``make -j2 lib`` of the working tree of
-this change under ``taskset -c 2,3``. CPU times are those of the ngspice
-session, so waiting for a core is not counted. The figures are given in the
+cores. The runs before are ignis.sequential at commit 172e023,
+tt_025C_1v80 alone on core 2 and the other two corners sharing cores 2 and 3
+with trial runs. The runs after are ignis.sequential as committed in 2a0a2fe,
+ff_n40C_1v95 in ``make -j2 lib`` under ``taskset -c 2,3``, and tt_025C_1v80
+and ss_n40C_1v60 each alone on core 3 and core 2. The CPU times are those of
+the ngspice session, so waiting for a core is not counted, and the CPU time
+a probe counts the search transients alone. The figures are given in the
 table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 18 24
+   :widths: 16 12 14 12 20 26
 
    * - Corner
      - Run
@@ -452,8 +457,8 @@ table below.
      - after
      - 580
      - 504
-     - 325.3 s
-     - 0.535 s
+     - 367.5 s
+     - 0.630 s
    * - ss_n40C_1v60
      - before
      - 628
@@ -462,10 +467,10 @@ table below.
      - 0.831 s
    * - ss_n40C_1v60
      - after
-     - @SS_T@
-     - @SS_P@
-     - @SS_C@
-     - @SS_R@
+     - 628
+     - 552
+     - 391.4 s
+     - 0.604 s
    * - ff_n40C_1v95
      - before
      - 520
@@ -474,40 +479,106 @@ table below.
      - 1.005 s
    * - ff_n40C_1v95
      - after
-     - @FF_T@
-     - @FF_P@
-     - @FF_C@
-     - @FF_R@
+     - 520
+     - 444
+     - 332.5 s
+     - 0.618 s
 
-The plan's 0.3 s a probe is not reached at any corner, which is a listed
-miss of DR-9. A fine probe still costs about twice a coarse one, because
-each corner of the dummy source restarts the step control at a tenth of the
-step. In trial searches of the setup table at tt_025C_1v80, coarse probes
-took about 0.34 s and fine ones about 0.70 s. Lowering the matrix solver,
-reltol or vntol was tried on four probes and saved at most a quarter, with
-no accuracy check yet, so none of them is applied.
+The three corners now take 1091 s of ngspice CPU time, 18.2 core-minutes,
+against 1496 s before. The plan's 0.3 s a probe is not reached at any corner
+(0.60 to 0.63 s), which is a listed miss of DR-9. Two costs remain. A fine
+probe costs about twice a coarse one, because each corner of the dummy source
+restarts the step control at a tenth of the step, and a probe that holds a
+1.5 ns ramp runs at the 0.05 ns step over windows of about 20 ns. In trial
+searches of the setup table at tt_025C_1v80 with a 0.25 ns step throughout,
+coarse probes took about 0.34 s and fine ones about 0.70 s. A looser reltol
+(3e-3) or vntol (1e-4) saved up to a quarter of four trial probes, and the
+Sparse solver cost twice KLU; the tolerances were not applied, because their
+effect on the tables has not been measured.
+
+The 0.05 ns step of the slow probes was set from 1 ps re-simulations of the
+hold entries at a 1.5 ns data and clock slew at tt_025C_1v80. Each
+re-simulation bisected 7 times over a bracket 3 ps beyond the old and the
+new entry, with a 1 ps maximum step over the whole transient. The thresholds
+found are given in the table below, beside searches over the same bracket
+with the characteriser's own settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Entry
+     - 1 ps step
+     - 172e023
+     - 0.25 ns step
+     - 0.05 ns step
+   * - hold rise, 1.5 ns data and clock
+     - 127.02 ps
+     - 125.00 ps
+     - 120.98 ps
+     - 124.67 ps
+   * - hold fall, 1.5 ns data and clock
+     - -155.35 ps
+     - -157.72 ps
+     - -168.18 ps
+     - -157.89 ps
+
+With the fine spans or without them the searches at the 0.25 ns and the
+0.05 ns step gave the same thresholds, so the error at these slews comes
+from the step outside the spans. The tabled hold at these slews is still
+about 2.4 ps below the 1 ps threshold, as before this change.
 
 Every constraint and width entry of DFFR_X1 was compared between the runs
-before and after. At tt_025C_1v80 the largest change is 10.25 ps, in the
-RESET_B low width at a 0.01 ns slew (283.27 ps before, 273.01 ps after) and in
-the hold fall entry at a 1.5 ns data and clock slew (-157.71 ps before,
--167.97 ps after). The hold rise entry at those slews moved by 9.77 ps, and
-every other entry by less than 4 ps. No 1 ps reference of these entries has
-been run, so which side is nearer is not known. ``python3 -m
-ignis.libcompare`` finds the delay and slew tables within 0.13 ps of the
-committed ones, because the delay sweeps did not change. A 1 ps
-re-simulation of the setup entries at 0.2 ns data and clock slews
-(tests/test_flop_tables.py) passes 0.5 ps above both tabled values and fails
-1 ps below them, for the tables before and after. In trial searches at that
+before and after. The largest change at each corner is in the RESET_B low
+width at a 0.01 ns slew, and the 1 ps re-simulation agrees with the new
+entry, as the table below gives. Every other entry moved by at most 1.2 ps,
+except the RESET_B low width at a 0.2 ns slew at ss_n40C_1v60 (661.46 ps
+before, 651.69 ps after), which has no re-simulation yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 18 24
+
+   * - Corner
+     - Before
+     - After
+     - 1 ps step
+     - Change
+   * - tt_025C_1v80
+     - 283.27 ps
+     - 273.01 ps
+     - 273.06 ps
+     - -10.25 ps
+   * - ss_n40C_1v60
+     - 514.23 ps
+     - 531.32 ps
+     - 531.97 ps
+     - +17.09 ps
+   * - ff_n40C_1v95
+     - 193.91 ps
+     - 188.54 ps
+     - not run
+     - -5.37 ps
+
+``python3 -m ignis.libcompare`` finds the delay and slew tables of DFFR_X1
+within 0.13 ps of those of commit 172e023 at every corner, because the delay
+sweeps did not change. tests/test_flop_tables.py re-simulates the setup
+entries at 0.2 ns data and clock slews at tt_025C_1v80 with a 1 ps step. It
+requires a pass 0.5 ps above both tabled values and a failure 1 ps below
+them, and passed on the tables before and after. In trial searches at that
 point the threshold at a 1 ps step was 0.50 ps (rise) and 57.48 ps (fall).
 
 The probe count is unchanged by this work. Without a miss the three paired
 constraint searches would take 76 probes each and the three widths 28 each,
 312 in all. At tt_025C_1v80, 16 of the 30 neighbour points a corner (a pair
-of searches counted once) missed the 50 ps bracket and widened, all of them
-most of them where only one neighbour was known: the first row and the first point of
-each later row, and the middle slew of each width. Better starting points
-there are the next lever.
+of searches counted once) missed the 50 ps bracket and widened, most of them
+where only one neighbour was known: the first row and the first point of
+each later row, and the middle slew of each width. Carrying the change of
+the settled clock-to-Q along the clock axis was tried on the tables of
+172e023 and cut the misses of single tables from 20 to 14 at tt_025C_1v80
+and from 29 to 19 at ss_n40C_1v60, but raised them from 10 to 13 at
+ff_n40C_1v95, so it is not applied. Better starting points there are the
+next lever.
 
 6 Outlook
 =========
