@@ -408,69 +408,179 @@ removal share one. A search takes 12 bisection steps over -1 to 1 ns at its
 first table point and 8 steps over a 50 ps bracket at the others, starting
 from the plane through three searched neighbours where they are known, or
 else from one neighbour. A bracket in which every probe gives the same
-result is widened once to -1 to 1 ns, and a second miss stops the run. The
-last two steps of a bisection hold the time step to 2 ps over the edges that
-decide the probe, by the corners of a dummy source, and the other steps take
-at most 50 ps with trtol 1.
+result is widened once to -1 to 1 ns, and a second miss stops the run.
 
-The cell DFFR_X1 was not drawn yet, so the searches were run on a stand-in
-flip-flop of 28 devices from its schematic (tests/cases/dffr_standin.spice),
-at the constraint load of 1.5 fF. Each run also holds the 72 transients of
-the clock-to-Q and reset delay tables over the 6 by 6 grid. The figures
-below come from the working tree of this change (ignis.sequential as
-committed with it), one core each under ``taskset -c 7`` while other work
-shared that core, and give CPU time.
+A probe starts from its stored value rather than from a clock cycle. The
+slave node S is held at the complement of the wanted Q through a 100 ohm
+conductance (a B source gated by a PWL source), which sets the operating
+point of the first window and flips the slave of a later window while CLK is
+low and D already holds the same value. The hold is released at least
+0.1 ns later, and Q and QN must be at their rails 0.3 ns after the release,
+or the run fails. A probe ends at its last check, so the closing clock edge
+of its last window is not simulated. Outside the fine steps the time step is
+at most 0.25 ns with trtol 1, or 0.05 ns in a probe that holds a ramp of
+1 ns or longer (the 1.5 ns slews). The last two steps of a bisection hold
+the time step to 2 ps by the corners of a dummy source over the spans that
+decide the probe. These are the 50% points of the constrained pin's edge and
+of the clock edge, or of both edges of a pulse, each widened by a fifth of
+that edge's ramp and by 20 ps, and 20 ps either side of each push-out check.
+Before this change the fine steps covered the whole time from the first
+deciding edge to the last push-out check. The delay sweeps are not probes
+and run as before.
 
-The searches of each corner are given in the table below.
+The runs below characterised DFFR_X1 from its ``signoff extract`` netlist
+(RC parasitics) on this 8-core machine while other work ran on its other
+cores. The runs before are ignis.sequential at commit 172e023,
+tt_025C_1v80 alone on core 2 and the other two corners sharing cores 2 and 3
+with trial runs. The runs after are ignis.sequential as committed in 2a0a2fe,
+ff_n40C_1v95 in ``make -j2 lib`` under ``taskset -c 2,3``, and tt_025C_1v80
+and ss_n40C_1v60 each alone on core 3 and core 2. The CPU times are those of
+the ngspice session, so waiting for a core is not counted, and the CPU time
+a probe counts the search transients alone. The figures are given in the
+table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 14 14 24 28
+   :widths: 16 12 14 12 20 26
 
    * - Corner
+     - Run
      - Transients
      - Probes
      - ngspice CPU time
      - CPU time a probe
    * - tt_025C_1v80
+     - before
+     - 592
+     - 516
+     - 483.6 s
+     - 0.841 s
+   * - tt_025C_1v80
+     - after
      - 580
      - 504
-     - 192.7 s
-     - 0.338 s (0.241 s in an earlier run of the same searches)
+     - 367.5 s
+     - 0.630 s
    * - ss_n40C_1v60
+     - before
      - 628
      - 552
-     - 213.8 s
-     - 0.345 s
+     - 506.5 s
+     - 0.831 s
+   * - ss_n40C_1v60
+     - after
+     - 628
+     - 552
+     - 391.4 s
+     - 0.604 s
    * - ff_n40C_1v95
-     - 568
-     - 492
-     - 203.9 s
-     - 0.362 s
+     - before
+     - 520
+     - 444
+     - 505.9 s
+     - 1.005 s
+   * - ff_n40C_1v95
+     - after
+     - 520
+     - 444
+     - 332.5 s
+     - 0.618 s
 
-The three corners take 610 s, 10.2 core-minutes, for one flip-flop. The
-probe cost is above the plan's 0.3 s at every corner in these runs. The same
-searches at tt_025C_1v80 cost 0.241 s a probe in an earlier run on the same
-core with less other work on the machine, so the figure moves by a third
-with the machine's load. A fine probe costs about twice a coarse one,
-because the dummy source's corners each restart the step control.
+The three corners now take 1091 s of ngspice CPU time, 18.2 core-minutes,
+against 1496 s before. The plan's 0.3 s a probe is not reached at any corner
+(0.60 to 0.63 s), which is a listed miss of DR-9. Two costs remain. A fine
+probe costs about twice a coarse one, because each corner of the dummy source
+restarts the step control at a tenth of the step, and a probe that holds a
+1.5 ns ramp runs at the 0.05 ns step over windows of about 20 ns. In trial
+searches of the setup table at tt_025C_1v80 with a 0.25 ns step throughout,
+coarse probes took about 0.34 s and fine ones about 0.70 s. A looser reltol
+(3e-3) or vntol (1e-4) saved up to a quarter of four trial probes, and the
+Sparse solver cost twice KLU; the tolerances were not applied, because their
+effect on the tables has not been measured.
 
-The cost of a probe is the CPU time of the search transients over their
-count. Without a miss, the three paired constraint searches would take 76
-probes each and the three widths 28 each, 312 in all. The runs took 492 to
-552, because the slews 0.01, 0.2 and 1.5 ns lie far apart, so at 15 to 20 of
-the 30 neighbour points a corner (a pair of searches counted once) a search
-missed its 50 ps bracket and widened to the full range.
+The 0.05 ns step of the slow probes was set from 1 ps re-simulations of the
+hold entries at a 1.5 ns data and clock slew at tt_025C_1v80. Each
+re-simulation bisected 7 times over a bracket 3 ps beyond the old and the
+new entry, with a 1 ps maximum step over the whole transient. The thresholds
+found are given in the table below, beside searches over the same bracket
+with the characteriser's own settings.
 
-The same characteriser was run once on DFFR_X1 as drawn at commit 06f1214
-of its own branch, merged into a scratch copy of this one and extracted by
-``signoff extract`` with RC parasitics, at tt_025C_1v80 on core 6 while other
-work shared the machine. It took 592 transients, 516 of them probes, and
-449.5 s of ngspice CPU time, 0.774 s a probe, so the extracted cell costs
-more than twice the stand-in a probe and about 22 core-minutes at three
-corners. The probe cost is therefore the open item of this step, to be cut
-by simulator settings first, in the order that the plan's budget section
-gives.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Entry
+     - 1 ps step
+     - 172e023
+     - 0.25 ns step
+     - 0.05 ns step
+   * - hold rise, 1.5 ns data and clock
+     - 127.02 ps
+     - 125.00 ps
+     - 120.98 ps
+     - 124.67 ps
+   * - hold fall, 1.5 ns data and clock
+     - -155.35 ps
+     - -157.72 ps
+     - -168.18 ps
+     - -157.89 ps
+
+With the fine spans or without them the searches at the 0.25 ns and the
+0.05 ns step gave the same thresholds, so the error at these slews comes
+from the step outside the spans. The tabled hold at these slews is still
+about 2.4 ps below the 1 ps threshold, as before this change.
+
+Every constraint and width entry of DFFR_X1 was compared between the runs
+before and after. The largest change at each corner is in the RESET_B low
+width at a 0.01 ns slew, and the 1 ps re-simulation agrees with the new
+entry, as the table below gives. Every other entry moved by at most 1.2 ps,
+except the RESET_B low width at a 0.2 ns slew at ss_n40C_1v60 (661.46 ps
+before, 651.69 ps after), which has no re-simulation yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 18 24
+
+   * - Corner
+     - Before
+     - After
+     - 1 ps step
+     - Change
+   * - tt_025C_1v80
+     - 283.27 ps
+     - 273.01 ps
+     - 273.06 ps
+     - -10.25 ps
+   * - ss_n40C_1v60
+     - 514.23 ps
+     - 531.32 ps
+     - 531.97 ps
+     - +17.09 ps
+   * - ff_n40C_1v95
+     - 193.91 ps
+     - 188.54 ps
+     - not run
+     - -5.37 ps
+
+``python3 -m ignis.libcompare`` finds the delay and slew tables of DFFR_X1
+within 0.13 ps of those of commit 172e023 at every corner, because the delay
+sweeps did not change. tests/test_flop_tables.py re-simulates the setup
+entries at 0.2 ns data and clock slews at tt_025C_1v80 with a 1 ps step. It
+requires a pass 0.5 ps above both tabled values and a failure 1 ps below
+them, and passed on the tables before and after. In trial searches at that
+point the threshold at a 1 ps step was 0.50 ps (rise) and 57.48 ps (fall).
+
+The probe count is unchanged by this work. Without a miss the three paired
+constraint searches would take 76 probes each and the three widths 28 each,
+312 in all. At tt_025C_1v80, 16 of the 30 neighbour points a corner (a pair
+of searches counted once) missed the 50 ps bracket and widened, most of them
+where only one neighbour was known: the first row and the first point of
+each later row, and the middle slew of each width. Carrying the change of
+the settled clock-to-Q along the clock axis was tried on the tables of
+172e023 and cut the misses of single tables from 20 to 14 at tt_025C_1v80
+and from 29 to 19 at ss_n40C_1v60, but raised them from 10 to 13 at
+ff_n40C_1v95, so it is not applied. Better starting points there are the
+next lever.
 
 6 Outlook
 =========
