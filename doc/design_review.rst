@@ -72,8 +72,10 @@ part stands on signoff/pending.
      - Constraint tables of 3 by 3 points. The first point takes 12 steps
        over 2 ns and every other starts from its neighbour with 50 ps either
        side and 8 steps.
-     - Constraint search of the characteriser with DFFR_X1 and DFFSR_X1, and
-       their measured time in doc/budget.rst (release 2, not built yet)
+     - The search tests of tests/test_sequential.py (12 steps at the first
+       point, 8 within 50 ps either side at the others), DFFR_X1's 3 by 3
+       tables at three corners in CI, and its measured time in
+       doc/budget.rst, section 5. DFFSR_X1 is not built yet
    * - DR-4
      - The budget lines summed to 54 of 60 minutes with nothing for the ACC8
        sign-off, the fmax search on two extracted 8-bit designs (about 25
@@ -122,8 +124,11 @@ part stands on signoff/pending.
      - medium
      - A fixed count of steps that ends within 0.4 ps, the last two at a
        2 ps maximum step, with the passing end tabled.
-     - Unit test of the constraint search at a zero-crossing entry, with
-       DFFR_X1 (release 2, not built yet)
+     - test_entry_at_a_zero_crossing_is_found_to_four_tenths_of_a_ps and
+       test_last_two_steps_are_fine (tests/test_sequential.py), the tabled
+       setup of the stand-in passing and failing 0.5 ps short, and the
+       DFFR_X1 setup entry against a 1 ps re-simulation
+       (tests/test_flop_tables.py)
    * - DR-9
      - Fourteen constraint tables of 76 probes, 180 delay transients and 84
        pulse-width probes make 1,328 probes a corner, 40 core-minutes at
@@ -137,7 +142,9 @@ part stands on signoff/pending.
        check).
      - FAM_X1's characterisation time at both corners in a 2-core CI run
        (115 s and 138 s at commit 78275b7, doc/budget.rst), and the measured
-       step times of each later cell
+       step times of each later cell. DFFR_X1 costs 0.60 to 0.63 s a probe
+       at the three corners (doc/budget.rst, section 5), twice the line, so
+       the miss stands on signoff/pending under budget:probe_cost
    * - DR-10
      - With the cell router held to li1 and met1, FAM_X1 still crowded A, B,
        CI, CON, S, SN and ZN after 120 rounds. Seven nets cross the cut right
@@ -162,15 +169,20 @@ part stands on signoff/pending.
      - Each width is searched upwards from its ramp time to the ramp plus
        2 ns, a neighbour's result is carried with the change in ramp, and a
        pulse passes when Q reaches its new rail and holds it.
-     - Pulse-width search tests with DFFR_X1 (release 2, not built yet)
+     - The pulse-width search tests of tests/test_sequential.py (start at the
+       ramp, a neighbour carried with the change in ramp, a pulse that never
+       passes fails), each tabled width of the stand-in passing and failing
+       0.5 ps short, and signoff's arcs check of DFFR_X1's widths at three
+       corners
    * - DR-12
      - ``python3 -m ignis.characterise INV_X1 ff_n40C_1v95`` stops with "no
        corner ff_n40C_1v95", because the characteriser reads corners from the
        locked limits file alone, which keeps tt and ss.
      - low
      - Corners are read from signoff/ignis.toml and its includes.
-     - Unit test of a corner defined only in the configuration, with DFFR_X1
-       (release 2, not built yet)
+     - test_corner_defined_only_in_the_configuration and the other corner
+       tests of tests/test_characterise.py, and every cell characterised at
+       ff_n40C_1v95 in CI
    * - DR-13
      - At ff a correct ACC8 fails at 0.6 times the estimate and passes at 1.6
        times, which the bracket rule as first written rejected, while it took
@@ -213,8 +225,10 @@ review2:4. Each other case stands on signoff/pending under its key.
        at ff has no estimate for its search range or its cross-check.
      - Characterise ff_n40C_1v95 too, hold and removal included, and use it for
        hold and for the fmax estimate at ff.
-     - Characteriser at a third corner with DFFR_X1 (release 2) and the fmax
-       bench (release 3)
+     - Every cell, DFFR_X1 with its hold and removal included, is
+       characterised at ff_n40C_1v95 and passes signoff's liberty and arcs
+       checks there. DFFSR_X1 and the fmax bench's estimate at ff are not
+       built yet
    * - review2:3
      - Reference bench loads. A carry-load adder with its other inputs low
        keeps its pass gate from the carry input off, a lighter load than in a
@@ -239,7 +253,10 @@ review2:4. Each other case stands on signoff/pending under its key.
        static timing reports nothing.
      - Table minimum high and low CLK widths and minimum low RESET_B and SET_B
        widths at each corner, with a transient just either side of each.
-     - Flip-flop characterisation with DFFR_X1 and DFFSR_X1 (release 2)
+     - DFFR_X1's CLK high, CLK low and RESET_B low widths at three corners,
+       judged by signoff's arcs check, and
+       test_tabled_width_passes_and_fails_just_short (tests/test_sequential.py)
+       on the stand-in. SET_B of DFFSR_X1 is not built yet
 
 4 Review of the drawn template
 ==============================

@@ -865,6 +865,7 @@ def main(argv=None):
     parser.add_argument("--netlist", help="SPICE netlist in place of build/extracted/CELL.spice")
     parser.add_argument("--ports", help="the subcircuit's port order, in place of the schematic's")
     parser.add_argument("--out", help="results file in place of build/char/CELL/CORNER.json")
+    parser.add_argument("--slave", default=Flop.slave, help="slave node held to store a value (default: %(default)s)")
     args = parser.parse_args(argv)
 
     netlist = Path(args.netlist) if args.netlist else ROOT / "build" / "extracted" / f"{args.cell}.spice"
@@ -874,7 +875,7 @@ def main(argv=None):
     except cdl.SchematicError as error:
         print(f"sequential: {error}", file=sys.stderr)
         return 1
-    flop = Flop(args.cell, tuple(ports))
+    flop = Flop(args.cell, tuple(ports), slave=args.slave)
     try:
         result = characterise(flop, args.corner, netlist, folder)
     except CharacteriseError as error:

@@ -371,3 +371,20 @@ def test_tabled_setup_passes_and_fails_just_short(prober):
     assert setup_probe(prober, reference, rise, fall, fine=True) == {"setup.rise": True, "setup.fall": True}
     short = setup_probe(prober, reference, rise - 0.0005, fall - 0.0005, fine=True)
     assert short == {"setup.rise": False, "setup.fall": False}
+
+
+def width_probe(prober, name, width, ramp):
+    schedule = sq.Schedule(FLOP)
+    for edge in sq.PULSES[name][2]:
+        sq.pulse_window(schedule, name, edge, width, ramp)
+    return set(prober.verdicts(schedule, prober.run(schedule, fine=True, probe=True)).values())
+
+
+@pytest.mark.parametrize("name", sorted(sq.PULSES))
+def test_tabled_width_passes_and_fails_just_short(prober, name):
+    # At 0.01 ns the stand-in's widths lie above the ramp; at the slower slews a pulse as wide as its ramp passes.
+    width = json.loads(RESULT.read_text())["widths"][name][0]
+    ramp = sq.ramp_ns(sq.CONSTRAINT_SLEWS_NS[0])
+    assert width > ramp + 0.01
+    assert width_probe(prober, name, width, ramp) == {True}
+    assert False in width_probe(prober, name, width - 0.0005, ramp)
