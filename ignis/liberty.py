@@ -16,6 +16,7 @@ TABLE = "delay_6x6"
 ENERGY = "energy_6x6"
 CONSTRAINT = "constraint_3x3"
 WIDTH = "width_3"
+PIN_ENERGY = "energy_6"
 
 
 class LibertyError(Exception):
@@ -137,6 +138,10 @@ def header(corner, vdd, temperature, slews, loads, constraint_slews=None):
                   f"  lu_table_template ({WIDTH}) {{",
                   "    variable_1 : related_pin_transition;",
                   f"    index_1 ({row(constraint_slews)});",
+                  "  }",
+                  f"  power_lut_template ({PIN_ENERGY}) {{",
+                  "    variable_1 : input_transition_time;",
+                  f"    index_1 ({row(slews)});",
                   "  }"]
     return lines
 
@@ -213,13 +218,41 @@ def one_row(lines, name, template_name, index, values, indent):
               f"{pad}  values ({row(values)});", f"{pad}}}"]
 
 
+def flop_power(result):
+    """Leakage states and energy tables of a flip-flop's result, each checked for its shape."""
+    slews, loads = result["slews_ns"], result["loads_pf"]
+    pins = result["pins"]
+    leakage = result.get("leakage_nw")
+    if not leakage or any(set(entry.get("state", {})) != {pins["data"], pins["clock"], pins["reset"], pins["q"]}
+                          or not isinstance(entry.get("value"), (int, float)) for entry in leakage):
+        raise LibertyError(f"{result['cell']}: no leakage for every state of its inputs and Q")
+    energy = result.get("pin_energy_pj", {})
+    for pin in (pins["data"], pins["clock"], pins["reset"]):
+        for edge in ("rise", "fall"):
+            if len(energy.get(pin, {}).get(edge, [])) != len(slews):
+                raise LibertyError(f"{result['cell']}: no {edge} energy of {pin} at each slew")
+    for arc in (a for a in result["arcs"] if a["input"] == pins["clock"]):
+        for edge in ("rise", "fall"):
+            table_rows = arc.get(f"{edge}_energy", [])
+            if len(table_rows) != len(slews) or any(len(r) != len(loads) for r in table_rows):
+                raise LibertyError(f"{result['cell']}: no {edge} energy table from {pins['clock']} to {arc['output']}")
+    return leakage, energy
+
+
 def flop_cell(lines, result, area):
-    """A D flip-flop with active-low clear: the ff group, its arcs, constraints and widths."""
+    """A D flip-flop with active-low clear: the ff group, its arcs, constraints, widths, leakage and energy."""
     slews, loads = result["slews_ns"], result["loads_pf"]
     pins = result["pins"]
     index = result["constraint_slews_ns"]
+    leakage, energy = flop_power(result)
     lines += [f"  cell ({result['cell']}) {{", f"    area : {number(area)};"]
     pg_pins(lines)
+    lines.append(f"    cell_leakage_power : {number(sum(e['value'] for e in leakage) / len(leakage))};")
+    for entry in leakage:
+        when = "&".join(pin if entry["state"][pin] else f"!{pin}"
+                        for pin in (pins["data"], pins["clock"], pins["reset"], pins["q"]))
+        lines += ["    leakage_power () {", f"      when  : \"{when}\";",
+                  f"      value : {number(entry['value'])};", "    }"]
     lines += ["    ff (IQ, IQN) {",
               f"      next_state : \"{pins['data']}\";",
               f"      clocked_on : \"{pins['clock']}\";",
@@ -239,6 +272,10 @@ def flop_cell(lines, result, area):
                   f"      max_transition     : {number(slews[-1])};",
                   "      related_power_pin  : VPWR;",
                   "      related_ground_pin : VGND;"]
+        lines.append("      internal_power () {")
+        for edge in ("rise", "fall"):
+            one_row(lines, f"{edge}_power", PIN_ENERGY, slews, energy[pin][edge], 8)
+        lines.append("      }")
         if pin == pins["clock"]:
             lines.append("      clock              : true;")
             lines += ["      timing () {", f"        related_pin : \"{pin}\";", "        timing_type : min_pulse_width;"]
@@ -275,6 +312,11 @@ def flop_cell(lines, result, area):
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if name in arc:
                     table(lines, name, TABLE, slews, loads, arc[name], 8)
+            lines.append("      }")
+        for arc in (a for a in result["arcs"] if a["output"] == pin and a["input"] == pins["clock"]):
+            lines += ["      internal_power () {", f"        related_pin : \"{arc['input']}\";"]
+            table(lines, "rise_power", ENERGY, slews, loads, arc["rise_energy"], 8)
+            table(lines, "fall_power", ENERGY, slews, loads, arc["fall_energy"], 8)
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")

@@ -50,6 +50,7 @@ HOLD_RAMP_NS = 0.02
 HOLD_SETTLE_NS = 0.3            # Q is judged at its rail this long after the release
 HOLD_SIEMENS = 0.01
 SENTINEL = "@probed"
+KEEP_OFFSET_V = 1e-3            # a kept node further than this from its rail is fought by the cell
 
 # A probe asks only which side of a threshold it lies, so the truncation error may
 # be looser than the delay sweep's. At trtol 1 the stand-in flip-flop's
@@ -265,6 +266,7 @@ class Flop:
     power: str = "VPWR"
     ground: str = "VGND"
     slave: str = "S"            # internal node at the complement of Q while CLK is low
+    master: str = "M"           # internal node at the level of Q while CLK is high
 
     @property
     def inputs(self):
@@ -412,6 +414,18 @@ class Prober:
         slave = f"xcell.{flop.slave.lower()}"
         lines += ["Vhold_gate hold_gate 0 PWL(0 0 1n 0)", "Vhold_level hold_level 0 PWL(0 0 1n 0)",
                   f"Bhold {slave} 0 I = v(hold_gate) * (v({slave}) - v(hold_level)) * {HOLD_SIEMENS / vdd:g}"]
+        # The keepers set the stored value at an operating point, on the master's node too while CLK
+        # is high. They draw from the cell's own rails, so a kept node's leakage still reaches Vpower
+        # as it would through the cell's own devices.
+        siemens = f"{HOLD_SIEMENS / vdd:g}"
+        master = f"xcell.{flop.master.lower()}"
+        high, low = f"v(hold_level) / {vdd:g}", f"(1 - v(hold_level) / {vdd:g})"
+        lines += ["Vkeep keep 0 0", "Vkeep_master keep_master 0 0"]
+        for name, gate, node, up, down in (("", "keep", slave, high, low), ("_master", "keep_master", master, low, high)):
+            lines += [f"Bkeep_up{name} {flop.power} {node} I = v({gate}) * {up} * "
+                      f"(v({flop.power}) - v({node})) * {siemens}",
+                      f"Bkeep_down{name} {node} {flop.ground} I = v({gate}) * {down} * "
+                      f"(v({node}) - v({flop.ground})) * {siemens}"]
         for output in (flop.q, flop.qn):
             lines.append(f"Cload_{output} {output} 0 {CONSTRAINT_LOAD_PF:g}p")
         lines += ["", ".control", "set num_threads=1", f"echo \"{SENTINEL}.0\"", ".endc", ".end", ""]
@@ -462,6 +476,47 @@ class Prober:
         check_errors(text, self.folder)
         values = parse(text, expected)
         return {key.split(".", 1)[1]: value for key, value in values.items()}
+
+    def leakage(self, state):
+        """Leakage (W) from VPWR at the operating point of state, {pin: level} of the inputs and Q."""
+        flop, vdd = self.flop, self.corner.vdd
+        self.count += 1
+        lines = []
+        for pin in flop.inputs:
+            wave = Wave(state[pin])
+            lines.append(wave.alter(f"vin_{pin.lower()}", vdd, 1.0))
+        level = Wave(1 - state[flop.q])
+        lines += [level.alter("vhold_level", vdd, 1.0), Wave(0).alter("vhold_gate", vdd, 1.0),
+                  f"alter vkeep dc = {vdd:g}", f"alter vkeep_master dc = {vdd * state[flop.clock]:g}", "op",
+                  f"let leak = -{vdd:g} * i(vpower)",
+                  f"let kept = v(xcell.{flop.slave.lower()})",
+                  f"let kept_master = v(xcell.{flop.master.lower()})"]
+        keys = {"leak": "leak", "kept": "kept", "kept_master": "kept_master"}
+        for output in (flop.q, flop.qn):
+            lines.append(f"let level_{output.lower()} = v({output.lower()})")
+            keys[output] = f"level_{output.lower()}"
+        for name, vector in keys.items():
+            lines.append(f"echo \"o{self.count}.{name} = $&{vector}\"")
+        lines += ["alter vkeep dc = 0", "alter vkeep_master dc = 0", "destroy all", f"echo \"{SENTINEL}.{self.count}\""]
+        self.process.stdin.write("\n".join(lines) + "\n")
+        self.process.stdin.flush()
+        text = self.read_until(f"{SENTINEL}.{self.count}")
+        check_errors(text, self.folder)
+        values = parse(text, [f"o{self.count}.{name}" for name in keys])
+        values = {name: values[f"o{self.count}.{name}"] for name in keys}
+        shown_state = " ".join(f"{pin}={level}" for pin, level in state.items())
+        for output, wanted in ((flop.q, state[flop.q]), (flop.qn, 1 - state[flop.q])):
+            if abs(values[output] / vdd - wanted) > RAIL_SHARE:
+                raise CharacteriseError(f"{output} of {flop.cell} was at {values[output]:.3g} V at the operating "
+                                        f"point of {shown_state}")
+        kept = [(flop.slave, "kept", 1 - state[flop.q])]
+        if state[flop.clock]:
+            kept.append((flop.master, "kept_master", state[flop.q]))
+        for node, name, wanted in kept:
+            if abs(values[name] - wanted * vdd) > KEEP_OFFSET_V:
+                raise CharacteriseError(f"node {node} of {flop.cell} was at {values[name]:.4g} V at the "
+                                        f"operating point of {shown_state}, so the cell fought its keeper")
+        return values["leak"]
 
     def verdicts(self, schedule, values):
         """{window: passed} from a run's checks; a stored value that did not hold fails the run."""
@@ -535,15 +590,27 @@ def delay_measures(flop, vdd, edges, input_pin, input_edges):
     return measures
 
 
-def clock_delays(prober, clock_slew, load_pf, fine=False):
-    """{(output, edge): (delay, slew)} in ns of CLK to Q and QN, and the clock pin's charge per edge (pC)."""
+def clock_delays(prober, clock_slew, load_pf, fine=False, supplied=None):
+    """{(output, edge): (delay, slew)} in ns of CLK to Q and QN, and the clock pin's charge per edge (pC).
+
+    A dict given as supplied takes, for "rise" (Q rising) and "fall", the energy (J)
+    that VPWR gives from the start of that clock edge to the start of the clock's fall,
+    and the length (s) of that window.
+    """
     flop, vdd = prober.flop, prober.corner.vdd
     schedule, edges = delay_schedule(flop, clock_slew, load_pf)
     schedule.measures = delay_measures(flop, vdd, edges, flop.clock, ("RISE", "RISE"))
     ramp = ramp_ns(clock_slew)
     schedule.measures += [("qclk", f"INTEG i(vin_{flop.clock.lower()}) FROM={(edges[0] - ramp) * 1e-9:.12g} "
                                    f"TO={(edges[0] + ramp) * 1e-9:.12g}")]
+    windows = {edge: (at - ramp / 2, at + ramp / 2 + schedule.settle) for edge, at in zip(("rise", "fall"), edges)}
+    if supplied is not None:
+        schedule.measures += [(f"supply.{edge}", f"INTEG i(vpower) FROM={start * 1e-9:.12g} TO={end * 1e-9:.12g}")
+                              for edge, (start, end) in windows.items()]
     values = prober.run(schedule, fine, load_pf)
+    if supplied is not None:
+        for edge, (start, end) in windows.items():
+            supplied[edge] = (-vdd * values[f"supply.{edge}"], (end - start) * 1e-9)
     found = {}
     for number, (q_edge, qn_edge) in ((1, ("rise", "fall")), (2, ("fall", "rise"))):
         found[(flop.q, q_edge)] = (values[f"{flop.q}.d{number}"] * 1e9, values[f"{flop.q}.s{number}"] * 1e9)
@@ -577,6 +644,108 @@ def reset_delays(prober, reset_slew, load_pf):
     found = {(flop.q, "fall"): (values[f"{flop.q}.d"] * 1e9, values[f"{flop.q}.s"] * 1e9),
              (flop.qn, "rise"): (values[f"{flop.qn}.d"] * 1e9, values[f"{flop.qn}.s"] * 1e9)}
     return found, values["qreset"] * 1e12 / vdd
+
+
+# ------------------------------------------------------------------------------
+# Leakage and internal energy
+# ------------------------------------------------------------------------------
+
+def leakage_states(flop):
+    """Every state of the inputs and Q, {pin: level}; Q is low while RESET_B is."""
+    states = []
+    for reset in (0, 1):
+        for clock in (0, 1):
+            for data in (0, 1):
+                for q in ((0, 1) if reset else (0,)):
+                    states.append({flop.data: data, flop.clock: clock, flop.reset: reset, flop.q: q})
+    return states
+
+
+def state_key(flop, state):
+    return "".join(str(state[pin]) for pin in (*flop.inputs, flop.q))
+
+
+def leakage_table(prober):
+    """{state key: leakage (W)} over leakage_states."""
+    return {state_key(prober.flop, state): prober.leakage(state) for state in leakage_states(prober.flop)}
+
+
+def clock_energy(flop, vdd, supplied, leakage, load_pf):
+    """Internal energy (pJ) of each output on CLK's rising edge, {(output, edge): pJ}.
+
+    The energy of a window is shared equally by Q and QN, which both move, after
+    the window's leakage and the charge of the rising output's load are taken off.
+    """
+    if set(supplied) != {"rise", "fall"}:
+        raise CharacteriseError(f"supply energy of {flop.cell} for {sorted(supplied)}, not the rise and the fall of Q")
+    found = {}
+    for edge, stored in (("rise", 1), ("fall", 0)):
+        energy, seconds = supplied[edge]
+        after = {flop.data: stored, flop.clock: 1, flop.reset: 1, flop.q: stored}
+        energy -= leakage[state_key(flop, after)] * seconds
+        energy -= load_pf * 1e-12 * vdd * vdd
+        for output in (flop.q, flop.qn):
+            found[(output, edge_of(output, flop, stored))] = energy / 2 * 1e12
+    return found
+
+
+def pin_schedule(flop, slew):
+    """Each input's rising and falling edge at slew, with Q and QN steady.
+
+    Gives the schedule and its windows as (pin, edge, start, end, state after).
+    CLK moves with D at Q, and D and RESET_B move with CLK low, at each stored value
+    that leaves Q steady.
+    """
+    schedule = Schedule(flop)
+    ramp, fast = ramp_ns(slew), ramp_ns(0.01)
+    state = {flop.data: 0, flop.clock: 0, flop.reset: 1, flop.q: 0}
+    windows = []
+
+    def move(pin, level, pin_ramp, measured):
+        start = schedule.now
+        schedule.edge(pin, level, start + pin_ramp / 2, pin_ramp)
+        schedule.now = start + pin_ramp + SETTLE_NS
+        state[pin] = level
+        if pin == flop.clock and level:
+            state[flop.q] = state[flop.data]
+        if pin == flop.reset and not level:
+            state[flop.q] = 0
+        if measured:
+            windows.append((pin, "rise" if level else "fall", start, schedule.now, dict(state)))
+            schedule.judge(f"{pin}.{len(windows)}", state[flop.q], schedule.now)
+
+    schedule.store(0, fast)
+    for q in (0, 1):
+        if q:
+            move(flop.data, 1, fast, False)
+            move(flop.clock, 1, fast, False)
+            move(flop.clock, 0, fast, False)
+        move(flop.clock, 1, ramp, True)
+        move(flop.clock, 0, ramp, True)
+        move(flop.data, 1 - q, ramp, True)
+        move(flop.data, q, ramp, True)
+        if not q:
+            move(flop.reset, 0, ramp, True)
+            move(flop.reset, 1, ramp, True)
+    return schedule, windows
+
+
+def pin_energy(prober, slew, leakage):
+    """{pin: {edge: pJ}} of each input at slew, the mean over its windows, from VPWR less leakage."""
+    flop, vdd = prober.flop, prober.corner.vdd
+    schedule, windows = pin_schedule(flop, slew)
+    schedule.measures = [(f"supply.{index}", f"INTEG i(vpower) FROM={start * 1e-9:.12g} TO={end * 1e-9:.12g}")
+                         for index, (_, _, start, end, _) in enumerate(windows)]
+    values = prober.run(schedule)
+    moved = [name for name, passed in prober.verdicts(schedule, values).items() if not passed]
+    if moved:
+        raise CharacteriseError(f"Q or QN of {flop.cell} moved in the input energy windows {', '.join(moved)} "
+                                f"at a {slew:g} ns slew")
+    found = {}
+    for index, (pin, edge, start, end, state) in enumerate(windows):
+        energy = -vdd * values[f"supply.{index}"] - leakage[state_key(flop, state)] * (end - start) * 1e-9
+        found.setdefault(pin, {}).setdefault(edge, []).append(energy * 1e12)
+    return {pin: {edge: sum(values) / len(values) for edge, values in edges.items()} for pin, edges in found.items()}
 
 
 # A window stores the opposite value first, then takes the edge under test.
@@ -766,7 +935,7 @@ def pulse_tables(prober, log):
 
 
 def characterise(flop, corner_name, netlist, folder, config=CONFIG, integration=PROBE, grid=True):
-    """Delay, constraint and pulse-width tables of a flip-flop at one corner."""
+    """Delay, constraint, pulse-width, leakage and energy tables of a flip-flop at one corner."""
     start = time.monotonic()
     simulated = simulator_seconds()
     the_corner = corner(corner_name, config)
@@ -775,12 +944,24 @@ def characterise(flop, corner_name, netlist, folder, config=CONFIG, integration=
     try:
         slews = SLEWS_NS if grid else CONSTRAINT_SLEWS_NS
         loads = LOADS_PF if grid else (CONSTRAINT_LOAD_PF,)
+
+        # leakage at operating points, and the inputs' own energy
+        before, counted = prober.cpu_seconds(), prober.count
+        leakage = leakage_table(prober)
+        pins = [pin_energy(prober, slew, leakage) for slew in slews]
+        log.append({"tables": ["leakage", "input energy"], "operating_points": len(leakage),
+                    "transients": prober.count - counted - len(leakage),
+                    "cpu_seconds": round(prober.cpu_seconds() - before, 2)})
+
         clock = {}
         reset = {}
+        energy = {}
         capacitance = {}
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
-                clock[(i, j)], charge = clock_delays(prober, slew, load)
+                supplied = {}
+                clock[(i, j)], charge = clock_delays(prober, slew, load, supplied=supplied)
+                energy[(i, j)] = clock_energy(flop, the_corner.vdd, supplied, leakage, load)
                 reset[(i, j)], reset_charge = reset_delays(prober, slew, load)
                 if (i, j) == (len(slews) // 2, min(1, len(loads) - 1)):
                     capacitance[flop.clock] = charge
@@ -808,11 +989,15 @@ def characterise(flop, corner_name, netlist, folder, config=CONFIG, integration=
     def tables(found, output, edge, index):
         return [[found[(i, j)][(output, edge)][index] for j in range(len(loads))] for i in range(len(slews))]
 
+    def energies(output, edge):
+        return [[energy[(i, j)][(output, edge)] for j in range(len(loads))] for i in range(len(slews))]
+
     arcs = []
     for output in (flop.q, flop.qn):
         arcs.append({"input": flop.clock, "output": output, "type": "rising_edge", "sense": "non_unate",
                      "cell_rise": tables(clock, output, "rise", 0), "rise_transition": tables(clock, output, "rise", 1),
-                     "cell_fall": tables(clock, output, "fall", 0), "fall_transition": tables(clock, output, "fall", 1)})
+                     "cell_fall": tables(clock, output, "fall", 0), "fall_transition": tables(clock, output, "fall", 1),
+                     "rise_energy": energies(output, "rise"), "fall_energy": energies(output, "fall")})
     arcs.append({"input": flop.reset, "output": flop.q, "type": "clear", "sense": "positive_unate",
                  "cell_fall": tables(reset, flop.q, "fall", 0), "fall_transition": tables(reset, flop.q, "fall", 1)})
     arcs.append({"input": flop.reset, "output": flop.qn, "type": "clear", "sense": "negative_unate",
@@ -825,6 +1010,10 @@ def characterise(flop, corner_name, netlist, folder, config=CONFIG, integration=
         "slews_ns": list(slews), "loads_pf": list(loads),
         "constraint_slews_ns": list(CONSTRAINT_SLEWS_NS), "constraint_load_pf": CONSTRAINT_LOAD_PF,
         "capacitance_pf": capacitance,
+        "leakage_nw": [{"state": state, "value": leakage[state_key(flop, state)] * 1e9}
+                       for state in leakage_states(flop)],
+        "pin_energy_pj": {pin: {edge: [found[pin][edge] for found in pins] for edge in ("rise", "fall")}
+                          for pin in flop.inputs},
         "arcs": arcs,
         "constraints": constraints,
         "widths": widths,
@@ -866,6 +1055,8 @@ def main(argv=None):
     parser.add_argument("--ports", help="the subcircuit's port order, in place of the schematic's")
     parser.add_argument("--out", help="results file in place of build/char/CELL/CORNER.json")
     parser.add_argument("--slave", default=Flop.slave, help="slave node held to store a value (default: %(default)s)")
+    parser.add_argument("--master", default=Flop.master,
+                        help="master node kept at Q's level with CLK high (default: %(default)s)")
     args = parser.parse_args(argv)
 
     netlist = Path(args.netlist) if args.netlist else ROOT / "build" / "extracted" / f"{args.cell}.spice"
@@ -875,7 +1066,7 @@ def main(argv=None):
     except cdl.SchematicError as error:
         print(f"sequential: {error}", file=sys.stderr)
         return 1
-    flop = Flop(args.cell, tuple(ports), slave=args.slave)
+    flop = Flop(args.cell, tuple(ports), slave=args.slave, master=args.master)
     try:
         result = characterise(flop, args.corner, netlist, folder)
     except CharacteriseError as error:

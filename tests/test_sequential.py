@@ -13,7 +13,7 @@ from ignis import sequential as sq
 
 CASES = Path(__file__).parent / "cases"
 STANDIN = CASES / "dffr_standin.spice"
-FLOP = sq.Flop("dffr_standin", ("D", "CLK", "RESET_B", "Q", "QN", "VPWR", "VGND"), slave="s1")
+FLOP = sq.Flop("dffr_standin", ("D", "CLK", "RESET_B", "Q", "QN", "VPWR", "VGND"), slave="s1", master="m1")
 
 
 def threshold_probe(threshold):
@@ -388,3 +388,159 @@ def test_tabled_width_passes_and_fails_just_short(prober, name):
     assert width > ramp + 0.01
     assert width_probe(prober, name, width, ramp) == {True}
     assert False in width_probe(prober, name, width - 0.0005, ramp)
+
+
+# ------------------------------------------------------------------------------
+# Leakage and internal energy
+# ------------------------------------------------------------------------------
+
+def second_simulation(tmp_path, netlist_lines, control):
+    """Values echoed by a batch ngspice run of the stand-in, with no keeper and no prober."""
+    import os
+    import subprocess
+
+    models = Path(os.environ["PDK_ROOT"]) / ch.MODELS
+    deck = [f"* stand-in second simulation", f'.lib "{models}" tt', f'.include "{STANDIN.resolve()}"', ".temp 25",
+            ".option klu reltol=1e-3 chgtol=1e-16 abstol=1.8e-9", "Vpower VPWR 0 1.8", "Vground VGND 0 0",
+            "Xcell D CLK RESET_B Q QN VPWR VGND dffr_standin", *netlist_lines,
+            ".control", "set num_threads=1", *control, ".endc", ".end", ""]
+    (tmp_path / "second.sp").write_text("\n".join(deck))
+    text = subprocess.run(["ngspice", "-b", "second.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    values = {}
+    for line in text.splitlines():
+        if line.startswith("second."):
+            name, value = line.split("=")
+            values[name.strip()[len("second."):]] = float(value)
+    return values
+
+
+def test_leakage_states_cover_q_and_the_inputs():
+    states = sq.leakage_states(FLOP)
+    assert len(states) == 12 and len({sq.state_key(FLOP, s) for s in states}) == 12
+    assert all(state["Q"] == 0 for state in states if state["RESET_B"] == 0)
+
+
+def test_operating_point_leakage_matches_a_nodeset_simulation(prober, tmp_path):
+    # CLK high with Q high keeps both latches; the reset state needs no keeper.
+    kept = {"D": 0, "CLK": 1, "RESET_B": 1, "Q": 1}
+    reset = {"D": 1, "CLK": 0, "RESET_B": 0, "Q": 0}
+    flipped = dict(kept, Q=0)
+    found = {sq.state_key(FLOP, s): prober.leakage(s) for s in (kept, reset, flipped)}
+    values = second_simulation(tmp_path, [
+        "Vd D 0 0", "Vclk CLK 0 1.8", "Vreset RESET_B 0 1.8",
+        ".nodeset v(xcell.s1)=0 v(xcell.m1)=1.8 v(Q)=1.8 v(QN)=0"], [
+        "op", "let leak = -1.8*i(vpower)", "let q = v(q)", 'echo "second.kept = $&leak"', 'echo "second.q = $&q"',
+        "alter vd dc = 1.8", "alter vclk dc = 0", "alter vreset dc = 0",
+        "op", "let leak = -1.8*i(vpower)", 'echo "second.reset = $&leak"'])
+    assert values["q"] > 1.7
+    assert found["0111"] == pytest.approx(values["kept"], rel=0.02)
+    assert found["1000"] == pytest.approx(values["reset"], rel=0.02)
+    # The state with Q low differs by more than the margin, so a swapped Q would fail.
+    assert abs(found["0110"] / values["kept"] - 1) > 0.1
+
+
+def test_keeper_that_fights_the_cell_fails(tmp_path):
+    # m1 follows D while CLK is low, so keeping it as the slave with D against Q is a fight.
+    flop = sq.Flop("dffr_standin", FLOP.ports, slave="m1", master="s1")
+    session = sq.Prober(flop, ch.corner("tt_025C_1v80"), STANDIN, tmp_path)
+    try:
+        with pytest.raises(ch.CharacteriseError, match="fought its keeper|was at"):
+            session.leakage({"D": 1, "CLK": 0, "RESET_B": 1, "Q": 1})
+    finally:
+        session.close()
+
+
+def test_clock_energy_shares_each_window_between_q_and_qn():
+    supplied = {"rise": (40e-15, 2e-9), "fall": (30e-15, 3e-9)}
+    leakage = {"1111": 2e-9, "0110": 1e-9}
+    found = sq.clock_energy(FLOP, 1.8, supplied, leakage, 0.004)
+    rise = (40e-15 - 2e-9 * 2e-9 - 0.004e-12 * 1.8 ** 2) / 2 * 1e12
+    fall = (30e-15 - 1e-9 * 3e-9 - 0.004e-12 * 1.8 ** 2) / 2 * 1e12
+    assert found[("Q", "rise")] == pytest.approx(rise) and found[("QN", "fall")] == pytest.approx(rise)
+    assert found[("Q", "fall")] == pytest.approx(fall) and found[("QN", "rise")] == pytest.approx(fall)
+
+
+def test_clock_energy_without_a_window_fails():
+    with pytest.raises(ch.CharacteriseError, match="not the rise and the fall"):
+        sq.clock_energy(FLOP, 1.8, {"rise": (40e-15, 2e-9)}, {"1111": 0.0}, 0.004)
+
+
+def test_energies_match_a_second_simulation(prober, tmp_path):
+    # One slew and load of the tables, against plain sources with Q cleared by a reset pulse.
+    slew, load = 0.2, sq.CONSTRAINT_LOAD_PF
+    ramp = sq.ramp_ns(slew)
+    leakage = sq.leakage_table(prober)
+    pins = sq.pin_energy(prober, slew, leakage)
+    supplied = {}
+    sq.clock_delays(prober, slew, load, supplied=supplied)
+    clock = sq.clock_energy(FLOP, 1.8, supplied, leakage, load)
+
+    fast, settle = 0.02, sq.SETTLE_NS
+    edges = {"CLK": [(3, ramp, 1), (6, ramp, 0), (17, ramp, 1), (20, ramp, 0), (23, ramp, 1), (26, ramp, 0)],
+             "D": [(9, ramp, 1), (12, ramp, 0), (15, fast, 1), (29, ramp, 0), (32, ramp, 1), (39, fast, 0)],
+             "RESET_B": [(0.5, fast, 0), (1, fast, 1), (35, fast, 0), (37, fast, 1), (41, ramp, 0), (44, ramp, 1)]}
+    sources = []
+    for pin, moves in edges.items():
+        level = 1 if pin == "RESET_B" else 0
+        points = ["0 %g" % (1.8 * level)]
+        for start, length, new in moves:
+            points += [f"{start}n {1.8 * level:g}", f"{start + length:.6g}n {1.8 * new:g}"]
+            level = new
+        sources.append(f"V{pin} {pin} 0 PWL({' '.join(points)})")
+    sources += [f"Cq Q 0 {load}p", f"Cqn QN 0 {load}p"]
+    windows = {"clk_rise": (3, 23), "clk_fall": (6, 26), "d_rise": (9, 32), "d_fall": (12, 29),
+               "reset_fall": (41,), "reset_rise": (44,), "clk_q": (17,)}
+    control = ["tran 5p 48n 0 5p"]
+    for name, starts in windows.items():
+        long = settle + sq.SETTLE_NS_PER_PF * load if name == "clk_q" else settle
+        for index, start in enumerate(starts):
+            control += [f"meas tran w{name}{index} INTEG i(vpower) FROM={start}n TO={start + ramp + long:.6g}n",
+                        f'let e = -1.8e12*w{name}{index}', f'echo "second.{name}.{index} = $&e"']
+    values = second_simulation(tmp_path, sources, control)
+
+    def mean(name):
+        found = [value for key, value in values.items() if key.startswith(name + ".")]
+        assert len(found) == len(windows[name])
+        return sum(found) / len(found)
+
+    for pin, edge, name in (("CLK", "rise", "clk_rise"), ("CLK", "fall", "clk_fall"), ("D", "rise", "d_rise"),
+                            ("D", "fall", "d_fall")):
+        assert pins[pin][edge] == pytest.approx(mean(name), rel=0.03, abs=2e-4), (pin, edge)
+    for edge, name in (("rise", "reset_rise"), ("fall", "reset_fall")):
+        assert pins["RESET_B"][edge] == pytest.approx(mean(name), abs=5e-4), edge
+    # CLK's rise and fall differ by more than the margin, so a swapped edge would fail.
+    assert abs(pins["CLK"]["rise"] / pins["CLK"]["fall"] - 1) > 0.1
+    shared = (mean("clk_q") - load * 1.8 ** 2) / 2
+    assert clock[("Q", "rise")] == pytest.approx(shared, rel=0.03)
+    assert clock[("QN", "fall")] == clock[("Q", "rise")]
+
+
+def test_liberty_without_flop_leakage_fails(tmp_path):
+    result = json.loads(RESULT.read_text())
+    del result["leakage_nw"][3]["value"]
+    with pytest.raises(liberty.LibertyError, match="no leakage"):
+        standin_library(tmp_path, result)
+
+
+def test_liberty_with_a_short_energy_row_fails(tmp_path):
+    result = json.loads(RESULT.read_text())
+    result["pin_energy_pj"]["D"]["fall"].pop()
+    with pytest.raises(liberty.LibertyError, match="no fall energy of D"):
+        standin_library(tmp_path, result)
+
+
+def test_liberty_holds_flop_leakage_and_energy(tmp_path):
+    from ignis import libread
+
+    result = json.loads(RESULT.read_text())
+    library = libread.Library(standin_library(tmp_path, result))
+    cell = library.cell("dffr_standin")
+    states = {group.get("when"): library.number(group, "value") for group in cell.all("leakage_power")}
+    assert len(states) == 12
+    first = result["leakage_nw"][0]
+    assert states["!D&!CLK&!RESET_B&!Q"] == pytest.approx(first["value"], rel=1e-5) and first["state"]["RESET_B"] == 0
+    assert library.number(cell, "cell_leakage_power") == pytest.approx(
+        sum(entry["value"] for entry in result["leakage_nw"]) / 12, rel=1e-5)
+    [power] = library.pin("dffr_standin", "Q").all("internal_power")
+    assert power.get("related_pin") == "CLK"
+    assert (library.pin("dffr_standin", "CLK").all("internal_power")[0].all("fall_power")[0] is not None)
