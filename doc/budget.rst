@@ -582,6 +582,52 @@ and from 29 to 19 at ss_n40C_1v60, but raised them from 10 to 13 at
 ff_n40C_1v95, so it is not applied. Better starting points there are the
 next lever.
 
+Leakage and internal energy of DFFR_X1 add 12 DC operating points and 6
+transients to each corner. The operating points hold one state each of D,
+CLK, RESET_B and Q, with the slave node (and with CLK high the master node)
+kept at its level by a conductance to the cell's own rail, so the kept
+node's leakage is still drawn from VPWR. One transient at each of the 6
+slews moves CLK, D and RESET_B with Q steady. The energy of CLK to Q and QN
+is read from the 36 clock-to-Q transients of the delay sweep, which already
+run. The runs were ignis.sequential as committed in 3f7acdd, tt_025C_1v80
+and then ff_n40C_1v95 on core 2 and ss_n40C_1v60 on core 3, while other work
+ran on the other cores. Their costs are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Transients
+     - ngspice CPU time
+     - Leakage and input energy
+     - Share
+   * - tt_025C_1v80
+     - 598
+     - 401.9 s
+     - 5.38 s
+     - 1.3%
+   * - ss_n40C_1v60
+     - 646
+     - 439.9 s
+     - 7.05 s
+     - 1.6%
+   * - ff_n40C_1v95
+     - 538
+     - 367.6 s
+     - 6.88 s
+     - 1.9%
+
+The transient counts include the 12 operating points, 18 more than the
+runs of the table above at each corner. The three corners spend 19.3 s of
+ngspice CPU time on leakage and input energy.
+
+The operating points run at ngspice's default gmin, as those of the other
+cells do. At ss_n40C_1v60 the gmin conductances carry most of the leakage.
+signoff's arcs check found 45.6 pW at the configured gmin and 2.1 pW at
+1e-15 S for D&!CLK&RESET_B&!Q of DFFR_X1, where 38.0 pW is tabled, and
+INV_X1 and FAM_X1 show the same at that corner.
+
 6 Outlook
 =========
 
