@@ -29,6 +29,7 @@ FIRST_STEPS = 12
 NEIGHBOUR_HALF_NS = 0.05
 NEIGHBOUR_STEPS = 8
 FINE_STEPS = 2                  # the last steps of a bisection run with FINE_STEP_NS
+CONFIRM_STEPS = 8               # fine probes that may raise a passing end found by a coarse one
 FINE_STEP_NS = 0.002
 FINE_REACH_NS = 0.02            # the fine steps reach this far either side of what decides a probe
 FINE_SHARE = 0.2                # and over this share of an edge's ramp either side of its 50% point
@@ -78,34 +79,50 @@ class Bisection:
         if not low < high or steps < 1:
             raise CharacteriseError(f"bisection over {low:g} to {high:g} in {steps} steps")
         self.low, self.high, self.steps, self.floor = low, high, steps, floor
+        self.resolution = (high - low) / 2 ** steps
         self.results = []
+        self.confirmed = False
+        self.raised = 0
+
+    @property
+    def bisected(self):
+        return len(self.results) >= self.steps
 
     @property
     def done(self):
-        return len(self.results) == self.steps
+        return self.bisected and (self.missed or self.confirmed)
 
     @property
     def fine(self):
         return self.steps - len(self.results) <= FINE_STEPS
 
     def probe(self):
-        return (self.low + self.high) / 2
+        # A passing end found by a coarse probe alone is probed again with fine steps.
+        return self.high if self.bisected else (self.low + self.high) / 2
 
     def record(self, passed):
-        value = self.probe()
+        value, confirming, fine = self.probe(), self.bisected, self.fine
         self.results.append(bool(passed))
         if passed:
             self.high = value
+            self.confirmed = fine
+        elif confirming:
+            self.raised += 1
+            if self.raised > CONFIRM_STEPS:
+                raise CharacteriseError(f"the passing end failed with fine steps {self.raised} times, "
+                                        f"last at {value:.6g} ns")
+            self.low, self.high = value, value + self.resolution
         else:
             self.low = value
 
     @property
     def missed(self):
-        if not self.done:
+        if not self.bisected:
             return False
-        if all(self.results):
+        bisection = self.results[:self.steps]
+        if all(bisection):
             return not self.floor
-        return not any(self.results)
+        return not any(bisection)
 
 
 class Search:
@@ -136,7 +153,10 @@ class Search:
         return self.current.probe(), self.current.fine
 
     def record(self, passed):
-        self.current.record(passed)
+        try:
+            self.current.record(passed)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{self.name}: {error}") from None
         self.probes += 1
         if self.current.missed:
             side = "passed" if self.current.results[0] else "failed"

@@ -48,7 +48,8 @@ def test_neighbour_takes_eight_steps_within_a_fifty_ps_bracket():
 def test_bracket_that_misses_once_widens_to_the_first_range():
     search = sq.neighbour_search("hold", 0.300)
     found = run(search, threshold_probe(-0.4125))
-    assert search.widened and search.probes == 8 + 12
+    # Both fine steps of the wide bisection fail here, so its coarse passing end is probed once more.
+    assert search.widened and search.probes == 8 + 12 + 1
     assert -0.4125 <= found <= -0.4125 + 2.0 / 2 ** 12
 
 
@@ -73,6 +74,47 @@ def test_entry_at_a_zero_crossing_is_found_to_four_tenths_of_a_ps(threshold):
     assert threshold <= found <= threshold + 0.0004
     assert threshold_probe(threshold)(found)
     assert not threshold_probe(threshold)(found - 0.0004)
+
+
+def run_fine(search, passes):
+    """As run, for a probe that is told whether it is fine."""
+    while not search.done:
+        value, fine = search.probe()
+        search.record(passes(value, fine))
+    return search.value
+
+
+def coarse_and_fine(coarse, fine):
+    return lambda value, is_fine: value >= (fine if is_fine else coarse)
+
+
+def test_passing_end_confirmed_by_a_fine_step_costs_no_extra_probe():
+    search = sq.neighbour_search("setup", 0.240)
+    found = run_fine(search, coarse_and_fine(0.2371, 0.2371))
+    assert search.probes == 8 and 0.2371 <= found <= 0.2371 + 0.0004
+
+
+def test_coarse_pass_that_fails_fine_is_raised_until_it_passes():
+    # Coarse probes pass from 237.1 ps, fine ones from 238.3 ps: the tabled end must pass fine.
+    search = sq.neighbour_search("setup", 0.240)
+    found = run_fine(search, coarse_and_fine(0.2371, 0.2383))
+    assert 0.2383 <= found <= 0.2383 + 100e-3 / 2 ** 8
+    assert search.probes > 8
+
+
+def test_coarse_pass_that_always_fails_fine_fails_the_run():
+    # Eight raises of 0.39 ps reach about 3 ps, short of a fine threshold 10 ps above the coarse one.
+    search = sq.neighbour_search("setup", 0.240)
+    with pytest.raises(ch.CharacteriseError, match="setup: the passing end failed with fine steps"):
+        run_fine(search, coarse_and_fine(0.2371, 0.2471))
+
+
+def test_confirmation_in_both_orders_of_coarse_and_fine():
+    # A fine threshold below the coarse one needs no confirmation; one above it does.
+    low = sq.neighbour_search("setup", 0.240)
+    assert run_fine(low, coarse_and_fine(0.2383, 0.2371)) >= 0.2371
+    high = sq.neighbour_search("setup", 0.240)
+    assert run_fine(high, coarse_and_fine(0.2371, 0.2383)) >= 0.2383
 
 
 def test_last_two_steps_are_fine():
