@@ -45,7 +45,10 @@ that run.
        and 74 s, FAHN_X1 68 s and 73 s (section 3)
    * - DFFR_X1 and DFFSR_X1 at 2 corners, 3 by 3 constraint tables
      - 24
-     - not built yet
+     - DFFR_X1 alone 19.3 at three corners in the .ci/run of commit
+       ee33786: 367 s of ngspice CPU at tt_025C_1v80, 411 s at
+       ss_n40C_1v60 and 382 s at ff_n40C_1v95 (section 5). DFFSR_X1 is not
+       built yet
    * - Other cells at 2 corners
      - 6
      - 1.1 in ngspice CPU time at tt_025C_1v80 and ss_n40C_1v60: INV_X1
@@ -88,7 +91,12 @@ that run.
      - 109
      - 1229 s of wall time for all of .ci/run on 2 cores: packages 16 s,
        build 503 s, pytest 262 s (523 tests and 2 expected failures) and
-       signoff 445 s
+       signoff 445 s. With DFFR_X1, the fast corner and the registered
+       block, .ci/run of commit ee33786 took 3027 s on cores 0 and 1:
+       build 1664 s, pytest 600 s (659 tests and 2 expected failures) and
+       signoff 743 s (spec 675 s and arcs 506 s side by side), over the
+       45 minutes that the DFFR_X1 issue sets (budget:ci_time on
+       signoff/pending)
 
 In that run the drawing took 112 s for FAM_X1 and 42 s and 58 s for FAH_X1
 and FAHN_X1, each cell in a run of its own, and the cell router prices met2 at
@@ -497,6 +505,41 @@ coarse probes took about 0.34 s and fine ones about 0.70 s. A looser reltol
 (3e-3) or vntol (1e-4) saved up to a quarter of four trial probes, and the
 Sparse solver cost twice KLU; the tolerances were not applied, because their
 effect on the tables has not been measured.
+
+A search whose passing end was found by coarse probes alone, because both
+fine steps failed, probes that end again with fine steps and raises it by
+the bisection's resolution until it passes (doc/design_review.rst, RV11-3).
+In ``make -j8 update`` of commit 4a0b7e8, on all 8 cores of this machine,
+this added 21, 16 and 16 probes, as the table below gives. Every constraint
+and width entry moved by at most 1.0 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 24 28
+
+   * - Corner
+     - Transients
+     - Probes
+     - ngspice CPU time
+     - CPU time a probe
+   * - tt_025C_1v80
+     - 619
+     - 525
+     - 405.6 s
+     - 0.646 s
+   * - ss_n40C_1v60
+     - 662
+     - 568
+     - 414.9 s
+     - 0.615 s
+   * - ff_n40C_1v95
+     - 554
+     - 460
+     - 364.2 s
+     - 0.641 s
+
+These sessions also hold the leakage points and input-energy transients of
+DFFR_X1, 18 transients a corner.
 
 The 0.05 ns step of the slow probes was set from 1 ps re-simulations of the
 hold entries at a 1.5 ns data and clock slew at tt_025C_1v80. Each

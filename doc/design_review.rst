@@ -600,3 +600,119 @@ and found RV10-1 to RV10-6.
      - The check is a function of the bench, tested at 9% and 11% either
        way and with swapped edges.
      - tests/test_drive.py
+
+8 Review of the flip-flop and the fast corner
+=============================================
+
+DFFR_X1, the flip-flop characteriser, the ff_n40C_1v95 corner of every cell,
+the flop bench and the registered block with its BUF_X4 clock tree joined the
+library. A reviewer with no part in that work read the issue and the plan,
+then worked the searches, the Liberty, the bench, the sizing sweep, the
+routed block and the CI budget on a copy of the project at commit 43de11f
+merged with the probe changes of commit 45070c7, and found RV11-1 to
+RV11-10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Item
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV11-1
+     - CI on 2 cores took about 49.5 minutes (build 1652 s, pytest 581 s,
+       signoff 735 s) against the issue's 45. DFFR_X1 costs 19 core-minutes
+       at three corners, 0.62 to 0.73 s a probe, and 192 of its 504 probes at
+       tt_025C_1v80 come from neighbour brackets that missed and widened.
+       DFFSR_X1 at the same cost would bring the plan's total to about 65
+       minutes on 2 cores.
+     - high
+     - None yet. The probes were cut from 0.84 to about 0.62 s by their
+       settings (doc/budget.rst, section 5), and better starting points at
+       the first row, the first point of a row and the middle width are the
+       next step. The miss stands on signoff/pending as budget:ci_time and
+       budget:probe_cost.
+     - Step times printed by .ci/run; doc/budget.rst
+   * - RV11-2
+     - The hold entries at 1.5 ns data and clock slews fail at their own
+       value at a 1 ps step: at tt_025C_1v80 they pass 2 to 2.5 ps above
+       the table, and at ff_n40C_1v95 the rising one passes only 5 ps
+       above. The 0.05 ns step outside the fine spans causes it.
+     - medium
+     - None yet. The miss stands on signoff/pending as
+       accuracy:dffr_hold_slow_slews.
+     - test_tabled_hold_at_slow_slews_holds_at_a_one_ps_step
+       (tests/test_flop_tables.py), a listed expected failure
+   * - RV11-3
+     - The RESET_B low width at ss_n40C_1v60 failed at its tabled value at
+       a 1 ps step, because a coarse probe had passed, every fine probe
+       after it failed, and the search tabled that coarse pass.
+     - medium
+     - A passing end that only coarse probes found is probed again with
+       fine steps and raised by the bisection's resolution until it passes,
+       at most 8 times, or the run fails. The setup test now asks for a pass
+       at the tabled value itself.
+     - test_coarse_pass_that_fails_fine_is_raised_until_it_passes and the
+       other confirmation tests (tests/test_sequential.py);
+       test_tabled_setup_holds_at_a_one_ps_step (tests/test_flop_tables.py)
+   * - RV11-4
+     - DFFR_X1's Liberty had no leakage or internal power, so the block's
+       power report gave its 38 registers none, against about 0.43 mW from
+       the flop bench's energy per clock edge.
+     - medium
+     - Leakage in 12 states and internal energy of CLK, D, RESET_B and the
+       CLK to Q and QN arcs at every corner, judged by signoff's arcs check
+       within its factor of 1.35.
+     - Energy and leakage tests of tests/test_sequential.py; signoff arcs
+   * - RV11-5
+     - CLK of DFFR_X1 can be reached only on met1 across its west edge. With
+       FAH_X1 abutted there, no via1 landing fits on a met2 track, and the
+       block routes only with a free site beside every cell and six access
+       points a pin.
+     - medium
+     - None yet. The pin needs a via1 spot inside the cell, which is a
+       generator change, and the escape check should refuse an exit that
+       needs the neighbour's track. The miss stands on signoff/pending as
+       review:RV11-5.
+     - Routed block with padding (README, routed block section)
+   * - RV11-6
+     - The sizing sweep's pick sits at the top of the clock, input and
+       driver ranges. With those pfets at 1.415 um clock-to-Q plus setup
+       falls from 219.5 to 199.4 ps at tt_025C_1v80 and from 328.8 to
+       289.9 ps at ss_n40C_1v60 on the schematic.
+     - medium
+     - None yet. The sweep must reach the band limits and the layout be
+       drawn again. The miss stands on signoff/pending as review:RV11-6.
+     - doc/sizing.rst, sections 14 to 16
+   * - RV11-7
+     - At ss_n40C_1v60 the hybrid sums reach the registers' D with 2.38 to
+       2.64 ns transitions, past the 1.5 ns max_transition, so setup there
+       is read beyond the table. A 2.64 ns ramp simulated against a 0.161 ns
+       clock passes at the reported 1.282 ns.
+     - low
+     - None yet. The flow times at tt_025C_1v80 alone. The sum path is
+       review:HA-1 on signoff/pending.
+     - README, routed block section
+   * - RV11-8
+     - The first-point and widened searches end within 0.49 ps, not 0.4 ps,
+       since 2 ns over 12 steps is 0.488 ps.
+     - low
+     - None. The plan sets 12 steps over -1 to 1 ns for those searches, and
+       its 0.4 ps is that of the 8-step neighbour searches, which the
+       zero-crossing test holds.
+     - test_entry_at_a_zero_crossing_is_found_to_four_tenths_of_a_ps
+   * - RV11-9
+     - The review table still said "not built yet" for DR-3, DR-8, DR-11 and
+       DR-12, signoff/pending kept DFFR_X1 as not drawn, and the README left
+       it out of the drawn cells.
+     - low
+     - All three are brought up to date.
+     - This table, sections 2 and 3; signoff/pending; README
+   * - RV11-10
+     - After the probe changes were merged the datasheet test and signoff's
+       rebuilt check failed on the old setup entry.
+     - low
+     - The merged tree is built again and its views committed.
+     - signoff rebuilt; tests/test_flop.py

@@ -285,13 +285,13 @@ def flop_sheet(libraries):
 
 def test_flop_datasheet_timing_is_the_verilog_models():
     text = flop_sheet({corner: library(corner) for corner in CORNERS})
-    # the committed model's specify block gives CLK to Q as (0.229581, 0.21222) and its setup as 0.033203
+    # the committed model's specify block gives CLK to Q as (0.229581, 0.21222) and its setup as 0.033691
     model = (ROOT / "verilog" / "DFFR_X1.v").read_text()
     assert "(posedge CLK => (Q : D))            = (0.229581, 0.21222);" in model
-    assert "$setuphold(posedge CLK, D, 0.033203, " in model
+    assert "$setuphold(posedge CLK, D, 0.033691, " in model
     assert re.split(r"\s{2,}", next(line for line in text.splitlines() if line.startswith("CLK to Q       rise")))[2] == "229.6"
     assert re.split(r"\s{2,}", next(line for line in text.splitlines() if line.startswith("CLK to Q       fall")))[2] == "212.2"
-    assert re.split(r"\s{2,}", next(line for line in text.splitlines() if line.startswith("setup     D fall")))[3] == "33.2"
+    assert re.split(r"\s{2,}", next(line for line in text.splitlines() if line.startswith("setup     D fall")))[3] == "33.7"
     assert "sky130_fd_sc_hd__dfrbp_1 measures 28.78 um2 in the kit's LEF" in text
     assert ["1", "rise", "1", "1", "0"] in [line.split() for line in text.splitlines()]
 

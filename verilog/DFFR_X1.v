@@ -35,7 +35,7 @@ module DFFR_X1 (CLK, D, RESET_B, Q, QN, VPWR, VGND);
         (negedge RESET_B => (Q : RESET_B))  = (0.327189, 0.327189);
         (negedge RESET_B => (QN : RESET_B)) = (0.423907, 0.423907);
 
-        $setuphold(posedge CLK, D, 0.033203, 0.054688, notifier);
+        $setuphold(posedge CLK, D, 0.033691, 0.054688, notifier);
         $recrem(posedge RESET_B, posedge CLK, -0.037109, 0.073731, notifier);
         $width(posedge CLK, 0.150944, 0, notifier);
         $width(negedge CLK, 0.133854, 0, notifier);

@@ -2,7 +2,7 @@
 
 ignis-carry is a standard-cell library for SKY130 (sky130A, 1.8 V devices) whose central cells are fast full adders: a 28-transistor mirror adder (FAM_X1) and a pair of hybrid pass-gate adders (FAH_X1 and FAHN_X1) that alternate along a ripple chain with no inverter on the carry path. Inverters, a buffer, tie, tap and fill cells, and two static flip-flops complete the library, and an 8-bit registered accumulator macro (ACC8) is tiled from it. Its figure of merit is speed after extraction, with area and energy reported beside the kit's own cells.
 
-Every cell is drawn by a Python generator that writes Magic layout from the cell's CDL schematic and placement. The layout is checked by `signoff`, characterised by the project's own ngspice runs on the extracted netlist, and written out as LEF, Liberty (tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95), Verilog and a datasheet. The cells drawn so far are TAP, FILL1, FILL2, INV_X1, INV_X4, BUF_X4, TIE_X1, FAM_X1, FAH_X1 and FAHN_X1, and every other part of the library stands on signoff/pending until it is built.
+Every cell is drawn by a Python generator that writes Magic layout from the cell's CDL schematic and placement. The layout is checked by `signoff`, characterised by the project's own ngspice runs on the extracted netlist, and written out as LEF, Liberty (tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95), Verilog and a datasheet. The cells drawn so far are TAP, FILL1, FILL2, INV_X1, INV_X4, BUF_X4, TIE_X1, FAM_X1, FAH_X1, FAHN_X1 and DFFR_X1, and every other part of the library stands on signoff/pending until it is built.
 
 ## Build and test
 
