@@ -215,14 +215,13 @@ def write_results(path, sweep, found, run):
     return chosen
 
 
-def read_results(path=RESULTS):
-    """(run, chosen, [Point], {corner: {index: (rise, fall)}}); a missing or garbled file fails."""
+def sweep_rows(path, columns, error=SweepError):
+    """(run, chosen, [(line number, line, words)]) of a sweep results file; a missing or garbled file fails."""
     path = Path(path)
     if not path.is_file():
-        raise SweepError(f"no sweep results at {path}")
+        raise error(f"no sweep results at {path}")
     run = chosen = None
-    sweep, found = [], {name: {} for name in CORNERS}
-    header = False
+    rows, header = [], False
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if line.startswith("# run: "):
             run = line[len("# run: "):].strip()
@@ -230,27 +229,36 @@ def read_results(path=RESULTS):
             try:
                 chosen = int(line[len("# chosen: "):])
             except ValueError:
-                raise SweepError(f"{path}:{number}: cannot read '{line}'") from None
+                raise error(f"{path}:{number}: cannot read '{line}'") from None
         elif line.startswith("#"):
             continue
         elif not header:
-            if line.split("\t") != COLUMNS:
-                raise SweepError(f"{path}:{number}: the columns are not {' '.join(COLUMNS)}")
+            if line.split("\t") != columns:
+                raise error(f"{path}:{number}: the columns are not {' '.join(columns)}")
             header = True
         else:
             words = line.split("\t")
-            try:
-                if len(words) != len(COLUMNS):
-                    raise ValueError
-                values = [float(word) for word in words]
-            except ValueError:
-                raise SweepError(f"{path}:{number}: cannot read '{line}'") from None
-            index = int(values[0])
-            sweep.append(Point(index, values[1], values[2]))
-            for n, name in enumerate(CORNERS):
-                found[name][index] = (values[3 + 2 * n], values[4 + 2 * n])
-    if run is None or chosen is None or not header or not sweep:
-        raise SweepError(f"{path}: no run, chosen point, columns or rows")
+            if len(words) != len(columns):
+                raise error(f"{path}:{number}: cannot read '{line}'")
+            rows.append((number, line, words))
+    if run is None or chosen is None or not header or not rows:
+        raise error(f"{path}: no run, chosen point, columns or rows")
+    return run, chosen, rows
+
+
+def read_results(path=RESULTS):
+    """(run, chosen, [Point], {corner: {index: (rise, fall)}}); a missing or garbled file fails."""
+    run, chosen, rows = sweep_rows(path, COLUMNS)
+    sweep, found = [], {name: {} for name in CORNERS}
+    for number, line, words in rows:
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise SweepError(f"{path}:{number}: cannot read '{line}'") from None
+        index = int(values[0])
+        sweep.append(Point(index, values[1], values[2]))
+        for n, name in enumerate(CORNERS):
+            found[name][index] = (values[3 + 2 * n], values[4 + 2 * n])
     widths = {point.index: (point.n_w, point.p_w) for point in sweep}
     if chosen not in widths:
         raise SweepError(f"{path}: the chosen point {chosen} is not in the table")

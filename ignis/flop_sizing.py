@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, cdl
-from .buffer_sizing import instance, run_line
+from .buffer_sizing import instance, run_line, sweep_rows
 from .characterise import MODELS, CharacteriseError, check_errors, corner, errors, parse, schematic_netlist
 
 CELL = "DFFR_X1"
@@ -408,43 +408,20 @@ def write_results(path, sweep, found, run):
 
 def read_results(path=RESULTS):
     """(run, chosen, [Point], {corner: {index: Figures}}); a missing or garbled file fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"no sweep results at {path}")
-    run = chosen = None
+    run, chosen, rows = sweep_rows(path, COLUMNS, SweepError)
     sweep, found = [], {name: {} for name in CORNERS}
-    header_seen = False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if line.startswith("# run: "):
-            run = line[len("# run: "):].strip()
-        elif line.startswith("# chosen: "):
-            try:
-                chosen = int(line[len("# chosen: "):])
-            except ValueError:
-                raise SweepError(f"{path}:{number}: cannot read '{line}'") from None
-        elif line.startswith("#"):
-            continue
-        elif not header_seen:
-            if line.split("\t") != COLUMNS:
-                raise SweepError(f"{path}:{number}: the columns are not {' '.join(COLUMNS)}")
-            header_seen = True
-        else:
-            words = line.split("\t")
-            try:
-                if len(words) != len(COLUMNS):
-                    raise ValueError
-                index = int(words[0])
-                levels = tuple(int(word) for word in words[1:1 + len(GROUPS)])
-                if any(not 0 <= level < len(LEVELS[group]) for group, level in zip(GROUPS, levels)):
-                    raise ValueError
-                values = [float(word) for word in words[1 + len(GROUPS):]]
-            except ValueError:
-                raise SweepError(f"{path}:{number}: cannot read '{line}'") from None
-            sweep.append(Point(index, levels))
-            for n, name in enumerate(CORNERS):
-                found[name][index] = Figures(*values[3 * n:3 * n + 3])
-    if run is None or chosen is None or not header_seen or not sweep:
-        raise SweepError(f"{path}: no run, chosen point, columns or rows")
+    for number, line, words in rows:
+        try:
+            index = int(words[0])
+            levels = tuple(int(word) for word in words[1:1 + len(GROUPS)])
+            if any(not 0 <= level < len(LEVELS[group]) for group, level in zip(GROUPS, levels)):
+                raise ValueError
+            values = [float(word) for word in words[1 + len(GROUPS):]]
+        except ValueError:
+            raise SweepError(f"{path}:{number}: cannot read '{line}'") from None
+        sweep.append(Point(index, levels))
+        for n, name in enumerate(CORNERS):
+            found[name][index] = Figures(*values[3 * n:3 * n + 3])
     areas = {point.index: total_width(point) for point in sweep}
     if chosen not in areas:
         raise SweepError(f"{path}: the chosen point {chosen} is not in the table")
