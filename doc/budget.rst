@@ -95,8 +95,10 @@ that run.
        block, .ci/run of commit ee33786 took 3027 s on cores 0 and 1:
        build 1664 s, pytest 600 s (659 tests and 2 expected failures) and
        signoff 743 s (spec 675 s and arcs 506 s side by side), over the
-       45 minutes that the DFFR_X1 issue sets (budget:ci_time on
-       signoff/pending)
+       45 minutes that the DFFR_X1 issue sets, while other work ran on the
+       machine's other 6 cores. .ci/run of commit cfc543c, with those cores
+       mostly idle, took 2478 s: build 1446 s, pytest 462 s (672 tests and
+       3 expected failures) and signoff 550 s (spec 491 s and arcs 463 s)
 
 In that run the drawing took 112 s for FAM_X1 and 42 s and 58 s for FAH_X1
 and FAHN_X1, each cell in a run of its own, and the cell router prices met2 at

@@ -629,11 +629,13 @@ RV11-10.
        DFFSR_X1 at the same cost would bring the plan's total to about 65
        minutes on 2 cores.
      - high
-     - None yet. The probes were cut from 0.84 to about 0.62 s by their
-       settings (doc/budget.rst, section 5), and better starting points at
-       the first row, the first point of a row and the middle width are the
-       next step. The miss stands on signoff/pending as budget:ci_time and
-       budget:probe_cost.
+     - The probes were cut from 0.84 to about 0.62 s by their settings
+       (doc/budget.rst, section 5), and .ci/run of commit cfc543c took
+       2478 s on 2 cores while the other cores were mostly idle, against
+       3027 s at ee33786 while other work loaded them. The probe cost stays
+       twice the line, on signoff/pending as budget:probe_cost, and better
+       starting points at the first row, the first point of a row and the
+       middle width are the next step, before DFFSR_X1.
      - Step times printed by .ci/run; doc/budget.rst
    * - RV11-2
      - The hold entries at 1.5 ns data and clock slews fail at their own
