@@ -2,9 +2,16 @@
 # test_characterise.py    Characteriser tests
 # ------------------------------------------------------------------------------
 
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
 import pytest
 
+from ignis import ROOT, libread
 from ignis import characterise as ch
+from ignis import reference as ref
 from ignis.cells import load
 
 FAM_INPUTS = ["A", "B", "CI"]
@@ -361,3 +368,59 @@ def test_input_capacitance_of_nothing_fails():
 def test_parse_fails_on_a_measurement_that_is_not_a_number():
     with pytest.raises(ch.CharacteriseError, match="leak.0 is not a number"):
         ch.parse("leak.0 = nan\n", ["leak.0"])
+
+
+# ------------------------------------------------------------------------------
+# Committed Liberty against a run in the kit's mode
+# ------------------------------------------------------------------------------
+
+KIT_TOLERANCE = 0.05
+KIT_FLOOR_NS = 0.002
+KIT_SPINIT = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+
+
+def kit_mode_delay(folder, corner_name, slew_ns, load_pf, netlist=ROOT / "build" / "extracted" / "INV_X1.spice"):
+    """INV_X1 A to Y rise delay (ns) after one straight falling ramp on A, with the kit's own spinit."""
+    if not netlist.is_file():
+        raise ch.CharacteriseError(f"no netlist at {netlist}; signoff extract writes it")
+    entry = ch.corner(corner_name)
+    ports = next(line.split()[2:] for line in netlist.read_text().splitlines()
+                 if line.lower().startswith(".subckt inv_x1 "))
+    vdd, ramp = entry.vdd, slew_ns / 0.6 * 1e-9
+    lines = [f"* INV_X1 rise at {corner_name} in the kit's mode", *ref.models(entry.process),
+             f".temp {entry.temp:g}", f".include \"{netlist}\"",
+             f"Vpower VPWR 0 {vdd:g}", "Vground VGND 0 0",
+             f"Vin A 0 PWL(0 {vdd:g} 0.2n {vdd:g} {0.2e-9 + ramp:.9g} 0)",
+             f"Xcell {' '.join(ports)} INV_X1", f"Cload Y 0 {load_pf:g}p",
+             ".control", "set num_threads=1", "tran 1p 4n 0 1p",
+             f"meas tran delay trig v(a) val={vdd / 2:g} fall=1 targ v(y) val={vdd / 2:g} rise=1",
+             "echo \"delay = $&delay\"", ".endc", ".end", ""]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text("\n".join(lines))
+    shutil.copyfile(KIT_SPINIT, folder / ".spiceinit")
+    text = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
+    (folder / "ngspice.log").write_text(text)
+    ch.check_errors(text, folder)
+    return ch.parse(text, ["delay"])["delay"] * 1e9
+
+
+def liberty_rise(corner_name, slew_ns, load_pf):
+    library = libread.Library(ROOT / "lib" / f"ignis__{corner_name}.lib")
+    [timing] = [group for group in library.pin("INV_X1", "Y").all("timing") if group.get("related_pin") == "A"]
+    [table] = timing.all("cell_rise")
+    return library.table(table).at(slew_ns, load_pf)
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"])
+def test_fast_heavy_rise_matches_a_run_in_the_kit_mode(tmp_path, corner):
+    slew, load = ch.SLEWS_NS[0], ch.LOADS_PF[-1]
+    simulated = kit_mode_delay(tmp_path, corner, slew, load)
+    tabled = liberty_rise(corner, slew, load)
+    assert abs(tabled - simulated) <= max(KIT_TOLERANCE * simulated, KIT_FLOOR_NS), (tabled, simulated)
+
+
+def test_kit_mode_run_without_a_netlist_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="no netlist"):
+        kit_mode_delay(tmp_path, "ff_n40C_1v95", 0.01, 0.1, netlist=tmp_path / "INV_X1.spice")
+
