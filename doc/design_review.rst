@@ -718,3 +718,10 @@ RV11-10.
      - low
      - The merged tree is built again and its views committed.
      - signoff rebuilt; tests/test_flop.py
+   * - FF-1
+     - Found after that review: the characterisers ran ngspice without the
+       kit's spinit settings, so INV_X1's 0.01 ns, 0.1 pF rise entry at
+       ff_n40C_1v95 was 5.7% slow.
+     - medium
+     - Every characteriser session runs with them.
+     - test_fast_heavy_rise_matches_a_run_in_the_kit_mode

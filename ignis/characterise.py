@@ -45,6 +45,10 @@ CONFIG = ROOT / "signoff" / "ignis.toml"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 SENTINEL = "@screened"
 
+# The kit's own spinit settings, which every run folder gets as its .spiceinit. Without them
+# ngspice's model check clamps A1 and A2 of a pfet_01v8 bin at ff, and nf and W are read otherwise.
+KIT_MODE = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
 KEY_LINE = re.compile(r"^([A-Za-z0-9_.]+) = (.*?)\s*$")
 
 
@@ -564,6 +568,7 @@ class Session:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "deck.sp").write_text(deck)
+        (self.folder / ".spiceinit").write_text(KIT_MODE)
         self.log = []
         try:
             self.process = subprocess.Popen(

@@ -567,7 +567,7 @@ def run(text, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text(characterise.KIT_MODE)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, text=True,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     (folder / "ngspice.log").write_text(result.stdout)

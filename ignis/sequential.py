@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, cdl
-from .characterise import (CONFIG, MODELS, CharacteriseError, Integration, check_errors,
+from .characterise import (CONFIG, KIT_MODE, MODELS, CharacteriseError, Integration, check_errors,
                            corner, parse, shown, simulator_seconds)
 
 # ------------------------------------------------------------------------------
@@ -398,6 +398,7 @@ class Prober:
         self.log = []
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "deck.sp").write_text(self.deck())
+        (self.folder / ".spiceinit").write_text(KIT_MODE)
         try:
             self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, text=True,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE,

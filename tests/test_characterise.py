@@ -334,6 +334,7 @@ def test_inverter_schematic_run(tmp_path):
     assert 1.5e-3 < result["capacitance_pf"]["A"]["rise"] < 3e-3
     assert len(result["leakage_nw"]) == 2
     assert (tmp_path / "ngspice.log").is_file()
+    assert (tmp_path / ".spiceinit").read_text() == ch.KIT_MODE
     assert 0 < result["ngspice_cpu_seconds"] <= result["seconds"]
     assert result["transients"] == 1 + 6 * 6 - 1
 
@@ -424,3 +425,7 @@ def test_kit_mode_run_without_a_netlist_fails(tmp_path):
     with pytest.raises(ch.CharacteriseError, match="no netlist"):
         kit_mode_delay(tmp_path, "ff_n40C_1v95", 0.01, 0.1, netlist=tmp_path / "INV_X1.spice")
 
+
+def test_characterisers_take_every_setting_of_the_kit_spinit():
+    kit = [line.split() for line in KIT_SPINIT.read_text().splitlines() if line.startswith("set ")]
+    assert sorted(line.split() for line in ch.KIT_MODE.splitlines()) == sorted(kit)

@@ -199,6 +199,10 @@ def prober(tmp_path_factory):
     session.close()
 
 
+def test_prober_runs_with_the_kit_settings(prober):
+    assert (prober.folder / ".spiceinit").read_text() == ch.KIT_MODE
+
+
 def settled(prober):
     return [{key: value[0] for key, value in sq.clock_delays(prober, slew, sq.CONSTRAINT_LOAD_PF)[0].items()}
             for slew in sq.CONSTRAINT_SLEWS_NS]
