@@ -209,16 +209,18 @@ review2:4. Each other case stands on signoff/pending under its key.
      - Suggested fix
      - Covered by
    * - review2:1
-     - The sf corner of the hybrid adders. On an sf die at 1.60 V the stronger
-       PMOS raises the restoring inverter's trip point towards the degraded
-       XNOR level. An adder that just passes 90% at ss can then give a poor low
-       level or a much later sum, and no row or Liberty corner bounds it.
-     - Swing bench and a sum-delay check also at sf, 1.60 V, -40 C and 100 C,
-       with the same 90% limit, and sf in the sizing study.
-     - Swing bench and sizing study with FAH_X1 and FAHN_X1. The sizing
-       study screens the swing of every point at sf, 1.60 V, -40 C and
-       100 C (doc/sizing.rst), while the swing bench and a sum-delay check
-       at sf are not built yet
+     - The slow-NMOS skew of the hybrid adders, which in this kit is fs (slow
+       NMOS, fast PMOS). On an fs die at 1.60 V the stronger PMOS raises the
+       restoring inverter's trip point towards the degraded XNOR level. An
+       adder that just passes 90% at ss can then give a poor low level or a
+       much later sum, and no row or Liberty corner bounds it.
+     - Swing bench and a sum-delay check also at fs, 1.60 V, -40 C and 100 C,
+       with the same 90% limit, and fs in the sizing study.
+     - Failing. At fs, 1.60 V, -40 C the hybrid adders as built fail this
+       case: a ripple chain of FAH_X1 and FAHN_X1 timed at the ss_n40C_1v60
+       sign-off period captures wrong sums there. The sizing study's swing
+       screen ran at sf, the fast-NMOS skew (doc/sizing.rst), and no bench
+       or row at fs is built
    * - review2:2
      - Fast corner for hold. A shift register of DFFR_X1 with clock skew can
        break hold at ff_n40C_1v95, where no Liberty file exists. The fmax bench

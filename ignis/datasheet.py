@@ -32,6 +32,7 @@ DRIVEN = ("INV_X1", "INV_X4", "BUF_X4")
 FLOP = ROOT / "doc" / "flop.csv"
 FLOP_SIZING = ROOT / "doc" / "sizing" / "DFFR_X1.tsv"
 FLOP_CORNERS = CORNERS + ("ff_n40C_1v95",)
+SLOW = CORNERS[1]
 REFERENCE_DOCUMENT = "Impact of Layout Style and Parasitic Capacitances in Full Adder"
 RULE = "-" * 78
 
@@ -325,8 +326,12 @@ def _beside(cell, kit, short, corners, found, figures):
     return heads, rows
 
 
-def _bench(cell, corners, path):
-    """Text and table of the reference bench figures of an adder beside fa_1."""
+def _bench(cell, corners, path, degraded=False):
+    """Text and table of the reference bench figures of an adder beside fa_1.
+
+    degraded marks an adder whose sum path holds degraded nodes, whose sum delay
+    at the slow corner depends on the states before the edge.
+    """
     from . import reference
     try:
         run, found = reference.results(path)
@@ -363,6 +368,11 @@ def _bench(cell, corners, path):
              "wire resistance.",
              ""]
     lines += table(heads, rows)
+    if degraded:
+        lines += ["", f"At {SLOW} the degraded XNOR nodes settle for microseconds, so a sum delay depends on the "
+                      "states held before the edge. The worst sum delay and PDP at that corner are therefore the "
+                      "greatest over the bench's order of the vectors only, and other orders of the same 64 "
+                      "pairs give greater sum delays and PDP."]
     lines += ["", f"The figures were recorded in {shown(path)} by python3 -m ignis.reference record from signoff's "
                   f"run of the bench ({run}).",
               "",
@@ -601,7 +611,7 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
 
     # reference bench
     if bench:
-        lines += section(number, "Reference bench") + _bench(cell, corners, bench)
+        lines += section(number, "Reference bench") + _bench(cell, corners, bench, degraded=bool(degraded))
         number += 1
 
     # first-stage sweep
@@ -622,6 +632,9 @@ def logic(cell, libraries, lef_path, schematic_path=None, rows=None, limits_path
         runs.append([corner, shown(library.path), f"{library.condition('nom_voltage'):.2f}",
                      f"{library.condition('nom_temperature'):g}", library.generator()])
     lines += table(["corner", "Liberty file", "VDD (V)", "temperature (C)", "generator"], runs)
+    if degraded:
+        lines += ["", f"Timing at {SLOW} does not bound an fs die (slow NMOS, fast PMOS), on which the sum path is "
+                      f"much slower and a ripple chain timed at {SLOW} captures wrong sums."]
     return "\n".join(lines) + "\n"
 
 

@@ -25,8 +25,8 @@ CORNERS = {
     "ss_n40C_1v60": ("ss", 1.60, -40),
 }
 
-# The swing limit holds at ss at both temperatures, and at sf, whose stronger
-# PMOS raises the restoring inverters' trip points towards the XNOR level.
+# The swing limit holds at ss at both temperatures, and at sf. In this kit sf is
+# the fast-NMOS skew; fs, the slow-NMOS one, is not screened.
 SWING_CONDITIONS = {
     "ss_n40C_1v60": ("ss", 1.60, -40),
     "ss_100C_1v60": ("ss", 1.60, 100),

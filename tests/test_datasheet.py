@@ -244,6 +244,12 @@ def test_no_degraded_node_no_section():
     assert "Static current" not in text and "7. Characterisation" in text
 
 
+def test_skewed_corner_is_named_for_a_cell_with_degraded_nodes_only():
+    sentence = "Timing at ss_n40C_1v60 does not bound an fs die (slow NMOS, fast PMOS)"
+    assert sentence in static().split("8. Characterisation")[1]
+    assert sentence not in sheet("XOR_X1")
+
+
 def test_state_without_leakage_fails(tmp_path):
     path = without(tmp_path, "ss_n40C_1v60", '    leakage_power () { when : "A&B"; value : 0.0450; }\n')
     with pytest.raises(datasheet.DatasheetError, match="XOR_X1 has no leakage for the state A&B, in which N1 is degraded"):

@@ -380,6 +380,12 @@ def test_datasheet_table_sets_each_adder_beside_fa_1():
     assert "Impact of Layout Style and Parasitic Capacitances in Full Adder, section II" in text
 
 
+def test_hybrid_sum_delay_at_the_slow_corner_is_given_for_the_bench_order():
+    note = "greatest over the bench's order of the vectors only"
+    assert note in "\n".join(datasheet._bench("FAH_X1", CORNERS, RESULTS, degraded=True))
+    assert note not in "\n".join(datasheet._bench("FAM_X1", CORNERS, RESULTS))
+
+
 def test_datasheet_context_is_read_from_the_document_copy():
     text = "\n".join(datasheet._bench("FAM_X1", CORNERS, RESULTS))
     published = ref.document_figures()
