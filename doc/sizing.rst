@@ -611,8 +611,9 @@ rail at the end of a vector is recorded as unsettled and is never chosen.
 Every point is also run on a swing screen at ss and sf, 1.60 V, at -40 C and
 100 C. In this kit sf is the fast-NMOS, slow-PMOS skew, so the screen leaves
 out fs (slow NMOS, fast PMOS), the skew whose stronger PMOS raises the
-restoring inverters' trip points towards the degraded XNOR level. Each of the 8 input states is held for 20 ns in Gray order, as in the
-swing bench, and every output is read at the end of its state. The margin is
+restoring inverters' trip points towards the degraded XNOR level. Each of the
+8 input states is held for 20 ns in Gray order, as in the swing bench, and
+every output is read at the end of its state. The margin is
 the level of an output that should be high, or VDD less the level of one that
 should be low, as a share of VDD, and the least over states, outputs and both
 adders must be at least 90% at every condition. The screen also records the

@@ -15,6 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, cdl, template
+from .characterise import KIT_MODE
 
 # ------------------------------------------------------------------------------
 # Corners
@@ -978,7 +979,7 @@ def pick(by_corner, start, variants=CHOSEN_MODELS, band=EQUAL_BAND, then="energy
 # Commands
 # ------------------------------------------------------------------------------
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+SPICEINIT = KIT_MODE + "set num_threads=1\n"
 
 
 def run_dir(corner, study=FAM):
